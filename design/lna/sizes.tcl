@@ -1,0 +1,86 @@
+# ============================================================================
+# sizes.tcl    hand sizing of the 2.44 GHz cascode LNA
+# ============================================================================
+#
+# Read by the schematic writer and the layout script. Lengths are in metres,
+# capacitances in farads, resistances in ohms and currents in amperes.
+# doc/lna_sizing.rst gives the hand calculation behind each value.
+
+# ----------------------------------------------------------------------------
+# Input device and its reference
+# ----------------------------------------------------------------------------
+
+set lna(q1_count)     8          ;# npn13G2 instances in parallel
+set lna(q1_nx)        4          ;# emitters per instance
+set lna(qr_count)     4          ;# reference instances
+set lna(qr_nx)        1
+set lna(q2_count)     4          ;# cascode instances
+set lna(q2_nx)        4
+set lna(ic_q1)        1.5e-3     ;# design collector current of Q1
+
+# ----------------------------------------------------------------------------
+# Input network
+# ----------------------------------------------------------------------------
+
+set lna(cin_w)        26e-6      ;# Cin, cap_cmim
+set lna(cin_l)        26e-6
+set lna(cex_w)        14e-6      ;# Cex, base to emitter of Q1
+set lna(cex_l)        14e-6
+set lna(le_w)         8e-6       ;# Le, inductor2 to GNDE
+set lna(le_s)         2.1e-6
+set lna(le_d)         60e-6
+set lna(le_nr)        1
+
+# ----------------------------------------------------------------------------
+# Output network
+# ----------------------------------------------------------------------------
+
+set lna(ld_w)         8e-6       ;# Ld, inductor2 from VCC to the tank
+set lna(ld_s)         2.1e-6
+set lna(ld_d)         150e-6
+set lna(ld_nr)        2
+set lna(cd_w)         20e-6      ;# Cd, tank to GND
+set lna(cd_l)         20e-6
+set lna(cout_w)       16e-6      ;# Cout, tank to RFOUT
+set lna(cout_l)       16e-6
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+set lna(rb_w)         0.5e-6     ;# RB, reference to the base of Q1, rppd
+set lna(rb_l)         10e-6
+set lna(rcomp_w)      0.5e-6     ;# N times RB, collector to base of the reference
+set lna(rcomp_l)      80e-6
+set lna(cref_w)       20e-6      ;# decoupling of the reference collector
+set lna(cref_l)       20e-6
+set lna(mn_w)         2e-6       ;# NMOS mirror, IREF diode and its copy
+set lna(mn_l)         1e-6
+set lna(mn_ng)        1
+set lna(mp_w)         4e-6       ;# PMOS mirror unit
+set lna(mp_l)         1e-6
+set lna(mp_ng)        1
+set lna(mp_ratio)     9          ;# PMOS output units per diode unit
+
+# ----------------------------------------------------------------------------
+# Cascode base and supply decoupling
+# ----------------------------------------------------------------------------
+
+set lna(rcas_w)       0.5e-6     ;# base of Q2 to VCC, rppd
+set lna(rcas_l)       4e-6
+set lna(ccas_w)       20e-6      ;# base of Q2 to GND, with its damping resistor
+set lna(ccas_l)       20e-6
+set lna(rcasd_w)      2e-6
+set lna(rcasd_l)      2e-6
+set lna(cdec_w)       40e-6      ;# VCC to GND, with its damping resistor
+set lna(cdec_l)       40e-6
+set lna(rdec_w)       4e-6
+set lna(rdec_l)       2e-6
+
+# ----------------------------------------------------------------------------
+# Off-chip input network
+# ----------------------------------------------------------------------------
+
+set lna(lb)           7.8e-9     ;# base inductor on the board
+set lna(lb_q)         40         ;# its quality factor at 2.44 GHz
+set lna(lb_srf)       6e9        ;# its self-resonant frequency
