@@ -1,0 +1,220 @@
+===================================
+Design review of the front end plan
+===================================
+
+1 Scope
+=======
+
+This document tracks the faults that the plan's design review found in the
+front end plan. Each fault has its failing case with the numbers that showed
+it, its severity, the fix or the reason for none, and the test or run in this
+repository that covers it. The severity is the one that the plan's design
+review gave, high or medium. A covering test or bench that is not in the
+repository yet is marked "not built yet", with the part of the work that
+brings it. Section 4 holds the cases of a second review of the plan.
+
+2 Faults of the plan's design review
+====================================
+
+The table below holds one row per fault, in the order of the plan's design
+review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
+``signoff run signoff/lna.toml`` at all five corners. The dc bench is
+``benches/dc.sp``, run at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 31 26 22
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1.1 Emitter return on the shared ground pin
+     - high
+     - With one GND pin for emitter, output, decoupling and bias, a reduced
+       LNA at typical gave Zin of 14.5 - j6.0 ohm, S11 of -5.1 dB and mu of
+       0.48 at 2.24 GHz. A 20 pF decoupling capacitor resonated with 1.25 nH
+       of supply wire at 1.0 GHz.
+     - Q1 returns through Le to its own pin GNDE with four bond wires. The
+       on-chip decoupling carries a series damping resistor.
+     - sp bench, rows s11 and stability. ``models/package.lib`` with
+       ``tests/package.test``, where GNDE has its own lead of four wires in
+       both benches. The Zin comparison is not built yet (SASHA comparison).
+   * - 1.2 Factor of 2 in fT hidden
+     - high
+     - fT entered only the collector noise term, about 1e-4 of a noise factor
+       near 1.5, so doubling or halving it moved the predicted NF by less
+       than 0.2 percent. Re Zin as a difference over 50 ohm left a halved Le
+       on the threshold.
+     - The comparison holds each term. fT is held against the unity current
+       gain frequency, wT against Rs/Le from the simulated Re Zin, and each
+       noise term against the per-source noise of ngspice. Re Zin is
+       compared as a ratio and gains as power ratios.
+     - fT comparison and the sasha_ft_factor_two fault are not built yet
+       (SASHA comparison). The fault is on the pending list.
+   * - 1.3 Noise expression of the wrong form
+     - high
+     - The plan's 1/(2 gm Rs) term of 0.172 holds for a source at the base.
+       In the matched stage the collector term gm Rs/2 (w Ct/gm)^2 is 0.043
+       at an input Q of 1, and the base shot term through Lb is 0.008 to
+       0.025 against the plan's 0.001.
+     - The noise factor is written term by term for the matched stage, with
+       Cex in Ct, the losses of Lb, Cin and the bond wire, and the noise of
+       RB.
+     - Noise term comparison is not built yet (SASHA comparison). sp bench,
+       row nf.
+   * - 1.4 Base current of Q1 dropped across RB
+     - high
+     - The beta at 1.5 mA runs from 301 (hbt_wcs, 85 C) to 2695 (hbt_bcs,
+       -40 C). With a diode-connected reference and RB of 2 kohm the
+       collector current moved by more than 20 percent and the total reached
+       2.14 mA at fast_cold.
+     - A resistor Rcomp of N times RB from collector to base of the
+       reference equalises the two drops. With a fixed 375 uA reference the
+       collector current of Q1 held 1.479 to 1.509 mA over the five corners.
+     - Rcomp in ``design/lna/sizes.tcl``, sized in ``doc/lna_sizing.rst``.
+       dc bench, ic_q1 and supply_ma. sp bench, row nf at slow_hot.
+   * - 1.5 RFIN coupled to the source at DC
+     - medium
+     - Lb and the bond wire are DC shorts and the 50 ohm port holds the node
+       near 0 V, so the base of Q1 sat at 9 to 23 mV and Q1 was off in every
+       RF bench. A coupling capacitor added later without its reactance
+       moves the match by 44 to 79 MHz.
+     - An on-chip MIM Cin in series with RFIN, carried in the ladder and the
+       noise equation. Every bench has the same board network at RFIN.
+     - dc bench with the RF source network, vbe_q1 and ic_q1. sp bench, row
+       s11.
+   * - 1.6 Too little capacitance in the spiral model
+     - medium
+     - For an 8 um TopMetal2 trace an area-only model holds 29 percent of
+       Magic's capacitance. That leaves no margin on signoff's half-of-Magic
+       check and tunes the tank 0.5 to 1 percent high.
+     - Area and perimeter terms with the kit's Magic coefficients for
+       TopMetal2 and the TopMetal1 underpass, in the model and the
+       extraction.
+     - ``models/inductors.lib`` with ``tests/inductor.test``, which holds the
+       inductance against modified Wheeler and the capacitance against a
+       Magic extraction of the bare spiral cell.
+   * - 1.7 Emitter inductance fault diluted by the bond wires
+     - high
+     - Doubling only the spiral left 0.25 nH of ground wires in place. With
+       Cex of 0.7 pF the fault gave S11 of -10.9 dB at typical and -12.6 dB
+       at 85 C, and with 0.35 pF it was missed at every corner.
+     - The fault doubles the whole emitter inductance, spiral and GNDE wires
+       together. SASHA predicts S11 under the fault at every corner.
+     - emitter_inductance_doubled is not built yet (SASHA core and
+       comparison). It is on the pending list.
+   * - 1.8 Transient noise figure does not repeat
+     - medium
+     - trnoise does not repeat between runs. A 10 us record gives about 10
+       bins across the IF band and a spread of 1.5 dB at one sigma, so a
+       figure 2 dB inside the 20 dB limit fails about 5 percent of runs.
+     - Noise sources from trrandom with the seed that signoff supplies, or a
+       deterministic method, stated beside the figure.
+     - Repeatability test of the mixer noise bench is not built yet (mixer).
+   * - 1.9 Match sized without pin and pad capacitance
+     - high
+     - Sized at Cex of 300 fF without the 200 fF of pin and pad, the plan
+       gave a 0.07 nH spiral and 11.9 nH off chip, and ngspice gave S11 of
+       -2.4 dB. The whole ladder gives 0.81 nH and 7.8 nH with S11 of
+       -16.7 dB or better.
+     - SASHA solves the whole input ladder from the board side of the pin.
+     - Hand sizing of the ladder in ``doc/lna_sizing.rst``. sp bench, row
+       s11. The ladder solver and its test are not built yet (SASHA core,
+       issue 3).
+   * - 1.10 Supply current failed over mismatch
+     - high
+     - With a 10 percent area sigma per instance and single instances at
+       1.5 mA, 20 seeds gave a mean of 1.89 mA, a sigma of 0.19 mA and a
+       maximum of 2.29 mA. Six of 20 samples failed the row.
+     - Q1 and the reference are built from several instances, and the bias
+       keeps the mean plus 2.6 sigma under 2.0 mA. S21 and NF are budgeted
+       at the resulting current.
+     - 20-sample run ``signoff sim signoff/lna.toml dc --schematic
+       --samples 20``, recorded in ``doc/lna_sizing.rst``. Row
+       supply_current_mismatch.
+   * - 1.11 Gain and linearity mispredicted
+     - high
+     - The plan's Gm of wT/(2 w Rs) gave 102 mS against 43.8 mS simulated,
+       7 dB of S21 too high. Its IIP3 of about -22 dBm compared with -4.3 dBm
+       simulated at typical. A study on these would have raised Cex, and at
+       650 fF S21 fell to 13.4 dB.
+     - Gm and the third-order term come from the ladder with re, Rp from the
+       spiral model, and linearity from a Volterra series. The trade is set
+       around S21 at slow_hot.
+     - sp bench, row s21. The S21 and IIP3 comparison rows are not built yet
+       (SASHA comparison). The ip3 bench at slow_cold is not built yet
+       (two-tone bench).
+   * - 1.12 NF fault cannot be caught
+     - medium
+     - Halving the emitter count of Q1 moved NF by 0.36 to 0.61 dB at the
+       five corners, against about 2 dB of margin to 3.5 dB. S21 fell below
+       15 dB, so the gain entry catches the same change.
+     - None. The design is never weakened to catch a fault. The entry stays
+       as an expected miss, with its computed shift in its pending row.
+     - emitter_area_halved_nf and emitter_area_halved_gain are not built yet
+       (SASHA core and comparison). Both are on the pending list.
+
+3 Observations without a fault
+==============================
+
+Q1 works at a VCE of 0.30 to 0.41 V, below the 0.4 to 2.0 V range of the
+npn13G2 model card, at the typical and cold corners. S21 at slow_cold was
+17.913 dB at a 1.2 V supply and 17.911 dB at 2.0 V, so the small-signal
+figures hold, but they rest on the model outside its measured range. The dc
+bench prints vce_q1 at every corner, and the datasheet must state the
+limitation.
+
+One input level of the two-tone bench ran in 4.9 s on the schematic, well
+inside the CI budget. The extracted netlist has not been timed.
+
+4 Cases of a second review
+==========================
+
+A second review of the plan was received as an issue. The table below gives
+each case with its first-pass status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Case
+     - Finding
+     - Status
+     - Handled in
+   * - 1
+     - Mismatch was held only on supply current. With Q1 as eight instances
+       and the reference as two, the current ratio has a sigma of 7.9
+       percent, and a sample at -2.6 sigma loses about 1 dB of S21 at
+       slow_hot.
+     - open
+     - Rows in ``signoff/lna.toml`` that hold S21, NF and S11 of every
+       mismatch sample to the locked limits are planned.
+   * - 2
+     - The extracted netlist wrote the spiral's oxide capacitance as plain
+       terminal capacitors with shunt=0 and lost the substrate resistance in
+       series. 88 fF at each end of a 2 mm trace over 500 ohm of substrate
+       resistance loads the tank with about 1.6 kohm, taking 500 ohm to
+       380 ohm, below the 420 ohm that S21 needs.
+     - fixed
+     - ``layout/extract.tcl`` returns each wiring capacitor to GND through the
+       substrate resistance of subcircuit spiral_substrate in
+       ``models/inductors.lib``. ``tests/inductor.test`` holds the spiral's Q
+       at 2.44 GHz equal in the model and the extracted form.
+   * - 3
+     - The series resistance of the spiral had no temperature dependence,
+       though the binding corner is slow_hot. The metal rises by about 0.39
+       percent per kelvin, 22 percent over 58 K.
+     - fixed
+     - ``models/inductors.lib`` gives the metal resistivity its temperature
+       coefficient in the DC and skin terms. ``tests/inductor.test`` holds a
+       hand calculation at 85 C.
+   * - 4
+     - Nothing set the DC level of the mixer's RF input once the LNA drives
+       it through Cout. A mixer bench with a DC-coupled source would pass
+       while the front end fails.
+     - not built yet
+     - The mixer's pending row carries the rule. The mixer holds its own
+       input bias resistor and bias pin, and every mixer bench couples its
+       source through a capacitor.
