@@ -1,0 +1,520 @@
+# ============================================================================
+# benches.test    LNA dc and sp benches and the sp post script
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set post  [file join $root benches sp_post.tcl]
+source [file join $root benches sparam.tcl]
+
+# ----------------------------------------------------------------------------
+# Bench runner
+# ----------------------------------------------------------------------------
+
+# Builds a deck as signoff does for a bench, from kit models at the typical
+# corner, a temperature, vdd, the model files, a cell and the bench's lines,
+# runs ngspice on it in build/tests/benches/NAME and returns that folder.
+# An ngspice error or a missing tool is an error of the test.
+proc bench_run {name deck cell libraries celsius {appended {}}} {
+    global root env
+    set folder [file join $root build tests benches $name]
+    file delete -force $folder
+    file mkdir $folder
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set lines [list "* $name, assembled by tests/benches.test"]
+    foreach {library section} {cornerMOSlv mos_tt cornerHBT hbt_typ cornerRES res_typ cornerCAP cap_typ} {
+        lappend lines ".lib [file join $models models $library.lib] $section"
+    }
+    lappend lines ".option seed=1" ".temp $celsius" ".param vdd=1.2"
+    foreach file [list {*}$libraries $cell] {
+        lappend lines ".include [file join $root $file]"
+    }
+    foreach file [list $deck {*}$appended] {
+        set path [file join $root $file]
+        set channel [open $path r]
+        set text [split [read $channel] "\n"]
+        close $channel
+        # The first line of a deck is its title.
+        if {![string match ".*" [lindex $text 0]]} {
+            set text [lrange $text 1 end]
+        }
+        foreach line $text {
+            if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
+                set line ".include [file normalize [file join [file dirname $path] $included]]"
+            } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
+                continue
+            }
+            lappend lines $line
+        }
+    }
+    lappend lines ".end"
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    file copy -force [file join $models .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp >& run.log}]
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    set errors [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small|aborted).*$} $log]
+    if {$status || [llength $errors]} {
+        set last [lindex [split [string trim $log] "\n"] end]
+        error "ngspice failed in $folder: [lindex [concat $errors [list $last]] 0]"
+    }
+    if {![string match "*Doing analysis at TEMP*" $log]} {
+        error "ngspice ran no analysis in $folder"
+    }
+    return $folder
+}
+
+# The figures that a log or a post script prints, as a dict.
+proc printed {text} {
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+?)(?:,\S*)?\s*$} $text] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc log_figures {folder} {
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    printed $text
+}
+
+# Runs the post script on a folder and returns {status stdout stderr}.
+proc post_run {folder {environment {}}} {
+    global post
+    if {$environment eq ""} {
+        set environment [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=27]
+    }
+    set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_TEMP {*}$environment \
+        [info nameofexecutable] $post > [file join $folder post.out] 2> [file join $folder post.err]}]
+    set result [list $status]
+    foreach file {post.out post.err} {
+        set channel [open [file join $folder $file] r]
+        lappend result [read $channel]
+        close $channel
+    }
+    return $result
+}
+
+# Post script figures of a folder, or an error when it fails.
+proc post_figures {folder {celsius 27}} {
+    lassign [post_run $folder [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=$celsius]] status output message
+    if {$status} {
+        error "sp_post.tcl failed: $message"
+    }
+    printed $output
+}
+
+# A failing post run must print no figure, and say why on stderr.
+proc post_refusal {folder pattern {environment {}}} {
+    lassign [post_run $folder $environment] status output message
+    list $status [string trim $output] [string match $pattern [string trim $message]]
+}
+
+# ----------------------------------------------------------------------------
+# Sweep files written for the post script
+# ----------------------------------------------------------------------------
+
+# A row is a dict of frequency, s11, s21, s12, s22 and nf. The nominal
+# row has mu of 2.368 and K of 2.456.
+proc nominal {frequency} {
+    dict create frequency $frequency s11 {0.1 0} s21 {4 0} s12 {0.05 0} s22 {0.2 0} nf 2.0
+}
+
+proc grid {low step count} {
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend rows [nominal [expr {$low + $index * $step}]]
+    }
+    return $rows
+}
+
+proc range_rows {} { grid 0.1e9 10e6 991 }
+proc band_rows  {} { grid 2.4e9 0.5e6 168 }
+
+proc frequency_key {frequency} { format %.1f $frequency }
+
+# Changes the fields of the row at a frequency, which must be there.
+proc change {rows frequency args} {
+    set found 0
+    set result {}
+    foreach row $rows {
+        if {[frequency_key [dict get $row frequency]] eq [frequency_key $frequency]} {
+            set row [dict merge $row $args]
+            set found 1
+        }
+        lappend result $row
+    }
+    if {!$found} {
+        error "no row at $frequency"
+    }
+    return $result
+}
+
+proc drop {rows frequency} {
+    set result {}
+    foreach row $rows {
+        if {[frequency_key [dict get $row frequency]] ne [frequency_key $frequency]} {
+            lappend result $row
+        }
+    }
+    if {[llength $result] == [llength $rows]} {
+        error "no row at $frequency"
+    }
+    return $result
+}
+
+proc with_row {rows frequency args} {
+    lappend rows [dict merge [nominal $frequency] $args]
+    lsort -real -index 1 $rows
+}
+
+proc write_sweep {path rows} {
+    set channel [open $path w]
+    puts $channel " frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2 NF NF"
+    foreach row $rows {
+        set fields [list [format %.10e [dict get $row frequency]]]
+        foreach key {s11 s21 s12 s22} {
+            foreach part [dict get $row $key] {
+                lappend fields [format %.10e $part]
+            }
+        }
+        lappend fields [format %.10e [dict get $row nf]] [format %.10e 0]
+        puts $channel " [join $fields {  }]"
+    }
+    close $channel
+}
+
+proc sweep_folder {name range band} {
+    global root
+    set folder [file join $root build tests benches $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_sweep [file join $folder sp_range.data] $range
+    write_sweep [file join $folder sp_band.data] $band
+    return $folder
+}
+
+proc figure {figures name {digits 4}} {
+    format %.${digits}f [dict get $figures $name]
+}
+
+# ----------------------------------------------------------------------------
+# 1  Stability factors of a fixed S-matrix
+# ----------------------------------------------------------------------------
+
+# S11 = 0.5, S21 = 2, S12 = 0.1, S22 = 0.4, all real.
+#   D  = 0.5 * 0.4 - 0.1 * 2 = 0
+#   mu = (1 - 0.25) / (|0.4 - 0| + 0.2) = 0.75 / 0.6 = 1.25
+#   K  = (1 - 0.25 - 0.16 + 0) / (2 * 0.2) = 0.59 / 0.4 = 1.475
+test benches-1.1 {mu and K of a real S-matrix worked by hand} -body {
+    list [format %.6f [sparam::mu {0.5 0} {2 0} {0.1 0} {0.4 0}]] \
+         [format %.6f [sparam::rollett {0.5 0} {2 0} {0.1 0} {0.4 0}]]
+} -result {1.250000 1.475000}
+
+# S11 = 0.6j, S21 = 4, S12 = 0.05, S22 = 0.5.
+#   D            = 0.6j * 0.5 - 0.05 * 4 = -0.2 + 0.3j,  |D|^2 = 0.13
+#   D conj(S11)  = (-0.2 + 0.3j)(-0.6j) = 0.18 + 0.12j
+#   S22 - that   = 0.32 - 0.12j,  magnitude sqrt(0.1168) = 0.3417601
+#   mu           = (1 - 0.36) / (0.3417601 + 0.2) = 0.64 / 0.5417601 = 1.1813348
+#   K            = (1 - 0.36 - 0.25 + 0.13) / (2 * 0.2) = 0.52 / 0.4 = 1.3
+test benches-1.2 {mu and K of a complex S-matrix worked by hand} -body {
+    list [format %.6f [sparam::mu {0 0.6} {4 0} {0.05 0} {0.5 0}]] \
+         [format %.6f [sparam::rollett {0 0.6} {4 0} {0.05 0} {0.5 0}]]
+} -result {1.181335 1.300000}
+
+test benches-1.3 {the post script gives the hand values of a fixed S-matrix} -body {
+    set matrix {s11 {0 0.6} s21 {4 0} s12 {0.05 0} s22 {0.5 0}}
+    set range {}
+    foreach row [range_rows] { lappend range [dict merge $row $matrix] }
+    set band {}
+    foreach row [band_rows] { lappend band [dict merge $row $matrix] }
+    set figures [post_figures [sweep_folder fixed_matrix $range $band]]
+    list [figure $figures mu_min 6] [figure $figures k_min 6]
+} -result {1.181335 1.300000}
+
+# ----------------------------------------------------------------------------
+# 2  Least and worst values, in both orders
+# ----------------------------------------------------------------------------
+
+# With S11 = 0.1, S21 = 4, S12 = 0.05, a larger S22 lowers mu.
+#   S22 = 0.9   D = 0.09 - 0.2 = -0.11,  |0.9 + 0.011| + 0.2 = 1.111,  mu = 0.99 / 1.111 = 0.891089
+#   S22 = 0.6   D = 0.06 - 0.2 = -0.14,  |0.6 + 0.014| + 0.2 = 0.814,  mu = 0.99 / 0.814 = 1.216216
+test benches-2.1 {mu_min takes the least mu when it comes first} -body {
+    set range [change [range_rows] 0.2e9 s22 {0.9 0}]
+    set range [change $range 7.0e9 s22 {0.6 0}]
+    figure [post_figures [sweep_folder least_first $range [band_rows]]] mu_min 6
+} -result 0.891089
+
+test benches-2.2 {mu_min takes the least mu when it comes last} -body {
+    set range [change [range_rows] 0.2e9 s22 {0.6 0}]
+    set range [change $range 7.0e9 s22 {0.9 0}]
+    figure [post_figures [sweep_folder least_last $range [band_rows]]] mu_min 6
+} -result 0.891089
+
+# K with the same rows
+#   S22 = 0.9   (1 - 0.01 - 0.81 + 0.0121) / 0.4 = 0.4803
+#   S22 = 0.6   (1 - 0.01 - 0.36 + 0.0196) / 0.4 = 1.624
+test benches-2.3 {k_min takes the least K in both orders} -body {
+    set first [change [range_rows] 0.2e9 s22 {0.9 0}]
+    set first [change $first 7.0e9 s22 {0.6 0}]
+    set last [change [range_rows] 0.2e9 s22 {0.6 0}]
+    set last [change $last 7.0e9 s22 {0.9 0}]
+    list [figure [post_figures [sweep_folder k_first $first [band_rows]]] k_min] \
+         [figure [post_figures [sweep_folder k_last $last [band_rows]]] k_min]
+} -result {0.4803 0.4803}
+
+# |S11| of 0.25 is -12.0412 dB and of 0.2 is -13.9794 dB. The rest of the
+# band is at 0.1, -20 dB.
+test benches-2.4 {s11_max_db takes the worst S11 when it comes first} -body {
+    set band [change [band_rows] 2.4105e9 s11 {0 0.25}]
+    set band [change $band 2.4705e9 s11 {0.2 0}]
+    figure [post_figures [sweep_folder worst_first [range_rows] $band]] s11_max_db
+} -result -12.0412
+
+test benches-2.5 {s11_max_db takes the worst S11 when it comes last} -body {
+    set band [change [band_rows] 2.4105e9 s11 {0.2 0}]
+    set band [change $band 2.4705e9 s11 {0 -0.25}]
+    figure [post_figures [sweep_folder worst_last [range_rows] $band]] s11_max_db
+} -result -12.0412
+
+# ----------------------------------------------------------------------------
+# 3  Band and range edges
+# ----------------------------------------------------------------------------
+
+# An S11 of 0.5 is -6.0206 dB. 1 kHz past an edge is outside, 1 kHz short of
+# it inside.
+test benches-3.1 {a bad S11 1 kHz below the band does not count} -body {
+    set range [with_row [range_rows] 2.399999e9 s11 {0.5 0}]
+    figure [post_figures [sweep_folder below_band $range [band_rows]]] s11_max_db
+} -result -20.0000
+
+test benches-3.2 {a bad S11 1 kHz inside the lower band edge counts} -body {
+    set band [with_row [band_rows] 2.400001e9 s11 {0.5 0}]
+    figure [post_figures [sweep_folder inside_low [range_rows] $band]] s11_max_db
+} -result -6.0206
+
+test benches-3.3 {a bad S11 1 kHz above the band does not count} -body {
+    set range [with_row [range_rows] 2.483501e9 s11 {0.5 0}]
+    figure [post_figures [sweep_folder above_band $range [band_rows]]] s11_max_db
+} -result -20.0000
+
+test benches-3.4 {a bad S11 1 kHz inside the upper band edge counts} -body {
+    set band [with_row [band_rows] 2.483499e9 s11 {0.5 0}]
+    figure [post_figures [sweep_folder inside_high [range_rows] $band]] s11_max_db
+} -result -6.0206
+
+test benches-3.5 {a bad S11 on the band edges counts} -body {
+    set low [change [band_rows] 2.4e9 s11 {0.5 0}]
+    set high [change [band_rows] 2.4835e9 s11 {0.5 0}]
+    list [figure [post_figures [sweep_folder edge_low [range_rows] $low]] s11_max_db] \
+         [figure [post_figures [sweep_folder edge_high [range_rows] $high]] s11_max_db]
+} -result {-6.0206 -6.0206}
+
+# An S22 of 0.9 gives mu of 0.891089 (benches-2.1).
+test benches-3.6 {an unstable point just outside the range does not count} -body {
+    set range [with_row [range_rows] 0.0999e9 s22 {0.9 0}]
+    set range [with_row $range 10.0001e9 s22 {0.9 0}]
+    figure [post_figures [sweep_folder outside_range $range [band_rows]]] mu_min 6
+} -result 2.368421
+
+test benches-3.7 {an unstable point just inside the range counts} -body {
+    set low [with_row [range_rows] 0.1001e9 s22 {0.9 0}]
+    set high [with_row [range_rows] 9.9999e9 s22 {0.9 0}]
+    list [figure [post_figures [sweep_folder inside_range_low $low [band_rows]]] mu_min 6] \
+         [figure [post_figures [sweep_folder inside_range_high $high [band_rows]]] mu_min 6]
+} -result {0.891089 0.891089}
+
+# ----------------------------------------------------------------------------
+# 4  Frequency points
+# ----------------------------------------------------------------------------
+
+# The centre point is replaced by two points either side, so that the band
+# has no step wider than 0.5 MHz and only the centre point is missing.
+test benches-4.1 {a band sweep without 2.44 GHz fails} -body {
+    set band [with_row [drop [band_rows] 2.44e9] [expr {2.44e9 - 2}]]
+    set band [with_row $band [expr {2.44e9 + 2}]]
+    post_refusal [sweep_folder no_centre [range_rows] $band] {*no point at 2.44e+09 Hz}
+} -result {1 {} 1}
+
+test benches-4.2 {2.44 GHz 0.5 Hz off is found} -body {
+    set band [with_row [drop [band_rows] 2.44e9] [expr {2.44e9 + 0.5}] s21 {10 0}]
+    figure [post_figures [sweep_folder centre_near [range_rows] $band]] s21_db
+} -result 20.0000
+
+test benches-4.3 {a band step wider than 0.5 MHz fails} -body {
+    post_refusal [sweep_folder band_gap [range_rows] [drop [band_rows] 2.4305e9]] {*step wider than 500000 Hz}
+} -result {1 {} 1}
+
+test benches-4.4 {a band point 2 Hz late fails, 0.5 Hz late passes} -body {
+    set late [with_row [drop [band_rows] 2.4305e9] [expr {2.4305e9 + 2}]]
+    set near [with_row [drop [band_rows] 2.4305e9] [expr {2.4305e9 + 0.5}]]
+    list [post_refusal [sweep_folder band_late [range_rows] $late] {*step wider than 500000 Hz}] \
+         [dict exists [post_figures [sweep_folder band_near [range_rows] $near]] mu_min]
+} -result {{1 {} 1} 1}
+
+test benches-4.5 {a range step wider than 10 MHz fails} -body {
+    post_refusal [sweep_folder range_gap [drop [range_rows] 5.0e9] [band_rows]] {*step wider than 1e+07 Hz}
+} -result {1 {} 1}
+
+test benches-4.6 {a sweep without its end points fails} -body {
+    list [post_refusal [sweep_folder no_start [drop [range_rows] 0.1e9] [band_rows]] {*no point at 1e+08 Hz}] \
+         [post_refusal [sweep_folder no_stop [drop [range_rows] 10e9] [band_rows]] {*no point at 1e+10 Hz}] \
+         [post_refusal [sweep_folder no_band_low [drop [range_rows] 2.4e9] [drop [band_rows] 2.4e9]] \
+              {*no point at 2.4e+09 Hz}] \
+         [post_refusal [sweep_folder no_band_high [range_rows] [drop [band_rows] 2.4835e9]] \
+              {*no point at 2.4835e+09 Hz}]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1} {1 {} 1}}
+
+# ----------------------------------------------------------------------------
+# 5  Missing and garbled input
+# ----------------------------------------------------------------------------
+
+proc garble {name file pattern replacement} {
+    set folder [sweep_folder $name [range_rows] [band_rows]]
+    set path [file join $folder $file]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line $pattern $text $replacement]
+    close $channel
+    return $folder
+}
+
+test benches-5.1 {a missing sweep file fails} -body {
+    set range [sweep_folder no_range [range_rows] [band_rows]]
+    file delete [file join $range sp_range.data]
+    set band [sweep_folder no_band [range_rows] [band_rows]]
+    file delete [file join $band sp_band.data]
+    list [post_refusal $range {*sp_range.data: no such file}] [post_refusal $band {*sp_band.data: no such file}]
+} -result {{1 {} 1} {1 {} 1}}
+
+test benches-5.2 {an empty sweep file fails} -body {
+    set folder [sweep_folder empty [range_rows] [band_rows]]
+    close [open [file join $folder sp_band.data] w]
+    post_refusal $folder {*sp_band.data: header '' is not*}
+} -result {1 {} 1}
+
+test benches-5.3 {a NaN in the sweep fails} -body {
+    list [post_refusal [garble nan sp_range.data {^( \S+  \S+  )\S+} {\1nan}] {*line 2 holds 'nan'}] \
+         [post_refusal [garble minus_nan sp_band.data {^( 2\.44\S+  )\S+} {\1-nan}] {*holds '-nan'}] \
+         [post_refusal [garble inf sp_band.data {^( 2\.41\S+  \S+  )\S+} {\1inf}] {*holds 'inf'}]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
+
+test benches-5.4 {a garbled line fails} -body {
+    list [post_refusal [garble letters sp_range.data {^( 5\.0\S+  )\S+} {\1 0.1x}] {*holds '0.1x'}] \
+         [post_refusal [garble short sp_band.data {^( 2\.42\S+)  .*$} {\1}] {*has 1 fields, not 11}] \
+         [post_refusal [garble blank sp_band.data {^( 2\.43\S+  .*)$} "\\1\n"] {*has 0 fields, not 11}] \
+         [post_refusal [garble warning sp_range.data {^( 3\.0\S+  .*)$} "\\1\nWarning: singular matrix"] \
+              {*has 3 fields, not 11}]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1} {1 {} 1}}
+
+test benches-5.5 {a header other than the sp bench's fails} -body {
+    list [post_refusal [garble header sp_band.data {^ frequency.*$} { frequency S_1_1 S_1_1}] {*header*is not*}] \
+         [post_refusal [garble no_header sp_range.data {^ frequency.*\n} {}] {*header*is not*}]
+} -result {{1 {} 1} {1 {} 1}}
+
+test benches-5.6 {a missing or garbled temperature or folder fails} -body {
+    set folder [sweep_folder environment [range_rows] [band_rows]]
+    list [post_refusal $folder {*SIGNOFF_TEMP is not set} [list SIGNOFF_DIR=$folder]] \
+         [post_refusal $folder {*'warm' is not a temperature*} [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=warm]] \
+         [post_refusal $folder {*SIGNOFF_DIR is not set} [list SIGNOFF_TEMP=27]]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
+
+# ----------------------------------------------------------------------------
+# 6  Noise figure reference
+# ----------------------------------------------------------------------------
+
+# ngspice's NF of 3.0103 dB is a noise factor of 2. At 27 C the added noise
+# is 300.15 / 290 of a 290 K source's, so F = 1 + 1.035 = 2.035 and NF is
+# 3.0856 dB. At 85 C, F = 1 + 358.15 / 290 = 2.235, 3.4928 dB.
+test benches-6.1 {nf_db is referred to a 290 K source} -body {
+    set band [change [band_rows] 2.44e9 nf [expr {10 * log10(2)}]]
+    set folder [sweep_folder noise_reference [range_rows] $band]
+    list [figure [post_figures $folder 27] nf_db] [figure [post_figures $folder 85] nf_db]
+} -result {3.0856 3.4928}
+
+# ----------------------------------------------------------------------------
+# 7  Benches on stand-in cells
+# ----------------------------------------------------------------------------
+
+set ideal  {tests/cases/bench_ideal_package.lib}
+set stated {models/package.lib design/lna/board.lib}
+
+test benches-7.1 {dc bench on the resistive stand-in gives the hand values} -body {
+    set folder [bench_run dc_resistive benches/dc.sp tests/cases/bench_resistive.spice $ideal 27]
+    set figures [log_figures $folder]
+    list [figure $figures supply_ma] [figure $figures ic_q1] \
+         [figure $figures vbe_q1] [figure $figures vce_q1]
+} -result {0.8000 0.4800 0.0600 0.4800}
+
+# A 50 ohm series resistor R between 50 ohm ports, with ideal leads:
+#   S11 = S22 = R / (R + 100) = 1/3, -9.5424 dB
+#   S21 = 100 / (R + 100) = 2/3, -3.5218 dB
+#   Zin = R + 50 = 100 ohm
+#   loss = 1 + R / 50 = 2, so F = 1 + (2 - 1) T / 290 (benches-6.1)
+#   D = 1/9 - 4/9 = -1/3, mu = (8/9) / (|1/3 + 1/9| + 4/9) = 1, K = (8/9) / (8/9) = 1
+test benches-7.2 {sp bench on a series resistor gives the hand values at 27 C} -body {
+    set folder [bench_run sp_resistive_27 benches/sp.sp tests/cases/bench_resistive.spice $ideal 27]
+    set figures [post_figures $folder 27]
+    list [figure $figures s21_db] [figure $figures nf_db] [figure $figures s11_max_db] \
+         [figure $figures s22_db] [figure $figures zin_re] [figure $figures zin_im] \
+         [figure $figures mu_min] [figure $figures k_min]
+} -result {-3.5218 3.0856 -9.5424 -9.5424 100.0000 0.0000 1.0000 1.0000}
+
+test benches-7.3 {sp bench on a series resistor gives the hand noise figure at 85 C} -body {
+    set folder [bench_run sp_resistive_85 benches/sp.sp tests/cases/bench_resistive.spice $ideal 85]
+    figure [post_figures $folder 85] nf_db
+} -result 3.4928
+
+# Both runs use ngspice's reference at the circuit's temperature, and the
+# post script's 290 K step is applied to the .noise figure alike.
+test benches-7.4 {sp bench NF on the active stand-in matches a .noise run} -body {
+    set cell tests/cases/bench_active.spice
+    set folder [bench_run sp_active benches/sp.sp $cell $stated 27]
+    set bench [dict get [post_figures $folder 27] nf_db]
+    set noise [bench_run noise_active tests/cases/bench_noise.sp $cell $stated 27]
+    set circuit [dict get [log_figures $noise] nf_circuit_db]
+    set difference [expr {abs($bench - [sparam::standard_noise_figure $circuit 27])}]
+    expr {$difference < 0.01 && $bench > 0.3 ? "agree" : "$bench dB against $circuit dB at 27 C"}
+} -result agree
+
+# The GNDE return carries the emitter current, larger than the collector
+# current by about the base current, and within 0.4 percent of it.
+test benches-7.5 {ic_q1 of the dc bench is the emitter current of Q1} -body {
+    set folder [bench_run dc_active benches/dc.sp tests/cases/bench_active.spice $stated 27 \
+        tests/cases/bench_dc_probe.sp]
+    set figures [log_figures $folder]
+    set excess [expr {[dict get $figures ic_q1] - [dict get $figures ic_probe_ma]}]
+    set base [dict get $figures ib_probe_ma]
+    list [expr {$excess > 0.9 * $base && $excess < 1.1 * $base}] \
+         [expr {$excess < 0.004 * [dict get $figures ic_probe_ma]}] \
+         [expr {[dict get $figures vbe_q1] > 0.6}]
+} -result {1 1 1}
+
+test benches-7.6 {both benches take the same board network and block instance} -body {
+    set found {}
+    foreach deck {benches/dc.sp benches/sp.sp} {
+        set channel [open [file join $root $deck] r]
+        set text [read $channel]
+        close $channel
+        lappend found [list [regexp -all -inline -line {^\.include .*$} $text] \
+                            [regexp -all -inline -line {^(?:vport|xlna).*$} $text]]
+    }
+    expr {[lindex $found 0] eq [lindex $found 1] ? "same" : $found}
+} -result same
+
+cleanupTests

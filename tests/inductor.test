@@ -1,0 +1,520 @@
+# ============================================================================
+# inductor.test    spiral model against hand figures, the PCell and Magic
+# ============================================================================
+#
+# Each ngspice, KLayout and Magic run works in a folder of its own under the
+# system temporary folder and removes it afterwards. The geometries below
+# are fixed test inputs and do not follow design/lna/sizes.tcl.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval ::inductor_test {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable library [file join $root models inductors.lib]
+    variable runs    0
+    variable cells   [dict create]
+
+    # w, s, d and nr_r of the three test spirals
+    variable two_turn   {8e-6 2.1e-6 150e-6 2}
+    variable one_turn   {8e-6 2.1e-6 60e-6  1}
+    variable three_turn {4e-6 2.1e-6 100e-6 3}
+}
+source [file join $::inductor_test::root models spiral.tcl]
+
+# ----------------------------------------------------------------------------
+# Tools and folders
+# ----------------------------------------------------------------------------
+
+proc ::inductor_test::tool {name} {
+    if {[auto_execok $name] eq ""} {
+        error "$name is not installed"
+    }
+}
+
+proc ::inductor_test::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "no kit at $kit"
+    }
+    return $kit
+}
+
+proc ::inductor_test::folder {} {
+    variable runs
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $base sasha-inductor-[pid]-[incr runs]]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Runs a command inside dir and returns its exit status and output.
+proc ::inductor_test::run {dir args} {
+    set here [pwd]
+    cd $dir
+    try {
+        set failed [catch {
+            exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+                KLAYOUT_PATH=[file join [kit] libs.tech klayout] \
+                timeout 300 {*}$args < /dev/null 2>@1
+        } output options]
+    } finally {
+        cd $here
+    }
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+proc ::inductor_test::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::inductor_test::read_file {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+# Runs a deck around body at one temperature and returns status and output.
+proc ::inductor_test::spice {body {temperature 27}} {
+    variable library
+    tool ngspice
+    set dir [folder]
+    file copy [file join [kit] libs.tech ngspice .spiceinit] $dir
+    write_file [file join $dir deck.cir] \
+        "* inductor test deck\n.include $library\n.temp $temperature\n$body\n.end\n"
+    try {
+        return [run $dir ngspice -b deck.cir]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+# Runs a deck that must succeed and returns its printed figures as a dict.
+proc ::inductor_test::figures {body {temperature 27}} {
+    lassign [spice $body $temperature] status output
+    if {$status != 0} {
+        error "ngspice failed with status $status:\n[join [lrange [split $output \n] end-15 end] \n]"
+    }
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {[string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc ::inductor_test::figure {values name} {
+    if {![dict exists $values $name]} {
+        error "ngspice printed no figure $name"
+    }
+    return [dict get $values $name]
+}
+
+# Impedance into port at 2.44 GHz, printed as zr and zi.
+proc ::inductor_test::impedance {port elements {temperature 27}} {
+    set body "I1 0 $port dc 0 ac 1\n$elements\n.control\nset numdgt=12\nac lin 1 2.44g 2.44g\n"
+    append body "let zr = real(v($port))\nlet zi = imag(v($port))\nprint zr\nprint zi\n.endc\n"
+    set values [figures $body $temperature]
+    return [list [figure $values zr] [figure $values zi]]
+}
+
+proc ::inductor_test::instance {geometry {shunt 1}} {
+    lassign $geometry w s d n
+    return "w=$w s=$s d=$d nr_r=$n shunt=$shunt"
+}
+
+# Returns ok, or the two values when their ratio is off by more than tolerance.
+proc ::inductor_test::near {label value expected tolerance} {
+    if {abs($value/$expected - 1) <= $tolerance} {
+        return ok
+    }
+    return [format "%s: %.6g against %.6g, off by %.2f %%" $label $value $expected \
+                [expr {100*($value/$expected - 1)}]]
+}
+
+# ----------------------------------------------------------------------------
+# KLayout and Magic
+# ----------------------------------------------------------------------------
+
+# Draws the kit PCell once per geometry and returns the GDS files and the
+# drawn metal.
+proc ::inductor_test::cell {geometry} {
+    variable root
+    variable cells
+    if {[dict exists $cells $geometry]} {
+        return [dict get $cells $geometry]
+    }
+    tool klayout
+    lassign $geometry w s d n
+    set dir [folder]
+    set params [format "w=%gu s=%gu d=%gu nr_r=%d" [expr {$w*1e6}] [expr {$s*1e6}] [expr {$d*1e6}] $n]
+    lassign [run $dir klayout -zz -r [file join $root layout pcell.py] -rd cell=inductor2 \
+                 -rd name=spiral -rd params=$params -rd out=spiral.gds] status output
+    if {$status != 0} {
+        error "pcell.py failed with status $status: $output"
+    }
+    lassign [run $dir klayout -zz -r [file join $root tests cases inductor_gds.py] \
+                 -rd src=spiral.gds -rd open=open.gds] status output
+    if {$status != 0} {
+        error "inductor_gds.py failed with status $status: $output"
+    }
+    set entry [dict create folder $dir drawn [file join $dir spiral.gds] open [file join $dir open.gds]]
+    foreach key {tm2_area tm2_perimeter tm1_area tm1_perimeter} {
+        if {![regexp -line "^$key = (\\S+)\$" $output - value]} {
+            error "inductor_gds.py printed no $key: $output"
+        }
+        dict set entry $key $value
+    }
+    dict set cells $geometry $entry
+    return $entry
+}
+
+# Extracts a GDS in Magic and returns its capacitance to substrate in farads.
+proc ::inductor_test::magic_capacitance {gds} {
+    tool magic
+    set rc [file join [kit] libs.tech magic ihp-sg13g2.magicrc]
+    set dir [folder]
+    write_file [file join $dir extract.tcl] [join [list \
+        "gds readonly true" \
+        "gds read $gds" \
+        "load spiral" \
+        "extract path ." \
+        "extract do capacitance" \
+        "extract all" \
+        "ext2spice cthresh 0" \
+        "ext2spice -o spiral.spice" \
+        "quit -noprompt"] \n]\n
+    try {
+        lassign [run $dir magic -dnull -noconsole -rcfile $rc extract.tcl] status output
+        set netlist [file join $dir spiral.spice]
+        if {$status != 0 || ![file exists $netlist]} {
+            error "Magic failed with status $status: [join [lrange [split $output \n] end-15 end] \n]"
+        }
+        set scale {{} 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9}
+        set total 0.0
+        set found 0
+        foreach line [split [read_file $netlist] \n] {
+            if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpn]?)\M} $line - one two value unit]} {
+                continue
+            }
+            if {[regexp {^sub!?$} $one] || [regexp {^sub!?$} $two]} {
+                set total [expr {$total + $value*[dict get $scale $unit]}]
+                incr found
+            }
+        }
+        if {$found == 0} {
+            error "Magic reported no capacitance to substrate"
+        }
+        return $total
+    } finally {
+        file delete -force $dir
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Inductance
+# ----------------------------------------------------------------------------
+
+# Modified Wheeler expression for an octagon, K1 = 2.25 and K2 = 3.55:
+# L = K1 mu0 n^2 davg / (1 + K2 rho). At w = 8 um, s = 2.1 um, d = 150 um
+# and two turns, dout = 150 + 32 + 4.2 = 186.2 um, davg = 168.1 um,
+# rho = 36.2/336.2 = 0.10767 and L = 1.3754 nH.
+test inductor-wheeler-1 {two-turn inductance against modified Wheeler} -body {
+    namespace eval ::inductor_test {
+        lassign [impedance p "X1 p 0 0 inductor2 [instance $two_turn 0]"] zr zi
+        set wheeler [expr {2.25*4e-7*3.14159265358979*4*168.1e-6/(1 + 3.55*36.2/336.2)}]
+        list [format %.4g $wheeler] [near inductance [expr {$zi/(2*3.14159265358979*2.44e9)}] $wheeler 0.10]
+    }
+} -result {1.375e-09 ok}
+
+# One turn at d = 60 um: dout = 76 um, davg = 68 um, rho = 16/136 and
+# L = 2.25 mu0 68 um / 1.4176 = 0.1356 nH.
+test inductor-wheeler-2 {one-turn inductance against modified Wheeler} -body {
+    namespace eval ::inductor_test {
+        lassign [impedance p "X1 p 0 0 inductor2 [instance $one_turn 0]"] zr zi
+        set wheeler [expr {2.25*4e-7*3.14159265358979*68e-6/(1 + 3.55*16.0/136.0)}]
+        list [format %.4g $wheeler] [near inductance [expr {$zi/(2*3.14159265358979*2.44e9)}] $wheeler 0.10]
+    }
+} -result {1.356e-10 ok}
+
+# ----------------------------------------------------------------------------
+# Resistance
+# ----------------------------------------------------------------------------
+
+# Drawn length of the two-turn spiral at w = 8 um, s = 2.1 um, d = 150 um.
+# The turn centre lines are octagons 158 um and 178.2 um across flats, of
+# perimeter 8 tan(22.5 deg) = 3.3137 times that, 1114.07 um in all. Each
+# TopMetal1 lead runs 31 + 10.1 + 4 = 45.1 um to the inner centre line.
+# Four TopVia2 arrays of 4 x 4 vias at 1.1 ohm each lie in the path.
+proc ::inductor_test::hand_two_turn {} {
+    set pi      3.14159265358979
+    set mu0     [expr {4e-7*$pi}]
+    set ring    [expr {8*tan($pi/8)*(158.0 + 178.2)}]
+    set ring_dc [expr {0.011*$ring/8.0}]
+    set lead_dc [expr {0.018*2*45.1/8.0}]
+    set vias    [expr {4*1.1/16}]
+    # skin depth from the resistivity, sheet resistance times thickness
+    set depth2  [expr {sqrt(0.011*3e-6/($pi*2.44e9*$mu0))}]
+    set depth1  [expr {sqrt(0.018*2e-6/($pi*2.44e9*$mu0))}]
+    set skin2   [expr {3e-6/($depth2*(1 - exp(-3e-6/$depth2)))}]
+    set skin1   [expr {2e-6/($depth1*(1 - exp(-2e-6/$depth1)))}]
+    set dc      [expr {$ring_dc + $lead_dc + $vias}]
+    set ac      [expr {$ring_dc*$skin2 + $lead_dc*$skin1 + $vias}]
+    return [list $ring $dc $ac]
+}
+
+test inductor-resistance-1 {series resistance against the drawn length by hand} -body {
+    namespace eval ::inductor_test {
+        lassign [hand_two_turn] ring dc ac
+        lassign [impedance p "X1 p 0 0 inductor2 [instance $two_turn 0]"] zr zi
+        list [format %.1f $ring] [format %.3f $dc] [format %.3f $ac] [near resistance $zr $ac 0.02]
+    }
+} -result {1114.1 2.010 3.696 ok}
+
+# At 85 C the DC part rises by 3800 ppm/K over 58 K and the skin excess by
+# half that, since it goes with the square root of the resistivity:
+# 2.0098 x 1.2204 + 1.6855 x 1.1102 = 4.324 ohm.
+test inductor-resistance-85 {series resistance at 85 C by hand} -body {
+    namespace eval ::inductor_test {
+        lassign [hand_two_turn] ring dc ac
+        set hot [expr {$dc*(1 + 3.8e-3*58) + ($ac - $dc)*(1 + 1.9e-3*58)}]
+        lassign [impedance p "X1 p 0 0 inductor2 [instance $two_turn 0]" 85] zr zi
+        list [format %.3f $hot] [near resistance $zr $hot 0.01]
+    }
+} -result {4.324 ok}
+
+test inductor-resistance-cold {series resistance at -40 C falls below 27 C} -body {
+    namespace eval ::inductor_test {
+        lassign [hand_two_turn] ring dc ac
+        set cold [expr {$dc*(1 - 3.8e-3*67) + ($ac - $dc)*(1 - 1.9e-3*67)}]
+        lassign [impedance p "X1 p 0 0 inductor2 [instance $two_turn 0]" -40] zr zi
+        list [format %.3f $cold] [near resistance $zr $cold 0.01]
+    }
+} -result {2.969 ok}
+
+# ----------------------------------------------------------------------------
+# Extracted form
+# ----------------------------------------------------------------------------
+
+# The extracted netlist carries the spiral with shunt=0, a wiring capacitor
+# of half the oxide capacitance at each terminal and spiral_substrate behind
+# it. Its Q must equal that of the model with shunt=1, driven at either end.
+proc ::inductor_test::extracted_q {geometry port ground {substrate 1}} {
+    set model "X1 [expr {$port eq "p" ? "p $ground" : "$ground m"}] 0 inductor2"
+    set body "I1 0 $port dc 0 ac 1\n$model [instance $geometry 1]\n.control\nset numdgt=12\n"
+    append body "ac lin 1 2.44g 2.44g\nlet half = @c.x1.coxide_p\[capacitance\]\nprint half\n"
+    append body "let zr = real(v($port))\nlet zi = imag(v($port))\nprint zr\nprint zi\n.endc\n"
+    set values [figures $body]
+    set half [figure $values half]
+    set q_model [expr {[figure $values zi]/[figure $values zr]}]
+
+    lassign $geometry w s d n
+    set pins [expr {$port eq "p" ? [list p $ground] : [list $ground m]}]
+    set elements "$model [instance $geometry 0]\n"
+    foreach pin $pins end {p m} {
+        if {$substrate} {
+            append elements [format "Cwire_%s %s n%s %.12g\n" $end $pin $end $half]
+            append elements "Xsub_$end n$end 0 spiral_substrate w=$w s=$s d=$d nr_r=$n\n"
+        } else {
+            append elements [format "Cwire_%s %s 0 %.12g\n" $end $pin $half]
+        }
+    }
+    lassign [impedance $port $elements] zr zi
+    return [list $q_model [expr {$zi/$zr}]]
+}
+
+test inductor-extracted-1 {extracted form keeps Q, driven at p} -body {
+    namespace eval ::inductor_test {
+        lassign [extracted_q $two_turn p 0] q_model q_extracted
+        list [format %.3f $q_model] [near Q $q_extracted $q_model 1e-6]
+    }
+} -result {5.585 ok}
+
+test inductor-extracted-2 {extracted form keeps Q, driven at m} -body {
+    namespace eval ::inductor_test {
+        lassign [extracted_q $two_turn m 0] q_model q_extracted
+        list [format %.3f $q_model] [near Q $q_extracted $q_model 1e-6]
+    }
+} -result {5.585 ok}
+
+# Without the substrate resistance the wiring capacitors lose nothing, and Q
+# rises by about 0.8 percent, far outside the tolerance above.
+test inductor-extracted-3 {wiring capacitors straight to ground change Q} -body {
+    namespace eval ::inductor_test {
+        lassign [extracted_q $two_turn p 0 0] q_model q_extracted
+        expr {abs($q_extracted/$q_model - 1) > 1e-3}
+    }
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Tcl form
+# ----------------------------------------------------------------------------
+
+proc ::inductor_test::model_values {geometry temperature} {
+    set body "I1 0 p dc 0 ac 1\nX1 p 0 0 inductor2 [instance $geometry 1]\n"
+    append body "X2 q 0 0 inductor2 [instance $geometry 0]\nI2 0 q dc 0 ac 1\n"
+    append body ".control\nset numdgt=12\nac lin 1 2.44g 2.44g\n"
+    append body "let inductance = @l.x1.lseries\[inductance\]\n"
+    append body "let half = @c.x1.coxide_p\[capacitance\]\n"
+    append body "let substrate = @r.x1.rsubstrate_m\[resistance\]\n"
+    append body "let resistance = real(v(q))\n"
+    append body "print inductance\nprint half\nprint substrate\nprint resistance\n.endc\n"
+    return [figures $body $temperature]
+}
+
+set ::inductor_test::case 0
+foreach geometry [list $::inductor_test::one_turn $::inductor_test::two_turn $::inductor_test::three_turn] {
+    foreach temperature {27 85} {
+        test inductor-tcl-[incr ::inductor_test::case] \
+            "spiral.tcl equals the ngspice model at $geometry, $temperature C" -body {
+            namespace eval ::inductor_test [list apply {{geometry temperature} {
+                set model [model_values $geometry $temperature]
+                set tcl [spiral::figures {*}$geometry $temperature]
+                list \
+                    [near inductance [figure $model inductance] [dict get $tcl inductance] 1e-6] \
+                    [near oxide [expr {2*[figure $model half]}] [dict get $tcl oxide] 1e-6] \
+                    [near substrate [figure $model substrate] [dict get $tcl substrate_end] 1e-6] \
+                    [near resistance [figure $model resistance] [dict get $tcl resistance] 1e-6]
+            } ::inductor_test} $geometry $temperature]
+        } -result {ok ok ok ok}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Layout and Magic
+# ----------------------------------------------------------------------------
+
+# The model's metal area against the metal the kit PCell draws.
+foreach {name geometry} [list 1 $::inductor_test::one_turn 2 $::inductor_test::two_turn] {
+    test inductor-layout-$name "model metal area against the PCell at $geometry" -body {
+        namespace eval ::inductor_test [list apply {{geometry} {
+            set drawn [cell $geometry]
+            set model [spiral::geometry {*}$geometry]
+            set area_drawn [expr {[dict get $drawn tm2_area] + [dict get $drawn tm1_area]}]
+            set area_model [expr {([dict get $model area_tm2] + [dict get $model area_tm1])*1e12}]
+            near "metal area" $area_model $area_drawn 0.05
+        } ::inductor_test} $geometry]
+    } -result ok
+}
+
+# Magic reads the PCell's fill blockage layers as obstruction paint on the
+# planes below TopMetal2 and takes them as shields, so on the cell as drawn
+# it reports about a third of the area and perimeter capacitance.
+test inductor-magic-drawn {oxide capacitance against Magic on the PCell as drawn} \
+    -constraints knownMiss -body {
+    namespace eval ::inductor_test {
+        set magic [magic_capacitance [dict get [cell $two_turn] drawn]]
+        near "oxide capacitance" [spiral::oxide {*}$two_turn] $magic 0.25
+    }
+} -result ok
+
+# The same cell with the fill blockage layers removed. An area-only model
+# would hold about 35 percent of Magic's figure here.
+test inductor-magic-open {oxide capacitance against Magic without fill blockage} -body {
+    namespace eval ::inductor_test {
+        set magic [magic_capacitance [dict get [cell $two_turn] open]]
+        set area_only [expr {3.233e-6*[dict get [spiral::geometry {*}$two_turn] area_tm2]}]
+        list [expr {$area_only/$magic < 0.5}] \
+             [near "oxide capacitance" [spiral::oxide {*}$two_turn] $magic 0.25]
+    }
+} -result {1 ok}
+
+# ----------------------------------------------------------------------------
+# Legal range
+# ----------------------------------------------------------------------------
+
+# Each case changes the two-turn spiral. Values just past a limit must stop
+# ngspice before any analysis, and values at the limit must run.
+proc ::inductor_test::ranged {params} {
+    set body "I1 0 p dc 0 ac 1\nX1 p 0 0 inductor2 $params\n"
+    append body ".control\nac lin 1 2.44g 2.44g\nlet zr = real(v(p))\nprint zr\n.endc\n"
+    lassign [spice $body] status output
+    return [list [expr {$status != 0}] [regexp -line {^zr = } $output]]
+}
+
+set ::inductor_test::least [spiral::dmin 8e-6 2.1e-6 2]
+foreach {name params} [list \
+    no-w        {s=2.1u d=150u nr_r=2} \
+    no-s        {w=8u d=150u nr_r=2} \
+    no-d        {w=8u s=2.1u nr_r=2} \
+    no-turns    {w=8u s=2.1u d=150u} \
+    narrow      {w=1.98u s=2.1u d=150u nr_r=2} \
+    wide        {w=30.1u s=2.1u d=300u nr_r=2} \
+    tight       {w=8u s=2.08u d=150u nr_r=2} \
+    loose       {w=8u s=30.1u d=300u nr_r=2} \
+    small       [format {w=8u s=2.1u d=%.6g nr_r=2} [expr {0.998*$::inductor_test::least}]] \
+    large       {w=8u s=2.1u d=501u nr_r=2} \
+    zero-turns  {w=8u s=2.1u d=150u nr_r=0} \
+    many-turns  {w=8u s=2.1u d=150u nr_r=11} \
+    half-turn   {w=8u s=2.1u d=150u nr_r=1.5} \
+    unitless    {w=8 s=2.1u d=150u nr_r=2} \
+    garbled     {w=abc s=2.1u d=150u nr_r=2} \
+    shunt-two   {w=8u s=2.1u d=150u nr_r=2 shunt=2} \
+    shunt-half  {w=8u s=2.1u d=150u nr_r=2 shunt=0.5}] {
+    test inductor-range-fail-$name "inductor2 stops on $params" -body {
+        ::inductor_test::ranged $params
+    } -result {1 0}
+}
+
+foreach {name params} [list \
+    narrowest   {w=2u s=2.1u d=150u nr_r=2} \
+    widest      {w=30u s=2.1u d=300u nr_r=2} \
+    tightest    {w=8u s=2.1u d=150u nr_r=2} \
+    loosest     {w=8u s=30u d=300u nr_r=2} \
+    smallest    [format {w=8u s=2.1u d=%.6g nr_r=2} [expr {1.0005*$::inductor_test::least}]] \
+    largest     {w=8u s=2.1u d=500u nr_r=2} \
+    one-turn    {w=8u s=2.1u d=150u nr_r=1} \
+    ten-turns   {w=8u s=2.1u d=150u nr_r=10} \
+    no-shunt    {w=8u s=2.1u d=150u nr_r=2 shunt=0}] {
+    test inductor-range-pass-$name "inductor2 runs with $params" -body {
+        ::inductor_test::ranged $params
+    } -result {0 1}
+}
+
+test inductor-range-substrate {spiral_substrate stops on a missing d} -body {
+    lassign [::inductor_test::spice "V1 p 0 dc 1\nX1 p 0 spiral_substrate w=8u s=2.1u nr_r=2\n.control\nop\nprint i(v1)\n.endc\n"] status output
+    list [expr {$status != 0}] [regexp -line {^i\(v1\) = } $output]
+} -result {1 0}
+
+test inductor-range-substrate-pass {spiral_substrate runs on the two-turn spiral} -body {
+    lassign [::inductor_test::spice "V1 p 0 dc 1\nX1 p 0 spiral_substrate w=8u s=2.1u d=150u nr_r=2\n.control\nop\nprint i(v1)\n.endc\n"] status output
+    list [expr {$status != 0}] [regexp -line {^i\(v1\) = } $output]
+} -result {0 1}
+
+foreach {name geometry} {
+    garbled   {8e-6 abc 150e-6 2}
+    empty     {{} 2.1e-6 150e-6 2}
+    narrow    {1.98e-6 2.1e-6 150e-6 2}
+    small     {8e-6 2.1e-6 70e-6 2}
+    half-turn {8e-6 2.1e-6 150e-6 1.5}
+} {
+    test inductor-tcl-range-$name "spiral.tcl stops on $geometry" -body {
+        spiral::figures {*}$geometry
+    } -returnCodes error -match glob -result {spiral: *}
+}
+
+# ----------------------------------------------------------------------------
+# Clean-up
+# ----------------------------------------------------------------------------
+
+dict for {geometry entry} $::inductor_test::cells {
+    file delete -force [dict get $entry folder]
+}
+cleanupTests
