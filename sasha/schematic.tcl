@@ -40,6 +40,7 @@ namespace eval ::sasha::schematic {
         ld_d       length       ld_nr      count
         cd_w       length       cd_l       length
         cout_w     length       cout_l     length
+        rout_w     length       rout_l     length
         rb_w       length       rb_l       length
         rcomp_w    length       rcomp_l    length
         cref_w     length       cref_l     length
@@ -245,6 +246,7 @@ proc ::sasha::schematic::schematic_text {sizes source} {
     Spiral   Ld    -120 -600 $sizes ld    {VCC tank GND}
     Mim      Cd      80 -600 $sizes cd    {tank GND}
     Mim      Cout   280 -600 $sizes cout  {tank RFOUT}
+    Resistor Rout   400 -600 $sizes rout  {RFOUT GND}
     Title "Cascode base" 480 -760
     Resistor Rcas   560 -600 $sizes rcas  {VCC cbase}
     Mim      Ccas   760 -600 $sizes ccas  {cbase cdamp}

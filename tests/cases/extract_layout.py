@@ -3,10 +3,10 @@
 # ============================================================================
 #
 # klayout -zz -r tests/cases/extract_layout.py -rd out=case.gds \
-#         [-rd top=extract_case] [-rd spiral="w=8u s=2.1u d=60u nr_r=1"]
+#         [-rd top=extract_case] [-rd spiral="w=8u s=2.1u d=60u nr_r=1"] [-rd omit="QE R2"]
 #
 # spiral="" leaves the spiral out. The top cell has the ports
-# A B C QC QB QE GND R1 R2, each labelled on its metal.
+# A B C QC QB QE GND R1 R2, each labelled on its metal unless omit names it.
 
 import sys
 import pya
@@ -21,9 +21,7 @@ if not out_path:
     sys.exit(2)
 top_name    = globals().get("top") or "extract_case"
 spiral_text = globals().get("spiral", "w=8u s=2.1u d=60u nr_r=1")
-
-def metres(text):
-    return float(text.replace("u", "e-6"))
+omitted     = (globals().get("omit") or "").split()
 
 spiral = dict(word.split("=", 1) for word in spiral_text.split())
 
@@ -58,6 +56,8 @@ def rect(layer, x0, y0, x1, y1):
     top.shapes(layout.layer(layer, 0)).insert(pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
 
 def label(layer, text, x, y):
+    if text in omitted:
+        return
     top.shapes(layout.layer(layer, 25)).insert(pya.DText(text, x, y).to_itype(layout.dbu))
 
 TOPMETAL1, TOPMETAL2, TOPVIA2, METAL1, METAL2, METAL5 = 126, 134, 133, 8, 10, 67
@@ -70,21 +70,25 @@ cmim = kit_cell("cmim", "capacitor", {"w": "10u", "l": "10u"})
 if spiral:
     turns = int(spiral["nr_r"])
     spiral["nr_r"] = turns
-    width = metres(spiral["w"]) * 1e6
-    space = metres(spiral["s"]) * 1e6
-    place(kit_cell("inductor2", "spiral", spiral), 0, 0)
+    cell = kit_cell("inductor2", "spiral", spiral)
+    place(cell, 0, 0)
     # One turn leaves on TopMetal2; more turns leave through the TopMetal1 underpass.
     lead = TOPMETAL2 if turns == 1 else TOPMETAL1
-    left, right = -space / 2 - width, space / 2
-    rect(lead, left, -30, left + width, -1)
-    rect(lead, right, -30, right + width, -1)
-    label(lead, "A", left + width / 2, -15)
-    label(lead, "B", right + width / 2, -15)
+    pins = sorted((box.left * layout.dbu, box.right * layout.dbu)
+                  for box in (shape.bbox() for shape in cell.shapes(layout.layer(lead, 2)).each()))
+    if len(pins) != 2:
+        sys.stderr.write("extract_layout.py: the spiral has %d pins on layer %d\n" % (len(pins), lead))
+        sys.exit(1)
+    (left, left_end), (right, right_end) = pins
+    rect(lead, left, -30, left_end, -1)
+    rect(lead, right, -30, right_end, -1)
+    label(lead, "A", (left + left_end) / 2, -15)
+    label(lead, "B", (right + right_end) / 2, -15)
     cmim_x = left - 30
-    rect(TOPMETAL1, cmim_x + 5, -32, left + width, -24)
+    rect(TOPMETAL1, cmim_x + 5, -32, left_end, -24)
     if lead == TOPMETAL2:
         x = left + 0.5
-        while x + 0.9 <= left + width - 0.5:
+        while x + 0.9 <= left_end - 0.5:
             rect(TOPVIA2, x, -29, x + 0.9, -28.1)
             rect(TOPVIA2, x, -26.9, x + 0.9, -26)
             x += 1.96

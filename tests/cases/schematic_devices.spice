@@ -19,6 +19,7 @@ Xq2_5 tank cbase mid GND npn13G2 Nx=4
 XLd VCC tank GND inductor2 w=9e-6 s=2.3e-6 d=140e-6 nr_r=3 m=1
 XCd tank GND cap_cmim w=21e-6 l=19e-6 m=1
 XCout tank RFOUT cap_cmim w=17e-6 l=15e-6 m=1
+XRout RFOUT GND GND rppd w=0.55e-6 l=4.5e-6 m=1 b=0
 XRB refc base GND rppd w=0.6e-6 l=11e-6 m=1 b=0
 XRcomp refc refb GND rppd w=0.7e-6 l=66e-6 m=1 b=0
 Xqr_1 refc refb GND GND npn13G2 Nx=2

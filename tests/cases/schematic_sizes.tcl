@@ -30,6 +30,8 @@ set lna(cd_w)         21e-6
 set lna(cd_l)         19e-6
 set lna(cout_w)       17e-6
 set lna(cout_l)       15e-6
+set lna(rout_w)       0.55e-6
+set lna(rout_l)       4.5e-6
 
 set lna(rb_w)         0.6e-6
 set lna(rb_l)         11e-6

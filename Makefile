@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile    builds and signs off the SASHA front end
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+BUILD      := build/lna
+SIZES      := design/lna/sizes.tcl
+
+export PDK_ROOT PYTHON_EXE
+export OMP_NUM_THREADS := 1
+
+.PHONY: all views schematic netlist layout extract guard_ring signoff test clean
+
+# ----------------------------------------------------------------------------
+# Everything
+# ----------------------------------------------------------------------------
+
+all: views signoff
+
+views: netlist layout extract guard_ring
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+# The schematic, symbol and board parameters are committed, so this target
+# rewrites them from the sizes file, and signoff's rebuilt check compares.
+schematic: $(BUILD)/schematic.stamp
+
+$(BUILD)/schematic.stamp: $(SIZES) sasha/schematic.tcl
+	mkdir -p $(BUILD)/design
+	tclsh sasha/schematic.tcl $(SIZES) $(BUILD)/design
+	touch $@
+
+netlist: $(BUILD)/lna.spice
+
+$(BUILD)/lna.spice: design/lna/lna.sch design/lna/lna.sym
+	mkdir -p $(BUILD)
+	sh sasha/bin/netlist_schematic design/lna/lna.sch $@
+
+# ----------------------------------------------------------------------------
+# Layout and extraction
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/lna.gds
+
+$(BUILD)/lna.gds: $(SIZES) layout/lna.tcl layout/pcell.py
+	sh layout/build.sh
+
+extract: $(BUILD)/lna_extracted.spice
+
+$(BUILD)/lna_extracted.spice: $(BUILD)/lna.gds $(BUILD)/lna.spice layout/extract.sh \
+                              layout/extract.tcl layout/extract_netlist.tcl models/spiral.tcl
+	sh layout/extract.sh
+
+guard_ring: $(BUILD)/lna.gds
+	$(PYTHON_EXE) rules/guard_ring.py $(BUILD)/lna.gds --top lna
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+signoff: views schematic
+	signoff run signoff/lna.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+#!/bin/sh
+# ============================================================================
+# extract.sh    the project's RC extraction of a layout
+# ============================================================================
+#
+# sh layout/extract.sh                                  the LNA
+# sh layout/extract.sh GDS TOP OUT "PORTS" [GROUND [SCHEMATIC]]
+#
+# The LNA reads build/lna/lna.gds and build/lna/lna.spice, whose names go
+# to the nets that the layout leaves unlabelled, and writes
+# build/lna/lna_extracted.spice.
+# Magic's files go to the folder extract_TOP beside OUT, emptied by each run.
+
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+gds=${1:-build/lna/lna.gds}
+top=${2:-lna}
+out=${3:-build/lna/lna_extracted.spice}
+ports=${4:-RFIN RFOUT VCC GNDE GND IREF}
+ground=${5:-GND}
+if [ $# -eq 0 ]; then
+    schematic=build/lna/lna.spice
+else
+    schematic=${6:-}
+fi
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+magicrc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+fail() {
+    echo "extract.sh: $*" >&2
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+for tool in magic tclsh timeout; do
+    command -v $tool >/dev/null 2>&1 || fail "$tool is not installed"
+done
+[ -r "$magicrc" ] || fail "cannot read $magicrc"
+[ -r "$gds" ] || fail "cannot read $gds"
+
+folder=$(dirname "$out")/extract_$top
+rm -f "$out"
+rm -rf "$folder"
+mkdir -p "$folder" || fail "cannot make $folder"
+folder=$(cd "$folder" && pwd)
+
+# ----------------------------------------------------------------------------
+# Magic
+# ----------------------------------------------------------------------------
+
+EXTRACT_GDS=$gds EXTRACT_TOP=$top EXTRACT_FOLDER=$folder \
+    timeout 600 magic -dnull -noconsole -rcfile "$magicrc" "$root/layout/extract.tcl" \
+    </dev/null >"$folder/magic.log" 2>&1
+status=$?
+if [ $status -ne 0 ]; then
+    grep '^Error' "$folder/magic.log" >&2
+    [ $status -eq 124 ] && fail "Magic ran out of its 600 s; see $folder/magic.log"
+    fail "Magic failed; see $folder/magic.log"
+fi
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+tclsh "$root/layout/extract_netlist.tcl" "$folder" "$top" "$out" "$ports" "$ground" "$gds" ${schematic:+"$schematic"} || exit 1
