@@ -45,7 +45,7 @@ $(BUILD)/lna.spice: design/lna/lna.sch design/lna/lna.sym
 
 layout: $(BUILD)/lna.gds
 
-$(BUILD)/lna.gds: $(SIZES) layout/lna.tcl layout/pcell.py
+$(BUILD)/lna.gds: $(SIZES) layout/build.sh layout/lna.tcl layout/pcell.py layout/extents.py
 	sh layout/build.sh
 
 extract: $(BUILD)/lna_extracted.spice

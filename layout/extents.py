@@ -5,10 +5,8 @@
 # klayout -zz -r layout/extents.py -rd out=build/lna/cells/extents.tcl \
 #         -rd cells="build/lna/cells/a.gds build/lna/cells/b.gds"
 #
-# Each GDS file holds one flat cell. Its outline and the boxes of the layers
-# that carry terminals are written as Tcl arrays, in um:
-#   set extent(CELL)        {x1 y1 x2 y2}
-#   set shapes(CELL,LAYER)  {{x1 y1 x2 y2} ...}   merged, sorted by y then x
+# Each file holds one flat cell, as layout/pcell.py writes it. The Tcl holds
+# extent(CELL) and shapes(CELL,LAYER) as boxes {x1 y1 x2 y2} in um.
 
 import sys
 import pya
