@@ -15,6 +15,12 @@ cd "$(dirname "$0")/.."
 KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"
 export PDK_ROOT KLAYOUT_PATH
 
+# The kit's PCell library writes preprocessed modules to the temporary
+# folder under fixed names, so each build takes a folder of its own.
+TMPDIR=$(mktemp -d)
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
+
 rm -rf build/lna/cells
 mkdir -p build/lna
 rm -f build/lna/lna.gds build/lna/lna.lef

@@ -329,7 +329,7 @@ proc ::sasha::schematic::symbol_text {source} {
 }
 
 proc ::sasha::schematic::board_text {sizes source} {
-    set text "* board.lib    off-chip parts and instance counts of the LNA\n"
+    set text "* board.spice    off-chip parts and instance counts of the LNA\n"
     append text [Header $source] \n\n
     foreach key {lb lb_q lb_srf q1_count q2_count qr_count} {
         append text [format ".param %-10s = %s\n" $key [dict get $sizes $key]]
@@ -356,7 +356,7 @@ proc ::sasha::schematic::write {sizes_path folder} {
     foreach {name text} [list \
             $cell.sch [schematic_text $sizes $sizes_path] \
             $cell.sym [symbol_text $sizes_path] \
-            board.lib [board_text $sizes $sizes_path]] {
+            board.spice [board_text $sizes $sizes_path]] {
         Save [file join $folder $name] $text
         lappend written [file join $folder $name]
     }

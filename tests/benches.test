@@ -452,7 +452,7 @@ test benches-6.1 {nf_db is referred to a 290 K source} -body {
 # ----------------------------------------------------------------------------
 
 set ideal  {tests/cases/bench_ideal_package.lib}
-set stated {models/package.lib design/lna/board.lib}
+set stated {models/package.lib design/lna/board.spice}
 
 test benches-7.1 {dc bench on the resistive stand-in gives the hand values} -body {
     set folder [bench_run dc_resistive benches/dc.sp tests/cases/bench_resistive.spice $ideal 27]

@@ -14,7 +14,7 @@ set lna(q1_count)     8          ;# npn13G2 instances in parallel
 set lna(q1_nx)        2          ;# emitters per instance
 set lna(qr_count)     2          ;# reference instances
 set lna(qr_nx)        1
-set lna(q2_count)     4          ;# cascode instances
+set lna(q2_count)     2          ;# cascode instances
 set lna(q2_nx)        2
 set lna(ic_q1)        1.4e-3     ;# design collector current of Q1
 
@@ -24,27 +24,27 @@ set lna(ic_q1)        1.4e-3     ;# design collector current of Q1
 
 set lna(cin_w)        25.82e-6   ;# Cin, cap_cmim
 set lna(cin_l)        25.82e-6
-set lna(cex_w)        8.38e-6    ;# Cex, base to emitter of Q1
-set lna(cex_l)        8.38e-6
+set lna(cex_w)        9.5e-6     ;# Cex, base to emitter of Q1
+set lna(cex_l)        9.5e-6
 set lna(le_w)         12e-6      ;# Le, inductor2 to GNDE
 set lna(le_s)         2.1e-6
-set lna(le_d)         120.9e-6
+set lna(le_d)         170e-6
 set lna(le_nr)        2
 
 # ----------------------------------------------------------------------------
 # Output network
 # ----------------------------------------------------------------------------
 
-set lna(ld_w)         15e-6      ;# Ld, inductor2 from VCC to the tank
+set lna(ld_w)         12e-6      ;# Ld, inductor2 from VCC to the tank
 set lna(ld_s)         2.1e-6
-set lna(ld_d)         240e-6
+set lna(ld_d)         220e-6
 set lna(ld_nr)        4
-set lna(cd_w)         7.46e-6    ;# Cd, tank to GND
-set lna(cd_l)         7.46e-6
-set lna(cout_w)       19.39e-6   ;# Cout, tank to RFOUT
-set lna(cout_l)       19.39e-6
+set lna(cd_w)         3e-6       ;# Cd, tank to GND
+set lna(cd_l)         3e-6
+set lna(cout_w)       17e-6      ;# Cout, tank to RFOUT
+set lna(cout_l)       17e-6
 set lna(rout_w)       0.5e-6     ;# Rout, RFOUT to GND, rppd
-set lna(rout_l)       3.85e-6
+set lna(rout_l)       1.65e-6
 
 # ----------------------------------------------------------------------------
 # Bias
@@ -83,7 +83,6 @@ set lna(rdec_l)       2e-6
 # Off-chip input network
 # ----------------------------------------------------------------------------
 
-set lna(lb)           9.32e-9    ;# base inductor on the board
+set lna(lb)           8.55e-9    ;# base inductor on the board
 set lna(lb_q)         40         ;# its quality factor at 2.44 GHz
 set lna(lb_srf)       6e9        ;# its self-resonant frequency
-
