@@ -173,7 +173,10 @@ inside the CI budget. The extracted netlist has not been timed.
 ==========================
 
 A second review of the plan was received as an issue. The table below gives
-each case with its first-pass status.
+each case with its status after the first cut of the LNA. Case 1 and case 3
+held for the plan. Case 2 pointed at a real inconsistency, though its
+expected effect on S21 did not appear in this design. Case 4 concerns the
+mixer, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -188,9 +191,11 @@ each case with its first-pass status.
        and the reference as two, the current ratio has a sigma of 7.9
        percent, and a sample at -2.6 sigma loses about 1 dB of S21 at
        slow_hot.
-     - open
-     - Rows in ``signoff/lna.toml`` that hold S21, NF and S11 of every
-       mismatch sample to the locked limits are planned.
+     - fixed
+     - The project rows s21_mismatch, nf_mismatch, s11_mismatch and
+       supply_current_mismatch_corners in ``signoff/lna.toml`` hold every
+       one of 20 mismatch samples at each of the five corners to the locked
+       limits. ``doc/lna_sizing.rst`` gives the worst samples.
    * - 2
      - The extracted netlist wrote the spiral's oxide capacitance as plain
        terminal capacitors with shunt=0 and lost the substrate resistance in
@@ -198,10 +203,17 @@ each case with its first-pass status.
        resistance loads the tank with about 1.6 kohm, taking 500 ohm to
        380 ohm, below the 420 ohm that S21 needs.
      - fixed
-     - ``layout/extract.tcl`` returns each wiring capacitor to GND through the
-       substrate resistance of subcircuit spiral_substrate in
-       ``models/inductors.lib``. ``tests/inductor.test`` holds the spiral's Q
-       at 2.44 GHz equal in the model and the extracted form.
+     - ``layout/extract_netlist.tcl`` returns each spiral wiring capacitor to
+       GND through the substrate resistance of one spiral end, computed by
+       ``models/spiral.tcl`` with the formula of ``models/inductors.lib``.
+       ``tests/inductor.test`` holds the spiral's Q at 2.44 GHz equal in the
+       model and the extracted form, and ``tests/extract.test`` holds the
+       written resistance to the model's spiral_substrate. The substrate
+       resistance of these spirals is 2.1 to 3.4 kohm per end, three to five
+       times the reactance of their oxide capacitance, so the substrate
+       branch adds little loss. In a scratch run at typical the plain
+       capacitors loaded the tank with their whole capacitance and detuned
+       it, so S21 fell instead of rising.
    * - 3
      - The series resistance of the spiral had no temperature dependence,
        though the binding corner is slow_hot. The metal rises by about 0.39

@@ -6,11 +6,12 @@ LNA sizing, first cut
 =======
 
 This note gives the hand calculation behind ``design/lna/sizes.tcl`` and the
-figures that the sign-off benches returned for it. The topology is the one of
-the plan, section 3. Device data come from ngspice operating points on the
-kit's npn13G2 model. The spirals follow the project's stated model in
-``models/inductors.lib``. SASHA does not size the block yet, so every value
-below was set by hand and then adjusted on simulations, as section 6 states.
+figures that sign-off returned for it. The topology is the one of the plan,
+section 3. Device data come from ngspice operating points on the kit's
+npn13G2 model. The spirals follow the project's stated model in
+``models/inductors.lib``. SASHA does not size the block yet. Every value was
+first set by hand and then adjusted on simulations of the schematic and of
+the extracted layout, as section 7 states.
 
 2 Bias and current budget
 =========================
@@ -37,15 +38,16 @@ RB of 5.1 kohm isolates the base. Rcomp of N times RB, 40 kohm, sits between
 the collector and the base of the reference, so that the base currents of the
 reference and of Q1 drop equal voltages (plan, section 3.2). Cref of 0.6 pF
 holds the collector of the reference at AC ground, so that RB loads the base
-only with its own noise current.
+only with its own noise current. The resistances are the kit's rppd figures
+of 260 ohm per square and 70 ohm um at the heads.
 
 3 Input device at the bias point
 ================================
 
 The table gives the small-signal data of Q1 at 1.406 mA and a VCE of
-0.38 V, typical corner. gm and the capacitances come from an ngspice
-operating point of one instance times eight. rb and re are the model card's
-rbx + rbi and re for two emitters, divided by eight.
+0.38 V, typical corner, from an ngspice operating point of one instance of
+two emitters, times eight. rb and re are the model card's rbx + rbi and re
+scaled to two emitters and divided by eight.
 
 ==================  ===========  ======================================
 Quantity            Value        Source
@@ -53,9 +55,9 @@ Quantity            Value        Source
 gm                  51.3 mS      8 x 6.42 mS
 Cpi                 70.2 fF      8 x (cbe + cbep)
 Cmu                 7.2 fF       8 x cbc
-Cex                 106.7 fF     cap_cmim of 8.38 um square
-Ct                  184.1 fF     Cpi + Cmu + Cex
-wT                  2.79e11 1/s  gm / Ct, fT of the stage 44.4 GHz
+Cex                 136.9 fF     cap_cmim of 9.5 um square
+Ct                  214.3 fF     Cpi + Cmu + Cex
+wT                  2.40e11 1/s  gm / Ct, an fT of 38.1 GHz
 rb                  7.0 ohm      (6.93 + 22.0) x 2^0.95 / 8
 re                  1.8 ohm      7.13 x 2 / 8
 ==================  ===========  ======================================
@@ -64,35 +66,38 @@ re                  1.8 ohm      7.13 x 2 / 8
 ==================================
 
 The ladder is solved from the base outward, one element at a time, at
-2.44 GHz. The emitter inductance is the spiral Le, 1.02 nH in the stated
-model, plus the four GNDE bond wires in parallel, 0.25 nH, so Le total is
-1.27 nH. The impedance at the base is
+2.44 GHz. The emitter inductance is the spiral Le, 1.50 nH in the stated
+model at an inner diameter of 170 um, plus the four GNDE bond wires in
+parallel, 0.25 nH. The impedance at the base is
 rb + re + wT Le + j (w Le - 1 / (w Ct)).
 
 ==========================  ==================  ============================
 Step                        Element             Impedance (ohm)
 ==========================  ==================  ============================
-base of Q1                  wT Le, Ct, Le       363.5 - j334.8
-after Cin                   1.00 pF in series   363.5 - j399.7
-after the pad               100 fF to ground    124.8 - j291.0
-after the bond wire         1 nH and 1 ohm      125.8 - j275.7
-after the pin               100 fF to ground    61.1 - j202.0
+base of Q1                  wT Le, Ct, Le       428.4 - j277.5
+after Cin                   1.00 pF in series   428.4 - j342.5
+after the pad               100 fF to ground    155.4 - j291.5
+after the bond wire         1 nH and 1 ohm      156.4 - j276.2
+after the pin               100 fF to ground    75.1 - j206.7
 ==========================  ==================  ============================
 
-A series inductance of 13.2 nH would cancel the remaining reactance. The
-board part Lb carries 90 fF of parallel capacitance for its self-resonance
-at 6 GHz, so a part of 9.32 nH already looks like 11.2 nH with 3.6 ohm of
-loss at 2.44 GHz, and the hand ladder ends at 64.6 - j30.9 ohm on the board
-side. The pad and pin capacitances step the real part down from 364 ohm to
-61 ohm, which is why the spiral is near 1 nH and not the 0.2 nH that
+A series inductance of 13.5 nH would cancel the remaining reactance. The
+board part Lb carries 82 fF of parallel capacitance for its self-resonance
+at 6 GHz, so a part of 8.55 nH looks like 10.2 nH with 3.9 ohm of loss at
+2.44 GHz, and the hand ladder ends at 79.0 - j49.6 ohm on the board side.
+The pad and pin capacitances step the real part down by a factor of almost
+six, which is why the spiral is over 1 nH and not the 0.2 nH that
 wT Le = 50 ohm would ask for without them (design review fault 1.9).
 
-The sp bench on the schematic at typical
-(``signoff sim signoff/lna.toml sp --schematic --corner typical``) gave
-45.9 - j0.2 ohm with the same values. The hand
-ladder leaves out the loss and shunt capacitance of Le, the GNDE pad and pin
-and the extrinsic base network of the HBT, and so reads the real part
-1.4 times high. SASHA's ladder solver of the next issue carries these terms.
+The sp bench at typical on the extracted netlist gave 41.7 + j2.1 ohm
+(section 8). An AC run with a current source at RFIN on the schematic put
+the base at 225 - j275 ohm. The reactance agrees with the hand value, but
+the real part is half of wT Le, so the effective transit frequency of the
+stage at 2.44 GHz is near 20 GHz and not the 38 GHz of gm / Ct. That AC run
+was a scratch deck and is not kept. Carried through the same pad, wire and
+pin, the simulated base gives 54.7 - j18.0 ohm on the board side. SASHA's
+device characterisation of the next issue measures the unity current gain
+frequency for this reason (plan, section 4.3).
 
 5 Output network
 ================
@@ -107,41 +112,151 @@ w, s        d           turns  L       Q       Rp 27 / 85 C
 8, 2.1      150         2      1.38    5.6     122 / 106
 8, 2.1      200         3      4.03    7.4     468 / 411
 12, 2.1     200         4      6.51    8.7     879 / 799
+12, 2.1     220         4      7.24    8.4     940 / 860
 15, 2.1     240         4      7.79    8.1     988 / 919
-12, 2.1     240         5      12.05   6.2     1173 / 1109
 ==========  ==========  =====  ======  ======  ===========
 
 The draft geometry of 1.4 nH could not reach the 420 ohm that the plan names
-for S21 at slow_hot. The design takes 15 um, 240 um and four turns, which
-keeps about 920 ohm at 85 C. Larger spirals add little Rp because their own
-shunt capacitance brings the self-resonance down towards the band.
+for S21 at slow_hot. The 15 um, 240 um spiral drew a fill blocking marker
+432 um across, over the 400 um of the kit's rule GFil.i, so the design takes
+12 um, 220 um and four turns, whose marker is 389 um and which keeps 860 ohm
+at 85 C. Larger spirals add little Rp because their own shunt capacitance
+brings the self-resonance down towards the band.
 
 The tank resonates with the shunt capacitance of Ld, the collector
-capacitance of Q2 and Cout in series with the load. 1/(w^2 L) is 0.55 pF at
-7.79 nH. Cout of 0.56 pF couples 50 ohm to the tank, and Cd of 85 fF is left
-as a trim capacitor. Rout of 2 kohm from RFOUT to GND gives the output a DC
-path and keeps mu above 1 at the low end of the band, where S22 would
-otherwise approach 1. It costs about 0.1 dB of S21.
+capacitance of Q2, the wiring of the tank node and Cout in series with the
+load. 1/(w^2 L) is 0.59 pF at 7.24 nH. Cout of 0.44 pF couples 50 ohm to the
+tank. Cd is a 3 um trim capacitor of 14 fF, because the extracted wiring
+already holds the capacitance that a larger Cd would add (section 7). Rout of
+1 kohm from RFOUT to GND gives the output a DC path and loads it at the
+frequencies where S22 would otherwise approach 1. Two cascode instances of
+two emitters carry the 1.4 mA with less collector capacitance on the tank
+than four.
 
-6 Adjustment on simulations
-===========================
-
-The values in sections 3 to 5 are the final ones. They came from a search
-that started at the hand-built point of the plan, section 3.7, with Cex of
-300 fF, a spiral Le of 0.8 nH and Lb of 7.8 nH, and varied Cex, the inner
-diameter of Le, Lb, Cd and Cout. Each step ran the sp bench network on a
-scratch copy of the schematic at the five corners and kept the point with
-the largest S21 at its worst corner while the worst S11 in the band stayed
-below -14 dB. The search script was a scratch tool and is not part of the
-repository. The search lowered Cex to 106 fF, raised Le to 1.0 nH and Lb to
-9.3 nH, and drove Cd towards zero. Cd stays at 85 fF as a trim.
-
-7 Decoupling and damping
+6 Decoupling and damping
 ========================
 
 Cdec of 2.4 pF with Rdec of about 150 ohm decouples VCC. Without Rdec the
 capacitor would resonate with the 2 nH of the VCC and GND bond wires at
-2.3 GHz. A run with Rdec lowered to 30 ohm, near the characteristic
-impedance of that loop, dropped mu to 0.97 at fast_cold, so the larger
-resistor stays. Ccas of 0.6 pF with Rcasd holds the base of Q2, and Rcas
-of about 2.2 kohm feeds it from VCC.
+2.3 GHz. A run on the schematic with Rdec lowered to 30 ohm, near the
+characteristic impedance of that loop, dropped mu to 0.97 at fast_cold, so
+the larger resistor stays. Ccas of 0.6 pF with Rcasd of about 300 ohm holds
+the base of Q2, and Rcas of 2.2 kohm feeds it from VCC.
+
+7 Adjustment on simulations
+===========================
+
+The hand-built point of the plan, section 3.7, with Cex of 300 fF, a spiral
+Le of 0.8 nH and Lb of 7.8 nH, was the start of a search over Cex, the inner
+diameter of Le, Lb, Cd and Cout. Each step ran the sp bench network on a
+scratch copy of the schematic at the five corners and kept the point with
+the largest S21 at its worst corner while the worst S11 in the band stayed
+below -14 dB. The search script was a scratch tool and is not part of the
+repository.
+
+The extracted netlist then moved three things. Its wiring tuned the tank
+down to 2.1 GHz at slow_hot, which cost 1.4 dB of S21 until Cd and Cout were
+reduced. It raised the reverse transmission enough to take mu to 0.97 near
+3.6 GHz at the cold corners. Rout of 1 kohm in place of 2 kohm and two
+cascode instances in place of four, with the later changes to the input,
+brought it back to 1.09. It shifted the input
+match, which a larger Le, a larger Cex and a smaller Lb recentred. The spread
+of Im Zin over the corners is about 31 ohm, from -15.5 ohm at fast_cold to
+16.1 ohm at slow_hot. On the schematic at an earlier point of the search,
+over 40 percent of it came from the HBT corner, and the rest from
+temperature and the MIM corner in about equal parts. Lb was set
+to centre that spread, so that S11 has equal margins at its two ends.
+
+8 Results at five corners
+=========================
+
+The table gives the figures of ``signoff run signoff/lna.toml`` on the
+extracted netlist, from ``.ci/run`` on a clean clone of commit bdbb227. Its
+verdict was SIGNOFF OPEN, with the iip3 row open because its bench is not
+built yet.
+
+=========  ========  =======  ========  =====  ==========  ===========
+Corner     S21 (dB)  NF (dB)  S11 (dB)  mu     Zin (ohm)   Supply (mA)
+=========  ========  =======  ========  =====  ==========  ===========
+typical    18.31     1.43     -17.37    1.102  41.7+j2.1   1.602
+slow_cold  18.64     1.21     -17.43    1.094  45.5+j5.4   1.544
+slow_hot   16.42     1.98     -11.56    1.094  40.5+j16.1  1.587
+fast_cold  19.87     1.00     -12.19    1.111  41.9-j15.5  1.605
+fast_hot   17.80     1.59     -15.55    1.111  38.6-j3.8   1.653
+=========  ========  =======  ========  =====  ==========  ===========
+
+The limits are at least 15 dB of S21, at most 3.5 dB of NF, at most -10 dB of
+S11 over 2.4 to 2.4835 GHz, mu of at least 1 from 0.1 to 10 GHz and at most
+2.0 mA of supply current. S21 at slow_hot binds with 1.4 dB of margin, and
+S11 at slow_hot follows with 1.6 dB.
+
+The dc bench of the same run gave the operating point of Q1 below. ic_q1 is
+the current of the GNDE return, which is the emitter current of Q1 and
+exceeds its collector current by under 0.4 percent.
+
+=============  ===========  ==========  ==========
+Corner         ic_q1 (mA)   vbe_q1 (V)  vce_q1 (V)
+=============  ===========  ==========  ==========
+typical        1.369        0.786       0.361
+slow_cold      1.319        0.856       0.298
+slow_hot       1.361        0.737       0.393
+fast_cold      1.365        0.845       0.316
+fast_hot       1.412        0.720       0.421
+=============  ===========  ==========  ==========
+
+VCE of Q1 lies below the 0.4 V at which the npn13G2 model card's valid range
+starts, at every corner but fast_hot. The figures there rest on the VBIC
+model outside its measured range, as the plan states in section 3.3.
+
+The stretch rows of the same run gave 16.23 dB of S21 and 2.02 dB of NF at
+slow_hot with a supply of 1.14 V, both met. The area is 288830 um2, which
+misses the 150000 um2 stretch goal, since Ld alone spans about 390 um. The
+p1db stretch row is not measured yet.
+
+9 Mismatch
+==========
+
+The project's rows of ``signoff/lna.toml`` hold 20 mismatch samples at each
+of the five corners to the locked limits, in the same run. The worst samples
+are below.
+
+================================  ==========  ==================  ===========
+Row                               Worst       Where               Limit
+================================  ==========  ==================  ===========
+s21_mismatch                      16.12 dB    slow_hot sample 6   at least 15
+nf_mismatch                       2.01 dB     slow_hot sample 11  at most 3.5
+s11_mismatch                      -10.73 dB   slow_hot sample 11  at most -10
+supply_current_mismatch           1.789 mA    typical sample 19   at most 2.0
+supply_current_mismatch_corners   1.866 mA    fast_hot sample 19  at most 2.0
+================================  ==========  ==================  ===========
+
+S11 of the worst sample keeps only 0.7 dB of margin. The dc bench with 20
+samples on the schematic, run as
+``signoff sim signoff/lna.toml dc --schematic --samples 20 --corner CORNER``
+on the same commit, gave the supply current statistics below. Sigma is the
+sample standard deviation.
+
+=============  ==========  ===========  =========  ===================
+Corner         Mean (mA)   Sigma (mA)   Max (mA)   Mean + 2.6 sigma
+=============  ==========  ===========  =========  ===================
+typical        1.633       0.077        1.820      1.832
+slow_cold      1.573       0.074        1.768      1.767
+slow_hot       1.609       0.062        1.762      1.769
+fast_cold      1.643       0.088        1.861      1.872
+fast_hot       1.688       0.084        1.879      1.906
+=============  ==========  ===========  =========  ===================
+
+The sigma of the supply current is 5.6 percent of the collector current at
+typical, below the 7.9 percent of section 2, since the reference current does
+not vary with the area of the HBTs.
+
+10 Limitations
+==============
+
+The extracted netlist carries no inductance of the wiring. GNDE runs about
+160 um of TopMetal2 from Le to its pin, and its inductance adds to the
+emitter inductance in silicon. Nets at npn13G2 terminals carry no wire
+resistance in the project's extraction, because Magic's resistance
+extraction cannot place those terminals. The spiral model has no field solver
+behind it, and its series resistance takes the skin effect on one face of the
+trace, which is the pessimistic of the two common forms.
