@@ -50,7 +50,7 @@ $(BUILD)/lna.gds: $(SIZES) layout/build.sh layout/lna.tcl layout/pcell.py layout
 
 extract: $(BUILD)/lna_extracted.spice
 
-$(BUILD)/lna_extracted.spice: $(BUILD)/lna.gds $(BUILD)/lna.spice layout/extract.sh \
+$(BUILD)/lna_extracted.spice: $(BUILD)/lna.gds layout/extract.sh \
                               layout/extract.tcl layout/extract_netlist.tcl models/spiral.tcl
 	sh layout/extract.sh
 

@@ -4,11 +4,9 @@
 # ============================================================================
 #
 # sh layout/extract.sh                                  the LNA
-# sh layout/extract.sh GDS TOP OUT "PORTS" [GROUND [SCHEMATIC]]
+# sh layout/extract.sh GDS TOP OUT "PORTS" [GROUND]
 #
-# The LNA reads build/lna/lna.gds and build/lna/lna.spice, whose names go
-# to the nets that the layout leaves unlabelled, and writes
-# build/lna/lna_extracted.spice.
+# The LNA reads build/lna/lna.gds and writes build/lna/lna_extracted.spice.
 # Magic's files go to the folder extract_TOP beside OUT, emptied by each run.
 
 set -u
@@ -19,11 +17,6 @@ top=${2:-lna}
 out=${3:-build/lna/lna_extracted.spice}
 ports=${4:-RFIN RFOUT VCC GNDE GND IREF}
 ground=${5:-GND}
-if [ $# -eq 0 ]; then
-    schematic=build/lna/lna.spice
-else
-    schematic=${6:-}
-fi
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 magicrc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -66,4 +59,4 @@ fi
 # Netlist
 # ----------------------------------------------------------------------------
 
-tclsh "$root/layout/extract_netlist.tcl" "$folder" "$top" "$out" "$ports" "$ground" "$gds" ${schematic:+"$schematic"} || exit 1
+tclsh "$root/layout/extract_netlist.tcl" "$folder" "$top" "$out" "$ports" "$ground" "$gds" || exit 1

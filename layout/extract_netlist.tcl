@@ -2,13 +2,11 @@
 # extract_netlist.tcl    project netlist from Magic's extraction files
 # ============================================================================
 #
-# tclsh layout/extract_netlist.tcl FOLDER TOP OUT PORTS GROUND SOURCE [SCHEMATIC]
+# tclsh layout/extract_netlist.tcl FOLDER TOP OUT PORTS GROUND SOURCE
 #
 # Reads what layout/extract.tcl wrote in FOLDER and writes OUT, a
 # subcircuit TOP with the ports in the order given. SOURCE names the GDS
-# in the header. With SCHEMATIC, nets that the layout leaves unlabelled
-# take the schematic's names where the devices around them match one
-# schematic net alone, so that benches can probe inner nets.
+# in the header. Inner nets keep the names of their labels in the layout.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] models spiral.tcl]
 
@@ -20,19 +18,6 @@ namespace eval extract {
         sg13_lv_nmos   {w l ng m as ad ps pd}
         sg13_lv_pmos   {w l ng m as ad ps pd}
     }
-
-    # Terminal roles; terminals of one role may be exchanged.
-    variable roles {
-        npn13g2        {collector base emitter bulk}
-        inductor2      {end end bulk}
-        cap_cmim       {plate plate}
-        rppd           {end end bulk}
-        sg13_lv_nmos   {channel gate channel bulk}
-        sg13_lv_pmos   {channel gate channel bulk}
-    }
-
-    # Net names that Magic makes up, and the labels of layout/extract.tcl.
-    variable made_up {^([a-z0-9]+_n?\d+_n?\d+#|emitter_window_\d+|base_window_\d+|.*/.*)$}
 
     # Names of the nets of the extraction, for the pieces that extresist names.
     variable nets [dict create]
@@ -160,102 +145,10 @@ proc extract::check_spiral {cell w s d turns area} {
 }
 
 # ----------------------------------------------------------------------------
-# Net names from the schematic
-# ----------------------------------------------------------------------------
-
-# Devices of the schematic's subcircuit TOP, as {model nets} pairs.
-proc extract::schematic_devices {path top} {
-    variable roles
-    set parts [read_spice $path]
-    set cards ""
-    dict for {name body} $parts {
-        if {[string equal -nocase $name $top]} { set cards $body }
-    }
-    if {$cards eq ""} { fail "$path holds no subcircuit $top" }
-    set devices {}
-    foreach words $cards {
-        lassign [element $words] label nodes
-        set model [string tolower [lindex $nodes end]]
-        if {[string toupper [string index $label 0]] ne "X" || ![dict exists $roles $model]} {
-            fail "$path: $label is no kit device that the writer knows"
-        }
-        lappend devices [list $model [lrange $nodes 0 end-1]]
-    }
-    return $devices
-}
-
-# Colour refinement of two device graphs at once. A device's colour is its
-# model with the colours of its terminals by role, and a net's colour is
-# its former colour with the set of device colours and roles around it.
-# Sets, not counts, so that devices drawn in parallel match one with m.
-proc extract::colours {graphs ports} {
-    variable roles
-    set table   [dict create]
-    set colours {}
-    foreach devices $graphs {
-        set colour [dict create]
-        foreach device $devices {
-            foreach net [lindex $device 1] {
-                dict set colour $net [expr {$net in $ports ? "port $net" : "net"}]
-            }
-        }
-        lappend colours $colour
-    }
-    set last {}
-    while 1 {
-        set next   {}
-        set counts {}
-        foreach devices $graphs colour $colours {
-            set around [dict create]
-            foreach device $devices {
-                lassign $device model nets
-                set terminals [lsort [lmap net $nets role [dict get $roles $model] {
-                    list $role [dict get $colour $net]
-                }]]
-                foreach net $nets role [dict get $roles $model] {
-                    dict lappend around $net [list $role $model $terminals]
-                }
-            }
-            set refined [dict create]
-            dict for {net touches} $around {
-                set signature [list [dict get $colour $net] [lsort -unique $touches]]
-                if {![dict exists $table $signature]} { dict set table $signature [dict size $table] }
-                dict set refined $net [dict get $table $signature]
-            }
-            lappend next $refined
-            lappend counts [llength [lsort -unique [dict values $refined]]]
-        }
-        set colours $next
-        if {$counts eq $last} { return $colours }
-        set last $counts
-    }
-}
-
-# {layout net: schematic net} for each made-up net whose colour belongs to
-# one net on each side.
-proc extract::schematic_names {layout schematic ports} {
-    variable made_up
-    lassign [colours [list $layout $schematic] $ports] ours theirs
-    set groups [dict create]
-    dict for {net colour} $ours   { dict lappend groups $colour [list layout $net] }
-    dict for {net colour} $theirs { dict lappend groups $colour [list schematic $net] }
-    set names [dict create]
-    set taken [dict keys $ours]
-    dict for {colour members} $groups {
-        lassign [lsort -index 0 $members] one two
-        if {[llength $members] != 2 || [lindex $one 0] ne "layout" || [lindex $two 0] ne "schematic"} { continue }
-        set net  [lindex $one 1]
-        set name [lindex $two 1]
-        if {[regexp $made_up $net] && $name ni $taken} { dict set names $net $name }
-    }
-    return $names
-}
-
-# ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-proc extract::write {folder top out ports ground source {schematic ""}} {
+proc extract::write {folder top out ports ground source} {
     variable kept
     variable nets
     set nets [dict create]
@@ -366,7 +259,6 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
 
     # Each element goes out as {name nodes rest}.
     set elements {}
-    set graph    {}
 
     # Bipolars: each device gets the emitter net and the count of windows
     # that share its base and emitter nets.
@@ -395,7 +287,6 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
             # Magic writes the emitter's length as we and its width as le.
             lappend elements [list X[string range $label 1 end] $nodes \
                 [list npn13G2 Nx=$emitters le=[dict get $values we] we=[dict get $values le]]]
-            lappend graph [list npn13g2 $nodes]
         }
     }
 
@@ -426,7 +317,6 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
             sg13_* { lappend rest pre_layout=0 }
         }
         lappend elements [list $label $nodes $rest]
-        lappend graph [list $model $nodes]
     }
 
     # Spirals: the black box with its shunt branches off, and Magic's
@@ -444,7 +334,6 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
         set ohms [format %.6g [spiral::substrate_end $w $s $d $turns]]
         set size [list w=[metres $w] s=[metres $s] d=[metres $d] nr_r=$turns]
         lappend elements [list X$instance [list {*}$terminals $ground] [list inductor2 {*}$size shunt=0]]
-        lappend graph [list inductor2 [list {*}$terminals $ground]]
         foreach terminal $terminals side {p m} {
             set node ${instance}_${side}_oxide
             lappend elements [list Coxide_${instance}_$side [list $terminal $node] [format %.6g [expr {$farads / 2}]]]
@@ -511,39 +400,22 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
         incr k
     }
 
-    # Net names: the schematic's for made-up ones, and for every port and
-    # renamed net one piece that bears the plain name.
-    set renamed [dict create]
-    if {$schematic ne ""} {
-        set flat [lmap device $graph {
-            list [lindex $device 0] [lmap node [lindex $device 1] {net_of $node}]
-        }]
-        set renamed [schematic_names $flat [schematic_devices $schematic $top] $ports]
-    }
+    # Net names: every port gets one piece that bears its plain name.
     set pieces [dict create]
     foreach element $elements {
         foreach node [lindex $element 1] { dict set pieces [net_of $node] $node 1 }
+    }
+    set final [dict create]
+    dict for {net members} $pieces {
+        foreach node [dict keys $members] { dict set final $node $node }
     }
     foreach port $ports {
         if {![dict exists $pieces $port]} {
             fail "port $port is no net of the extraction; its label is missing or it is shorted to another port"
         }
-    }
-    set final [dict create]
-    dict for {net members} $pieces {
-        set plain_name [dict_get $renamed $net $net]
-        foreach node [dict keys $members] {
-            if {$node eq $net} {
-                dict set final $node $plain_name
-            } elseif {[dict exists $renamed $net]} {
-                regexp {\.[nt]\d+$} $node suffix
-                dict set final $node $plain_name$suffix
-            } else {
-                dict set final $node $node
-            }
-        }
-        if {($net in $ports || [dict exists $renamed $net]) && ![dict exists $members $net]} {
-            dict set final [lindex [lsort -dictionary [dict keys $members]] 0] $plain_name
+        set members [dict get $pieces $port]
+        if {![dict exists $members $port]} {
+            dict set final [lindex [lsort -dictionary [dict keys $members]] 0] $port
         }
     }
 
@@ -557,9 +429,8 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
     lappend text "* each spiral cell. Magic's capacitance of each spiral alone sits at its terminals, half at"
     lappend text "* each, through the substrate resistance of spiral_substrate."
     lappend text "* Nets at npn13G2 terminals carry no wire resistance, since extresist cannot place them."
-    lappend text [format "* wiring %.4g fF, spirals %.4g fF, %d wire resistors, %d nets named from %s" \
-        [expr {$wiring * 1e15}] [expr {$spiral_total * 1e15}] $kept_resistors [dict size $renamed] \
-        [expr {$schematic eq "" ? "no schematic" : $schematic}]]
+    lappend text [format "* wiring %.4g fF, spirals %.4g fF, %d wire resistors" \
+        [expr {$wiring * 1e15}] [expr {$spiral_total * 1e15}] $kept_resistors]
     lappend text ""
     lappend text ".subckt $top $ports"
     foreach element $elements {
@@ -571,7 +442,7 @@ proc extract::write {folder top out ports ground source {schematic ""}} {
     puts $channel [join $text \n]
     close $channel
     file rename -force $out.part $out
-    return [list $wiring $spiral_total $kept_resistors [dict size $renamed]]
+    return [list $wiring $spiral_total $kept_resistors]
 }
 
 proc extract::magic_version {folder} {
@@ -587,15 +458,15 @@ proc extract::magic_version {folder} {
 # ----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] ni {6 7}} {
-        puts stderr "usage: tclsh layout/extract_netlist.tcl FOLDER TOP OUT PORTS GROUND SOURCE \[SCHEMATIC\]"
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh layout/extract_netlist.tcl FOLDER TOP OUT PORTS GROUND SOURCE"
         exit 2
     }
     if {[catch {extract::write {*}$argv} result]} {
         puts stderr $result
         exit 1
     }
-    lassign $result wiring spirals resistors renamed
-    puts [format "extract_netlist: %s, wiring %.4g fF, spirals %.4g fF, %d wire resistors, %d nets named" \
-        [lindex $argv 2] [expr {$wiring * 1e15}] [expr {$spirals * 1e15}] $resistors $renamed]
+    lassign $result wiring spirals resistors
+    puts [format "extract_netlist: %s, wiring %.4g fF, spirals %.4g fF, %d wire resistors" \
+        [lindex $argv 2] [expr {$wiring * 1e15}] [expr {$spirals * 1e15}] $resistors]
 }

@@ -812,7 +812,8 @@ extend cbase [list $column_x $y [expr {$column_x + 1.0}] [expr {$y + 1.0}]]
 
 lassign [resistor rcasd $column_x [expr {$right_top - $rcasd_top - [outline_height rcasd]}]] low high
 stack {*}$high 2 5
-onto_plate metal5 [list [lindex $high 0] [lindex $high 1] [expr {[lindex $ccas_m5 0] + 0.1}] [lindex $high 3]] $ccas_m5
+set cdamp_strip [list [lindex $high 0] [lindex $high 1] [expr {[lindex $ccas_m5 0] + 0.1}] [lindex $high 3]]
+onto_plate metal5 $cdamp_strip $ccas_m5
 extend ground_right $low
 
 lassign [resistor rcas $rcas_x [expr {$right_top - [outline_height rcas] - 0.7}]] low high
@@ -834,7 +835,8 @@ via 6 [expr {[lindex $vcc_east 0] + 0.5}] [expr {[lindex $cdec_tm1 1] + 0.5}] \
           [expr {[lindex $cdec_tm1 2] - 0.5}] [expr {[lindex $cdec_tm1 3] - 0.5}]
 lassign [resistor rdec $column_x [expr {[lindex $cdec_mim 3] - [outline_height rdec]}]] low high
 stack {*}$high 2 5
-onto_plate metal5 [list [lindex $high 0] [lindex $high 1] [expr {[lindex $cdec_m5 0] + 0.1}] [lindex $high 3]] $cdec_m5
+set ddamp_strip [list [lindex $high 0] [lindex $high 1] [expr {[lindex $cdec_m5 0] + 0.1}] [lindex $high 3]]
+onto_plate metal5 $ddamp_strip $cdec_m5
 extend ground_right $low
 
 # ----------------------------------------------------------------------------
@@ -844,6 +846,31 @@ extend ground_right $low
 foreach net [array names reached] {
     trunk $net {*}$reached($net)
 }
+
+# ----------------------------------------------------------------------------
+# Inner net labels
+# ----------------------------------------------------------------------------
+
+# Inner nets carry their schematic names, so that a bench can probe them on
+# any extraction of this layout. Each label sits at the middle of one shape.
+proc label_net {name layer area} {
+    set x [um [middle_x $area]]
+    set y [um [middle_y $area]]
+    box $x $y $x $y
+    label $name FreeSans 1um 0 0 0 c $layer
+}
+
+set half [expr {$trunk(width) / 2.0}]
+foreach net {base refb refc cbase} {
+    label_net $net metal3 [list [expr {$trunk_x($net) - $half}] [lindex $reached($net) 0] \
+                                [expr {$trunk_x($net) + $half}] [lindex $reached($net) 1]]
+}
+label_net emit  metal4 [list [expr {$cex_east + 0.3}] $emit_low [expr {[lindex $row(q1) 0] + 1.5}] $emit_high]
+label_net mid   metal2 [list [lindex $row(q2) 0] $mid_low [lindex $row(q2) 2] [expr {$q2_y + [lindex $emitter(q2) 3]}]]
+label_net tank  metal6 $tank_plate
+label_net pgate metal1 $mp1_gate
+label_net cdamp metal5 $cdamp_strip
+label_net ddamp metal5 $ddamp_strip
 
 # ----------------------------------------------------------------------------
 # Pins
