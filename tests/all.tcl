@@ -38,15 +38,15 @@ foreach suite $suites {
     set status [catch {exec [info nameofexecutable] $runner $suite 2>@1} output options]
     puts $output
     set total  ""
-    set known  {}
-    set broken {}
+    set listed {}
+    set missed {}
     foreach line [split $output \n] {
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s f]} {
             set total [list $t $p $s $f]
-        } elseif {[regexp {^==== (\S+) FAILED} $line -> test]} {
-            lappend broken $test
-        } elseif {[regexp {^run_suite: known miss (\S+)} $line -> test]} {
-            lappend known $test
+        } elseif {[regexp {^run_suite: known miss failed (.+)$} $line -> test]} {
+            lappend missed [lindex $test 0]
+        } elseif {[regexp {^run_suite: known miss (.+)$} $line -> test]} {
+            lappend listed [lindex $test 0]
         }
     }
     if {$total eq ""} {
@@ -54,21 +54,21 @@ foreach suite $suites {
         incr failed
         continue
     }
+
+    # Failures are the summary's count less the known misses that failed.
     lassign $total t p s f
     incr passed  $p
     incr skipped $s
-    foreach test $known {
-        if {$test ni $broken} { lappend mended "$name $test" }
+    foreach test $missed { lappend misses "$name $test" }
+    foreach test $listed {
+        if {$test ni $missed} { lappend mended "$name $test" }
     }
-    foreach test $broken {
-        if {$test in $known} {
-            lappend misses "$name $test"
-        } else {
-            lappend failures "$name $test"
-            incr failed
-        }
+    set real [expr {$f - [llength $missed]}]
+    if {$real > 0} {
+        lappend failures "$name: $real failed test(s) that are not listed misses"
+        incr failed $real
     }
-    if {$status && [llength $broken] == 0} {
+    if {$status} {
         lappend failures "$name: tclsh exited with an error"
         incr failed
     }

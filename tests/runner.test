@@ -48,4 +48,22 @@ test runner-1.7 {a missing suite fails the run} -body {
     lindex [run_all runner_absent.suite] 0
 } -result 1
 
+test runner-1.8 {a failing test whose name holds a space fails the run} -body {
+    lrange [run_all runner_space.suite] 0 1
+} -result {1 {tests: 0 passed, 1 failed, 0 skipped}}
+
+test runner-1.9 {a real failure that shares its name with a listed miss fails the run} -body {
+    lassign [run_all runner_shared_name.suite] status last output
+    list $status $last [regexp {listed miss:  runner_shared_name.suite shared-1} $output]
+} -result {1 {tests: 0 passed, 1 failed, 0 skipped} 1}
+
+test runner-1.10 {an error after cleanupTests fails the run despite a listed miss} -body {
+    lassign [run_all runner_late_error.suite] status last output
+    list $status [regexp {runner_late_error.suite: tclsh exited with an error} $output]
+} -result {1 1}
+
+test runner-1.11 {a clean suite with a space in a test name passes} -body {
+    lrange [run_all runner_clean.suite] 0 1
+} -result {0 {tests: 2 passed, 0 failed, 0 skipped}}
+
 cleanupTests
