@@ -3,7 +3,10 @@
 # ============================================================================
 
 PDK_ROOT   ?= /opt/pdk
-PYTHON_EXE ?= /opt/eda/bin/python
+PYTHON_EXE := $(shell sh sasha/bin/klayout_python)
+ifeq ($(PYTHON_EXE),)
+$(error no Python with the klayout module, see the message above)
+endif
 BUILD      := build/lna
 SIZES      := design/lna/sizes.tcl
 

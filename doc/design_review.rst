@@ -154,7 +154,10 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
      - None. The design is never weakened to catch a fault. The entry stays
        as an expected miss, with its computed shift in its pending row.
      - emitter_area_halved_nf and emitter_area_halved_gain are not built yet
-       (SASHA core and comparison). Both are on the pending list.
+       (SASHA core and comparison). Both are on the pending list. The row of
+       emitter_area_halved_nf carries the shift of 0.36 to 0.61 dB that the
+       plan's review computed. No shift of this repository's design is
+       computed yet.
 
 3 Observations without a fault
 ==============================
@@ -166,8 +169,9 @@ figures hold, but they rest on the model outside its measured range. The dc
 bench prints vce_q1 at every corner, and the datasheet must state the
 limitation.
 
-One input level of the two-tone bench ran in 4.9 s on the schematic, well
-inside the CI budget. The extracted netlist has not been timed.
+The plan's review reports that one input level of its own two-tone bench ran
+in 4.9 s on a schematic of the LNA. This repository holds no two-tone bench
+yet, so no time of its own is given here.
 
 4 Cases of a second review
 ==========================

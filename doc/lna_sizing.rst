@@ -104,16 +104,19 @@ frequency for this reason (plan, section 4.3).
 
 S21 at slow_hot binds, and it follows the parallel loss resistance of the
 tank. The table gives the stated spiral model for candidate Ld geometries at
-2.44 GHz, with one end grounded. w and s are in um, L in nH, Rp in ohm.
+2.44 GHz, with one end grounded, as ``tclsh models/spiral_table.tcl``
+prints it. w and s are in um, L in nH, Rp in ohm. ``tests/spiral_table.test``
+holds the row of the chosen geometry against an ngspice AC run of
+``models/inductors.lib``.
 
 ==========  ==========  =====  ======  ======  ===========
 w, s        d           turns  L       Q       Rp 27 / 85 C
 ==========  ==========  =====  ======  ======  ===========
 8, 2.1      150         2      1.38    5.6     122 / 106
-8, 2.1      200         3      4.03    7.4     468 / 411
+8, 2.1      200         3      4.04    7.4     468 / 411
 12, 2.1     200         4      6.51    8.7     879 / 799
-12, 2.1     220         4      7.24    8.4     940 / 860
-15, 2.1     240         4      7.79    8.1     988 / 919
+12, 2.1     220         4      7.25    8.4     940 / 860
+15, 2.1     240         4      7.80    8.1     988 / 919
 ==========  ==========  =====  ======  ======  ===========
 
 The draft geometry of 1.4 nH could not reach the 420 ohm that the plan names
@@ -125,7 +128,7 @@ brings the self-resonance down towards the band.
 
 The tank resonates with the shunt capacitance of Ld, the collector
 capacitance of Q2, the wiring of the tank node and Cout in series with the
-load. 1/(w^2 L) is 0.59 pF at 7.24 nH. Cout of 0.44 pF couples 50 ohm to the
+load. 1/(w^2 L) is 0.59 pF at 7.25 nH. Cout of 0.44 pF couples 50 ohm to the
 tank. Cd is a 3 um trim capacitor of 14 fF, because the extracted wiring
 already holds the capacitance that a larger Cd would add (section 7). Rout of
 1 kohm from RFOUT to GND gives the output a DC path and loads it at the
@@ -138,21 +141,26 @@ than four.
 
 Cdec of 2.4 pF with Rdec of about 150 ohm decouples VCC. Without Rdec the
 capacitor would resonate with the 2 nH of the VCC and GND bond wires at
-2.3 GHz. A run on the schematic with Rdec lowered to 30 ohm, near the
-characteristic impedance of that loop, dropped mu to 0.97 at fast_cold, so
-the larger resistor stays. Ccas of 0.6 pF with Rcasd of about 300 ohm holds
+2.3 GHz. A scratch run on the schematic with Rdec lowered to 30 ohm, near
+the characteristic impedance of that loop, dropped mu to 0.97 at fast_cold,
+so the larger resistor stays. That run is not kept and its figure cannot be
+reproduced from this repository. Ccas of 0.6 pF with Rcasd of about 300 ohm holds
 the base of Q2, and Rcas of 2.2 kohm feeds it from VCC.
 
 7 Adjustment on simulations
 ===========================
+
+The runs of this section were scratch runs. Neither their decks nor the
+search script are kept, so none of the figures below can be reproduced from
+this repository. They record why the sizes moved, and the figures that sign
+off the design are those of sections 8 and 9.
 
 The hand-built point of the plan, section 3.7, with Cex of 300 fF, a spiral
 Le of 0.8 nH and Lb of 7.8 nH, was the start of a search over Cex, the inner
 diameter of Le, Lb, Cd and Cout. Each step ran the sp bench network on a
 scratch copy of the schematic at the five corners and kept the point with
 the largest S21 at its worst corner while the worst S11 in the band stayed
-below -14 dB. The search script was a scratch tool and is not part of the
-repository.
+below -14 dB.
 
 The extracted netlist then moved three things. Its wiring tuned the tank
 down to 2.1 GHz at slow_hot, which cost 1.4 dB of S21 until Cd and Cout were

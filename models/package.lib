@@ -2,9 +2,10 @@
 * package.lib    bond wires, package leads and board parts
 * ============================================================================
 *
-* Read with .include. The package follows the thesis, section 3.1, Table 7,
-* with 1 nH and 1 ohm per bond wire and 100 fF each of pin and pad
-* capacitance. Surface-mount parts carry the quality factor q at 2.44 GHz
+* Read with .include. The package follows the thesis "Bluetooth Low Energy
+* RF Front-End for Low-Voltage Applications in CMOS Technology", section
+* 3.1, Table 7, with 1 nH and 1 ohm per bond wire and 100 fF each of pin
+* and pad capacitance. Surface-mount parts carry the quality factor q at 2.44 GHz
 * and the self-resonant frequency srf of their data sheets. Every element
 * value is multiplied by a legality factor of 1 or 1/0, so that a missing,
 * garbled or out-of-range parameter writes inf into the netlist and
@@ -15,7 +16,7 @@
 * ----------------------------------------------------------------------------
 *
 * The n wires of a lead are taken in parallel without mutual coupling, as
-* Table 7 gives no figure for it. A lead takes 1 to 16 wires.
+* that table gives no figure for it. A lead takes 1 to 16 wires.
 
 .subckt bondwire a b
 Rwire        a    mid  1

@@ -44,9 +44,9 @@ proc ::inductor_test::kit {} {
 }
 
 proc ::inductor_test::folder {} {
+    variable root
     variable runs
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $base sasha-inductor-[pid]-[incr runs]]
+    set dir [file join $root build tests inductor run-[pid]-[incr runs]]
     file delete -force $dir
     file mkdir $dir
     return $dir

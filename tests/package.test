@@ -33,9 +33,9 @@ proc ::package_test::kit {} {
 }
 
 proc ::package_test::folder {} {
+    variable root
     variable runs
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $base sasha-package-[pid]-[incr runs]]
+    set dir [file join $root build tests package run-[pid]-[incr runs]]
     file delete -force $dir
     file mkdir $dir
     return $dir
