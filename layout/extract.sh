@@ -29,14 +29,15 @@ fail() {
 # Inputs
 # ----------------------------------------------------------------------------
 
+# A failed run leaves no netlist, so the old one is removed first.
+rm -f "$out"
 for tool in magic tclsh timeout; do
-    command -v $tool >/dev/null 2>&1 || fail "$tool is not installed"
+    command -v $tool >/dev/null 2>&1 || fail "cannot find $tool on the PATH; no netlist written"
 done
 [ -r "$magicrc" ] || fail "cannot read $magicrc"
 [ -r "$gds" ] || fail "cannot read $gds"
 
 folder=$(dirname "$out")/extract_$top
-rm -f "$out"
 rm -rf "$folder"
 mkdir -p "$folder" || fail "cannot make $folder"
 folder=$(cd "$folder" && pwd)

@@ -160,9 +160,11 @@ proc extract::write {folder top out ports ground source} {
     set cards [dict get $parts $name]
     if {[llength $cards] == 0} { fail "rc.spice holds an empty $name" }
 
-    set substrate [string trim [read_text [file join $folder substrate.txt]]]
+    set substrate [read_rows [file join $folder substrate.txt] 1]
+    if {[llength $substrate] != 1} { fail "substrate.txt names [llength $substrate] nets, not the one substrate net" }
+    set substrate [lindex $substrate 0]
     if {$substrate ne $ground} {
-        fail "the substrate is net $substrate, not $ground; tie it to $ground with a substrate contact"
+        fail "the substrate is net $substrate, not $ground; it needs a substrate contact on net $ground"
     }
     set spirals [dict create]
     foreach row [read_rows [file join $folder spirals.txt] 7] {
@@ -274,15 +276,35 @@ proc extract::write {folder top out ports ground source} {
     }
     dict for {key group} $users {
         set windows_here [dict get $count $key]
+        foreach bipolar $group {
+            lassign $bipolar label nodes values
+            foreach size {le we} {
+                if {![dict exists $values $size]} { fail "Magic's card of npn13G2 $label has no $size" }
+                number [dict get $values $size]
+            }
+        }
+        # The windows are shared out evenly, which holds only where every
+        # device of the group has the same emitter size.
+        lassign [lindex $group 0] first - reference
+        foreach bipolar [lrange $group 1 end] {
+            lassign $bipolar label - values
+            foreach size {le we} {
+                set a [number [dict get $reference $size]]
+                set b [number [dict get $values $size]]
+                if {abs($a - $b) > 1e-9 * max(abs($a), abs($b))} {
+                    fail [format "npn13G2 %s (Magic's le=%s we=%s) and %s (le=%s we=%s) share the %d windows\
+                        on emitter and base nets %s but differ in %s" $first [dict get $reference le] \
+                        [dict get $reference we] $label [dict get $values le] [dict get $values we] \
+                        $windows_here $key $size]
+                }
+            }
+        }
         if {$windows_here % [llength $group] != 0} {
             fail "[llength $group] npn13G2 on emitter and base nets $key share $windows_here windows unevenly"
         }
         set emitters [expr {$windows_here / [llength $group]}]
         foreach bipolar $group {
             lassign $bipolar label nodes values
-            foreach size {le we} {
-                if {![dict exists $values $size]} { fail "npn13G2 $label has no $size" }
-            }
             set nodes [lmap node [lreplace $nodes 2 2 [lindex $key 0]] {lump $node}]
             # Magic writes the emitter's length as we and its width as le.
             lappend elements [list X[string range $label 1 end] $nodes \

@@ -4,9 +4,12 @@
 #
 # klayout -zz -r tests/cases/extract_layout.py -rd out=case.gds \
 #         [-rd top=extract_case] [-rd spiral="w=8u s=2.1u d=60u nr_r=1"] [-rd omit="QE R2"]
+#         [-rd wire="100u 2u"]
 #
 # spiral="" leaves the spiral out. The top cell has the ports
 # A B C QC QB QE GND R1 R2, each labelled on its metal unless omit names it.
+# wire="LENGTH WIDTH" draws a Metal5 wire of that size from the left edge
+# of the capacitor's bottom plate and moves the label C to its far end.
 
 import sys
 import pya
@@ -22,6 +25,10 @@ if not out_path:
 top_name    = globals().get("top") or "extract_case"
 spiral_text = globals().get("spiral", "w=8u s=2.1u d=60u nr_r=1")
 omitted     = (globals().get("omit") or "").split()
+wire_size   = [float(word.rstrip("u")) for word in (globals().get("wire") or "").split()]
+if wire_size and len(wire_size) != 2:
+    sys.stderr.write("extract_layout.py: -rd wire needs a length and a width\n")
+    sys.exit(2)
 
 spiral = dict(word.split("=", 1) for word in spiral_text.split())
 
@@ -99,7 +106,15 @@ else:
     rect(TOPMETAL1, 10, -32, 20, -24)
     label(TOPMETAL1, "B", 15, -28)
 place(cmim, cmim_x, -40)
-label(METAL5, "C", cmim_x - 0.3, -35)
+if wire_size:
+    length, width = wire_size
+    plate = cmim.dbbox_per_layer(layout.layer(METAL5, 0))
+    left_edge = cmim_x + plate.left
+    middle = -40 + plate.center().y
+    rect(METAL5, left_edge - length, middle - width / 2, left_edge, middle + width / 2)
+    label(METAL5, "C", left_edge - length, middle)
+else:
+    label(METAL5, "C", cmim_x - 0.3, -35)
 
 # ----------------------------------------------------------------------------
 # Bipolar, tap and resistor
