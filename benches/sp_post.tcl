@@ -4,7 +4,8 @@
 #
 # tclsh benches/sp_post.tcl, with SIGNOFF_DIR and SIGNOFF_TEMP set as
 # signoff sets them. The figures are printed only when all of them are
-# computed, so a failed run prints none and exits with status 1.
+# computed, so a failed run prints none and exits with status 1. A refusal
+# of a sweep names its file, and its line wherever there is one.
 #
 # zin_re and zin_im are the input impedance at the board side of Lb, where
 # port 1 of the bench sits, so they include Lb, the RFIN lead and the block.

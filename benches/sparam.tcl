@@ -11,8 +11,14 @@ namespace eval sparam {
     # Columns that the sp bench writes with wrdata, real and imaginary apart
     variable columns {frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2 NF NF}
 
-    # A field is a plain decimal number. This refuses nan, inf and hex.
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # A field is a plain decimal number within the range of a double. The
+    # pattern refuses nan, inf and hex.
+    variable number  {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable largest 1.7976931348623157e308
+
+    # The imaginary column of NF holds 0 in the sweeps that ngspice writes.
+    # The limit allows rounding residue and nothing more.
+    variable nf_imaginary_limit 1e-9
 
     # Frequency plan in Hz
     variable tolerance   1.0
@@ -112,6 +118,9 @@ proc sparam::impedance {s11 {reference 50.0}} {
 proc sparam::standard_noise_figure {nf_circuit_db celsius} {
     variable celsius_zero
     variable reference_kelvin
+    if {$nf_circuit_db < 0.0} {
+        error "a noise figure of $nf_circuit_db dB is below 0 dB"
+    }
     set kelvin [expr {$celsius + $celsius_zero}]
     if {$kelvin <= 0.0} {
         error "temperature $celsius C is below absolute zero"
@@ -127,41 +136,70 @@ proc sparam::standard_noise_figure {nf_circuit_db celsius} {
 # Sweep files
 # ----------------------------------------------------------------------------
 
-# Returns rows of {frequency s11 s21 s12 s22 nf_db}. Anything but the header
-# of the sp bench and rows of plain numbers under it is an error.
+# Returns rows of {frequency s11 s21 s12 s22 nf_db place}, where place is
+# the file and line of the row. Anything but the header of the sp bench and
+# rows of plain finite numbers under it is an error naming file and line.
 proc sparam::read_sweep {path} {
     variable columns
     variable number
-    if {![file readable $path]} {
+    variable largest
+    variable nf_imaginary_limit
+    if {![file exists $path]} {
         error "$path: no such file"
     }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] "\n"] "\n"]
-    close $channel
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot be read, $channel"
+    }
+    try {
+        set text [read $channel]
+    } on error message {
+        error "$path: cannot be read, $message"
+    } finally {
+        close $channel
+    }
+    if {[string trim $text] eq ""} {
+        error "$path: line 1 is empty, the file holds no header"
+    }
+    set lines [split [string trimright $text "\n"] "\n"]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$header ne $columns} {
-        error "$path: header '$header' is not the sp bench's '$columns'"
+        error "$path: line 1 holds the columns '$header', not the sp bench's '$columns'"
     }
     set rows {}
     set count [llength $columns]
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
+        set place "$path: line $line_number"
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != $count} {
-            error "$path: line $line_number has [llength $fields] fields, not $count"
+            error "$place has [llength $fields] fields, not $count"
         }
+        # scan reads 010 as ten where expr would read it as octal eight.
+        set values {}
         foreach field $fields {
             if {![regexp $number $field]} {
-                error "$path: line $line_number holds '$field'"
+                error "$place holds '$field'"
             }
+            scan $field %g value
+            if {abs($value) > $largest} {
+                error "$place holds '$field', beyond the range of a double"
+            }
+            lappend values $value
         }
-        lassign $fields frequency s11r s11i s21r s21i s12r s12i s22r s22i nf
-        lappend rows [list [expr {double($frequency)}] [list $s11r $s11i] [list $s21r $s21i] \
-                          [list $s12r $s12i] [list $s22r $s22i] $nf]
+        lassign $values frequency s11r s11i s21r s21i s12r s12i s22r s22i nf nf_imaginary
+        if {$nf < 0.0} {
+            error "$place holds an NF of [format %g $nf] dB, below 0 dB"
+        }
+        if {abs($nf_imaginary) > $nf_imaginary_limit} {
+            error "$place holds an NF with an imaginary part of [format %g $nf_imaginary],\
+                   more than [format %g $nf_imaginary_limit]"
+        }
+        lappend rows [list $frequency [list $s11r $s11i] [list $s21r $s21i] \
+                          [list $s12r $s12i] [list $s22r $s22i] $nf $place]
     }
     if {[llength $rows] == 0} {
-        error "$path: no rows"
+        error "$path: line 1 is the last, the file holds no rows"
     }
     return $rows
 }
@@ -211,6 +249,21 @@ proc sparam::row_at {rows frequency} {
     error "the sweep has no point at [format %.6g $frequency] Hz"
 }
 
+# Runs a script in the caller that returns the values of one row. An error
+# or a value out of the range of a double is named by the row's file and line.
+proc sparam::on_row {row script} {
+    variable largest
+    if {[catch {uplevel 1 $script} values]} {
+        error "[lindex $row 6]: $values"
+    }
+    foreach value $values {
+        if {!(abs($value) <= $largest)} {
+            error "[lindex $row 6]: a figure comes out as $value"
+        }
+    }
+    return $values
+}
+
 # Returns a list of figure names and values, in the order they are printed.
 # The figures at 2.44 GHz come from the band sweep, the others from both.
 proc sparam::figures {range band celsius} {
@@ -227,21 +280,25 @@ proc sparam::figures {range band celsius} {
     require_cover $rows $range_low $range_high $range_step
 
     # Centre frequency
-    lassign [row_at $band $centre] frequency s11 s21 s12 s22 nf
-    set impedance [impedance $s11]
-    set result [list \
-        s21_db  [decibel $s21] \
-        nf_db   [standard_noise_figure $nf $celsius] \
-        s22_db  [decibel $s22] \
-        zin_re  [lindex $impedance 0] \
-        zin_im  [lindex $impedance 1]]
+    set row [row_at $band $centre]
+    lassign $row frequency s11 s21 s12 s22 nf
+    set values [on_row $row {
+        list [decibel $s21] \
+             [standard_noise_figure $nf $celsius] \
+             [decibel $s22] \
+             {*}[impedance $s11]
+    }]
+    set result {}
+    foreach name {s21_db nf_db s22_db zin_re zin_im} value $values {
+        lappend result $name $value
+    }
 
     # Worst match over the band
     set worst {}
     foreach row $rows {
         lassign $row frequency s11
         if {[within $frequency $band_low $band_high]} {
-            set value [decibel $s11]
+            set value [on_row $row {decibel $s11}]
             if {$worst eq "" || $value > $worst} {
                 set worst $value
             }
@@ -255,8 +312,9 @@ proc sparam::figures {range band celsius} {
     foreach row $rows {
         lassign $row frequency s11 s21 s12 s22
         if {[within $frequency $range_low $range_high]} {
-            set mu [mu $s11 $s21 $s12 $s22]
-            set k [rollett $s11 $s21 $s12 $s22]
+            lassign [on_row $row {
+                list [mu $s11 $s21 $s12 $s22] [rollett $s11 $s21 $s12 $s22]
+            }] mu k
             if {$mu_least eq "" || $mu < $mu_least} {
                 set mu_least $mu
             }

@@ -91,14 +91,18 @@ proc log_figures {folder} {
     printed $text
 }
 
-# Runs the post script on a folder and returns {status stdout stderr}.
-proc post_run {folder {environment {}}} {
+# Runs the post script, or a copy of it, on a folder and returns
+# {status stdout stderr}.
+proc post_run {folder {environment {}} {script {}}} {
     global post
     if {$environment eq ""} {
         set environment [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=27]
     }
+    if {$script eq ""} {
+        set script $post
+    }
     set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_TEMP {*}$environment \
-        [info nameofexecutable] $post > [file join $folder post.out] 2> [file join $folder post.err]}]
+        [info nameofexecutable] $script > [file join $folder post.out] 2> [file join $folder post.err]}]
     set result [list $status]
     foreach file {post.out post.err} {
         set channel [open [file join $folder $file] r]
@@ -109,8 +113,8 @@ proc post_run {folder {environment {}}} {
 }
 
 # Post script figures of a folder, or an error when it fails.
-proc post_figures {folder {celsius 27}} {
-    lassign [post_run $folder [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=$celsius]] status output message
+proc post_figures {folder {celsius 27} {script {}}} {
+    lassign [post_run $folder [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=$celsius] $script] status output message
     if {$status} {
         error "sp_post.tcl failed: $message"
     }
@@ -204,6 +208,38 @@ proc sweep_folder {name range band} {
     file mkdir $folder
     write_sweep [file join $folder sp_range.data] $range
     write_sweep [file join $folder sp_band.data] $band
+    return $folder
+}
+
+# Writes the nominal sweeps and puts the rows of case files from tests/cases
+# into the band sweep as they stand, each in place of the row at its
+# frequency, so that a row at 2.44 GHz lands on line 82 of sp_band.data.
+proc overlay {name args} {
+    global root
+    set folder [sweep_folder $name [range_rows] [band_rows]]
+    set path [file join $folder sp_band.data]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    foreach case $args {
+        set channel [open [file join $root tests cases $case] r]
+        set rows [lrange [split [string trimright [read $channel] "\n"] "\n"] 1 end]
+        close $channel
+        foreach row $rows {
+            set index 1
+            while {$index < [llength $lines] && [frequency_key [lindex [lindex $lines $index] 0]]
+                   ne [frequency_key [lindex $row 0]]} {
+                incr index
+            }
+            if {$index == [llength $lines]} {
+                error "$case: the band sweep has no row at [lindex $row 0] Hz"
+            }
+            lset lines $index $row
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
     return $folder
 }
 
@@ -382,14 +418,18 @@ test benches-4.6 {a sweep without its end points fails} -body {
 # 5  Missing and garbled input
 # ----------------------------------------------------------------------------
 
-proc garble {name file pattern replacement} {
+# Every refusal names the file, and the line wherever there is one. Line 1
+# is the header and the band row at F sits on line 2 + (F - 2.4 GHz) / 0.5 MHz,
+# the range row on line 2 + (F - 0.1 GHz) / 10 MHz. The fields of a row are
+# the frequency, then S11, S21, S12, S22 and NF in two parts each.
+proc garble {name file pattern replacement {all {}}} {
     set folder [sweep_folder $name [range_rows] [band_rows]]
     set path [file join $folder $file]
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set channel [open $path w]
-    puts -nonewline $channel [regsub -line $pattern $text $replacement]
+    puts -nonewline $channel [regsub {*}$all -line $pattern $text $replacement]
     close $channel
     return $folder
 }
@@ -399,32 +439,48 @@ test benches-5.1 {a missing sweep file fails} -body {
     file delete [file join $range sp_range.data]
     set band [sweep_folder no_band [range_rows] [band_rows]]
     file delete [file join $band sp_band.data]
-    list [post_refusal $range {*sp_range.data: no such file}] [post_refusal $band {*sp_band.data: no such file}]
+    list [post_refusal $range {*/no_range/sp_range.data: no such file}] \
+         [post_refusal $band {*/no_band/sp_band.data: no such file}]
 } -result {{1 {} 1} {1 {} 1}}
 
 test benches-5.2 {an empty sweep file fails} -body {
     set folder [sweep_folder empty [range_rows] [band_rows]]
     close [open [file join $folder sp_band.data] w]
-    post_refusal $folder {*sp_band.data: header '' is not*}
-} -result {1 {} 1}
+    set blank [sweep_folder blank_file [range_rows] [band_rows]]
+    set channel [open [file join $blank sp_range.data] w]
+    puts $channel "\n  \n"
+    close $channel
+    list [post_refusal $folder {*/empty/sp_band.data: line 1 is empty, the file holds no header}] \
+         [post_refusal $blank {*/blank_file/sp_range.data: line 1 is empty, the file holds no header}]
+} -result {{1 {} 1} {1 {} 1}}
 
 test benches-5.3 {a NaN in the sweep fails} -body {
-    list [post_refusal [garble nan sp_range.data {^( \S+  \S+  )\S+} {\1nan}] {*line 2 holds 'nan'}] \
-         [post_refusal [garble minus_nan sp_band.data {^( 2\.44\S+  )\S+} {\1-nan}] {*holds '-nan'}] \
-         [post_refusal [garble inf sp_band.data {^( 2\.41\S+  \S+  )\S+} {\1inf}] {*holds 'inf'}]
-} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
+    list [post_refusal [garble nan sp_range.data {^( \S+  \S+  )\S+} {\1nan}] \
+              {*/nan/sp_range.data: line 2 holds 'nan'}] \
+         [post_refusal [garble minus_nan sp_band.data {^( 2\.44\S+  )\S+} {\1-nan}] \
+              {*/minus_nan/sp_band.data: line 82 holds '-nan'}] \
+         [post_refusal [garble mixed_nan sp_band.data {^( 2\.44\S+  \S+  )\S+} {\1NaN}] \
+              {*/mixed_nan/sp_band.data: line 82 holds 'NaN'}] \
+         [post_refusal [garble inf sp_band.data {^( 2\.41\S+  \S+  )\S+} {\1inf}] \
+              {*/inf/sp_band.data: line 22 holds 'inf'}]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1} {1 {} 1}}
 
 test benches-5.4 {a garbled line fails} -body {
-    list [post_refusal [garble letters sp_range.data {^( 5\.0\S+  )\S+} {\1 0.1x}] {*holds '0.1x'}] \
-         [post_refusal [garble short sp_band.data {^( 2\.42\S+)  .*$} {\1}] {*has 1 fields, not 11}] \
-         [post_refusal [garble blank sp_band.data {^( 2\.43\S+  .*)$} "\\1\n"] {*has 0 fields, not 11}] \
-         [post_refusal [garble warning sp_range.data {^( 3\.0\S+  .*)$} "\\1\nWarning: singular matrix"] \
-              {*has 3 fields, not 11}]
+    list [post_refusal [garble letters sp_range.data {^( 5\.0+e\+08  )\S+} {\1 0.1x}] \
+              {*/letters/sp_range.data: line 42 holds '0.1x'}] \
+         [post_refusal [garble short sp_band.data {^( 2\.42\S+)  .*$} {\1}] \
+              {*/short/sp_band.data: line 42 has 1 fields, not 11}] \
+         [post_refusal [garble blank sp_band.data {^( 2\.43\S+  .*)$} "\\1\n"] \
+              {*/blank/sp_band.data: line 63 has 0 fields, not 11}] \
+         [post_refusal [garble warning sp_range.data {^( 3\.0+e\+08  .*)$} "\\1\nWarning: singular matrix"] \
+              {*/warning/sp_range.data: line 23 has 3 fields, not 11}]
 } -result {{1 {} 1} {1 {} 1} {1 {} 1} {1 {} 1}}
 
 test benches-5.5 {a header other than the sp bench's fails} -body {
-    list [post_refusal [garble header sp_band.data {^ frequency.*$} { frequency S_1_1 S_1_1}] {*header*is not*}] \
-         [post_refusal [garble no_header sp_range.data {^ frequency.*\n} {}] {*header*is not*}]
+    list [post_refusal [garble header sp_band.data {^ frequency.*$} { frequency S_1_1 S_1_1}] \
+              {*/header/sp_band.data: line 1 holds the columns 'frequency S_1_1 S_1_1', not the sp bench's*}] \
+         [post_refusal [garble no_header sp_range.data {^ frequency.*\n} {}] \
+              {*/no_header/sp_range.data: line 1 holds the columns '1.0000000000e+08 *', not the sp bench's*}]
 } -result {{1 {} 1} {1 {} 1}}
 
 test benches-5.6 {a missing or garbled temperature or folder fails} -body {
@@ -432,6 +488,62 @@ test benches-5.6 {a missing or garbled temperature or folder fails} -body {
     list [post_refusal $folder {*SIGNOFF_TEMP is not set} [list SIGNOFF_DIR=$folder]] \
          [post_refusal $folder {*'warm' is not a temperature*} [list SIGNOFF_DIR=$folder SIGNOFF_TEMP=warm]] \
          [post_refusal $folder {*SIGNOFF_DIR is not set} [list SIGNOFF_TEMP=27]]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
+
+# A double holds at most 1.7976931348623157e308. 1.7976931348623159e308 is
+# past the half step to the next power of two and reads as infinite.
+test benches-5.7 {a number past the range of a double fails} -body {
+    list [post_refusal [garble huge sp_band.data {^( 2\.44\S+  \S+  \S+  )\S+} {\11e400}] \
+              {*/huge/sp_band.data: line 82 holds '1e400', beyond the range of a double}] \
+         [post_refusal [garble minus_huge sp_range.data {^( 5\.0+e\+08  \S+  )\S+} {\1-1e400}] \
+              {*/minus_huge/sp_range.data: line 42 holds '-1e400', beyond the range of a double}] \
+         [post_refusal [garble past_largest sp_band.data {^( 2\.44\S+  \S+  \S+  )\S+} {\11.7976931348623159e308}] \
+              {*/past_largest/sp_band.data: line 82 holds '1.7976931348623159e308', beyond the range of a double}]
+} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
+
+# The largest double is read. As an S21 of the nominal row it takes |D|^2
+# in K to 8e613, which overflows, and that refusal names the row too.
+test benches-5.8 {the largest double is read, and an overflow from it names the row} -body {
+    set folder [garble largest sp_band.data {^( 2\.44\S+  \S+  \S+  )\S+} {\11.7976931348623157e308}]
+    set rows [sparam::read_sweep [file join $folder sp_band.data]]
+    list [lindex $rows 80 2 0] \
+         [post_refusal $folder {*/largest/sp_band.data: line 82: a figure comes out as Inf}]
+} -result {1.7976931348623157e+308 {1 {} 1}}
+
+test benches-5.9 {a missing column fails} -body {
+    list [post_refusal [garble no_column sp_band.data {[ ]+\S+$} {} -all] \
+              {*/no_column/sp_band.data: line 1 holds the columns '* S_2_2 NF', not the sp bench's*}] \
+         [post_refusal [garble no_field sp_range.data {^( 7\.0+e\+08  .*)  \S+$} {\1}] \
+              {*/no_field/sp_range.data: line 62 has 10 fields, not 11}]
+} -result {{1 {} 1} {1 {} 1}}
+
+test benches-5.10 {a sweep of a header alone fails} -body {
+    post_refusal [garble header_alone sp_band.data {^ [0-9].*\n} {} -all] \
+        {*/header_alone/sp_band.data: line 1 is the last, the file holds no rows}
+} -result {1 {} 1}
+
+test benches-5.11 {a folder in place of a sweep file fails} -body {
+    set folder [sweep_folder folder_in_place [range_rows] [band_rows]]
+    file delete [file join $folder sp_range.data]
+    file mkdir [file join $folder sp_range.data]
+    post_refusal $folder {*/folder_in_place/sp_range.data: cannot be read*}
+} -result {1 {} 1}
+
+# expr reads 010 as octal 8, 18.0618 dB. The sweep holds decimal numbers,
+# so an S21 of 010 is 10, 20 dB.
+test benches-5.12 {a number with a leading zero is decimal} -body {
+    figure [post_figures [garble leading_zero sp_band.data {^( 2\.44\S+  \S+  \S+  )\S+} {\1010}]] s21_db
+} -result 20.0000
+
+# A row that the figures cannot use is named by file and line. S11 of 1 has
+# no impedance, S21 of 0 no decibel value, and S12 of 0 no K.
+test benches-5.13 {a row that breaks a figure is named by file and line} -body {
+    list [post_refusal [garble open_input sp_band.data {^( 2\.44\S+  )\S+} {\11}] \
+              {*/open_input/sp_band.data: line 82: division by a complex zero}] \
+         [post_refusal [garble no_gain sp_band.data {^( 2\.44\S+  \S+  \S+  )\S+} {\10}] \
+              {*/no_gain/sp_band.data: line 82: magnitude of zero has no decibel value}] \
+         [post_refusal [garble no_feedback sp_range.data {^( 5\.0+e\+08(?:  \S+){4}  )\S+} {\10}] \
+              {*/no_feedback/sp_range.data: line 42: K is undefined where S12 S21 vanishes}]
 } -result {{1 {} 1} {1 {} 1} {1 {} 1}}
 
 # ----------------------------------------------------------------------------
@@ -516,5 +628,123 @@ test benches-7.6 {both benches take the same board network and block instance} -
     }
     expr {[lindex $found 0] eq [lindex $found 1] ? "same" : $found}
 } -result same
+
+# ----------------------------------------------------------------------------
+# 8  Centre figures of a hand S-matrix
+# ----------------------------------------------------------------------------
+
+# The centre figures of a band sweep whose row at 2.44 GHz comes from a case
+# file, with the post script given or a copy of it.
+proc centre {name case {script {}}} {
+    set figures [post_figures [overlay $name $case] 27 $script]
+    lmap figure_name {s21_db nf_db s22_db zin_re zin_im s11_max_db} {
+        figure $figures $figure_name
+    }
+}
+
+# tests/cases/sweep_centre_capacitive.data and sweep_centre_inductive.data
+# each hold one row at 2.44 GHz with S21 = 3 + 4j, S12 = 0.02, S22 = 0.15 - 0.2j
+# and NF = 3.0103 dB, and S11 = -0.5j or +0.5j. The rest of the band is the
+# nominal row, S11 = 0.1.
+#   s21_db      20 log10 |3 + 4j| = 20 log10 5 = 13.9794
+#   nf_db       3.0856, as in benches-6.1
+#   s22_db      20 log10 |0.15 - 0.2j| = 20 log10 0.25 = -12.0412
+#               where S11 would give 20 log10 0.5 = -6.0206
+#   Zin         50 (1 + S11) / (1 - S11)
+#     S11 = -0.5j   (1 - 0.5j) / (1 + 0.5j) = (1 - 0.5j)^2 / 1.25 = (0.75 - j) / 1.25
+#                   = 0.6 - 0.8j, so Zin = 30 - j40 ohm, capacitive
+#     S11 = +0.5j   (0.75 + j) / 1.25 = 0.6 + 0.8j, so Zin = 30 + j40 ohm, inductive
+#   s11_max_db  20 log10 0.5 = -6.0206, worse than the -20 dB of the nominal rows
+set hand_capacitive {13.9794 3.0856 -12.0412 30.0000 -40.0000 -6.0206}
+set hand_inductive  {13.9794 3.0856 -12.0412 30.0000 40.0000 -6.0206}
+
+test benches-8.1 {centre figures of a capacitive input with S11 unlike S22} -body {
+    centre centre_capacitive sweep_centre_capacitive.data
+} -result $hand_capacitive
+
+test benches-8.2 {centre figures of an inductive input with S11 unlike S22} -body {
+    centre centre_inductive sweep_centre_inductive.data
+} -result $hand_inductive
+
+# ----------------------------------------------------------------------------
+# 9  Noise figure column
+# ----------------------------------------------------------------------------
+
+# An NF of 0 dB is a noise factor of 1 at any source temperature, so nf_db
+# is 0 at 27 C. -0.001 dB is the case just past it.
+test benches-9.1 {an NF of 0 dB passes and -0.001 dB fails} -body {
+    list [figure [post_figures [overlay nf_zero sweep_nf_zero.data]] nf_db] \
+         [post_refusal [overlay nf_below_zero sweep_nf_below_zero.data] \
+              {*/nf_below_zero/sp_band.data: line 82 holds an NF of -0.001 dB, below 0 dB}]
+} -result {0.0000 {1 {} 1}}
+
+# NF is the ninth field of a row. 0.5 GHz is line 42 of the range sweep.
+test benches-9.2 {an NF below 0 dB fails outside the band too} -body {
+    post_refusal [garble nf_below_zero_range sp_range.data {^( 5\.0+e\+08(?:  \S+){8}  )\S+} {\1-0.001}] \
+        {*/nf_below_zero_range/sp_range.data: line 42 holds an NF of -0.001 dB, below 0 dB}
+} -result {1 {} 1}
+
+test benches-9.3 {the 290 K step refuses an NF below 0 dB} -body {
+    list [catch {sparam::standard_noise_figure -0.001 27} message] $message \
+         [sparam::standard_noise_figure 0 27]
+} -result {1 {a noise figure of -0.001 dB is below 0 dB} 0.0}
+
+# The imaginary part of NF is held within 1e-9. The case file at the limit
+# holds +1e-9 at 2.44 GHz and -1e-9 at 2.45 GHz. The nominal NF of 2 dB is
+# F = 10^0.2 = 1.58489, at 27 C F = 1 + 0.58489 * 300.15 / 290 = 1.60536,
+# 2.0557 dB.
+test benches-9.4 {an NF imaginary part of 1e-9 passes in both signs} -body {
+    figure [post_figures [overlay nf_imaginary_at_limit sweep_nf_imaginary_at_limit.data]] nf_db
+} -result 2.0557
+
+test benches-9.5 {an NF imaginary part just past 1e-9 fails in both signs} -body {
+    list [post_refusal [overlay nf_imaginary_above sweep_nf_imaginary_above_limit.data] \
+              {*/nf_imaginary_above/sp_band.data: line 82 holds an NF with an imaginary part of 1.001e-09, more than 1e-09}] \
+         [post_refusal [overlay nf_imaginary_below sweep_nf_imaginary_below_limit.data] \
+              {*/nf_imaginary_below/sp_band.data: line 82 holds an NF with an imaginary part of -1.001e-09, more than 1e-09}]
+} -result {{1 {} 1} {1 {} 1}}
+
+# ----------------------------------------------------------------------------
+# 10  Planted faults in a copy of the post script
+# ----------------------------------------------------------------------------
+
+# Copies the post script and sparam.tcl under build/, applies a patch of
+# tests/faults to the copy and returns the copy's post script. A patch that
+# does not apply is an error of the test.
+proc fault_copy {name} {
+    global root
+    set folder [file join $root build tests benches fault_$name]
+    file delete -force $folder
+    file mkdir [file join $folder benches]
+    foreach file {sparam.tcl sp_post.tcl} {
+        file copy [file join $root benches $file] [file join $folder benches]
+    }
+    exec patch -p1 -s -d $folder -i [file join $root tests faults $name.patch]
+    return [file join $folder benches sp_post.tcl]
+}
+
+# Names the centre figures of a copy that differ from the hand values.
+proc deviations {name case hand script} {
+    set found {}
+    foreach figure_name {s21_db nf_db s22_db zin_re zin_im s11_max_db} \
+            value [centre $name $case $script] expected $hand {
+        if {$value ne $expected} {
+            lappend found $figure_name
+        }
+    }
+    return $found
+}
+
+test benches-10.1 {benches-8 catches s22_db taken from S11} -body {
+    set script [fault_copy sparam_s22_from_s11]
+    list [deviations s22_fault_capacitive sweep_centre_capacitive.data $hand_capacitive $script] \
+         [deviations s22_fault_inductive sweep_centre_inductive.data $hand_inductive $script]
+} -result {s22_db s22_db}
+
+test benches-10.2 {benches-8 catches a flipped sign of zin_im} -body {
+    set script [fault_copy sparam_zin_sign]
+    list [deviations zin_fault_capacitive sweep_centre_capacitive.data $hand_capacitive $script] \
+         [deviations zin_fault_inductive sweep_centre_inductive.data $hand_inductive $script]
+} -result {zin_im zin_im}
 
 cleanupTests
