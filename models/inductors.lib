@@ -33,19 +33,26 @@
 * Legal range
 * ----------------------------------------------------------------------------
 *
-* The PCell takes w from 2 um, s from 2.1 um, an integer nr_r from 1 and a
-* d no smaller than its own minimum for w, s and nr_r. The model stops at
-* w and s of 30 um, d of 500 um and 10 turns. Every element value is
-* multiplied by 1/spiral_legal, so a missing, garbled or illegal parameter
-* writes inf into the netlist and ngspice stops on it.
+* The lower limits are those of the kit's inductor2 PCell (SG13_dev, in
+* libs.tech/klayout/python/sg13g2_pycell_lib/ihp). Its parameter
+* declarations in inductors_code.py give Wmin 2u, Smin 2.1u and minNr_t 1,
+* and genLayout raises d to inductor_minD of utility_functions.py, which
+* truncates to the 5 nm grid. spiral_dmin is that function, with the
+* kit's GridFix written out as floor(x/5nm + 0.001) 5nm. The model stops
+* at w and s of 30 um, d of 500 um and 10 turns. Each limit allows 1 pm for
+* rounding. Every element value is multiplied by 1/spiral_legal, so a
+* missing, garbled or illegal parameter writes inf into the netlist and
+* ngspice stops with "unknown parameter (inf)" before any analysis.
 
-.func spiral_dmin(w, s, n) {n == 1 ? (s + 2*w)*2.41421356 + 0.04u :
-+   (n == 2 ? ((w/1.41421356 + s/2) + 0.4143*s + 0.02u + w)*4.82842712 + 0.01u :
-+   ((w/1.41421356 + s/2 + 0.4143*s)*2 + 2*s + 4*w)*2.41421356)}
+.func spiral_corner(w, s) {floor((w/1.4142135623731 + s/2)*2e8 + 0.001)*5e-9 +
++   floor(0.4143*s*2e8 + 0.001)*5e-9}
+.func spiral_dmin(w, s, n) {n == 1 ? 2*floor(((s + 2*w)*1.20710678118655 + 0.02u)*2e8 + 0.001)*5e-9 :
++   (n == 2 ? floor(((spiral_corner(w, s) + 0.02u + w)*4.8284271247462 + 0.01u)*2e8 + 0.001)*5e-9 :
++   floor((spiral_corner(w, s)*2 + 2*s + 4*w)*2.4142135623731*2e8 + 0.001)*5e-9)}
 
-.func spiral_legal(w, s, d, n) {(w >= 1.999u) && (w <= 30.001u) &&
-+   (s >= 2.099u) && (s <= 30.001u) && (n >= 1) && (n <= 10) &&
-+   (n == floor(n)) && (d <= 500.001u) && (d >= 0.999*spiral_dmin(w, s, n))}
+.func spiral_legal(w, s, d, n) {(w >= 2u - 1p) && (w <= 30u + 1p) &&
++   (s >= 2.1u - 1p) && (s <= 30u + 1p) && (n >= 1) && (n <= 10) &&
++   (n == floor(n)) && (d <= 500u + 1p) && (d >= spiral_dmin(w, s, n) - 1p)}
 
 * ----------------------------------------------------------------------------
 * Geometry
@@ -102,7 +109,7 @@
 *
 * Every edge of every turn counts its full perimeter capacitance, so the
 * figure of a two-turn spiral stands about 15 percent above that of Magic,
-* which shields the facing edges of neighbouring turns. The whole footprint
+* which shields the facing edges of neighbouring turns. The spiral's metal
 * has the spreading resistance of a disc of equal area, rho/(4 a). Each end
 * carries twice that, so that the two ends in parallel give the footprint's
 * figure.

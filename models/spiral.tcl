@@ -37,35 +37,45 @@ namespace eval spiral {
 # Legal range
 # ----------------------------------------------------------------------------
 
-proc spiral::dmin {w s n} {
-    if {$n == 1} {
-        return [expr {($s + 2*$w)*2.41421356 + 0.04e-6}]
-    }
-    if {$n == 2} {
-        return [expr {(($w/1.41421356 + $s/2) + 0.4143*$s + 0.02e-6 + $w)*4.82842712 + 0.01e-6}]
-    }
-    return [expr {(($w/1.41421356 + $s/2 + 0.4143*$s)*2 + 2*$s + 4*$w)*2.41421356}]
+# The kit's GridFix, which truncates to the 5 nm grid with the PCell's
+# allowance of a thousandth of a grid step.
+proc spiral::grid {length} {
+    return [expr {floor($length*2e8 + 0.001)*5e-9}]
 }
 
-# Stops with an error naming the first parameter out of range.
+# Least inner width, as inductor_minD of the kit with its 0.01 um argument.
+proc spiral::dmin {w s n} {
+    set root2 1.4142135623731
+    if {$n == 1} {
+        return [expr {2*[grid [expr {($s + 2*$w)*(1 + $root2)/2 + 0.02e-6}]]}]
+    }
+    set corner [expr {[grid [expr {$w/$root2 + $s/2}]] + [grid [expr {0.4143*$s}]]}]
+    if {$n == 2} {
+        return [grid [expr {($corner + 0.02e-6 + $w)*2*(1 + $root2) + 0.01e-6}]]
+    }
+    return [grid [expr {($corner*2 + 2*$s + 4*$w)*(1 + $root2)}]]
+}
+
+# Stops with an error naming the first parameter out of range. Each limit
+# allows 1 pm for rounding, less than the PCell's own allowance.
 proc spiral::check {w s d n} {
     foreach {name value} [list w $w s $s d $d nr_r $n] {
         if {![string is double -strict $value]} {
             error "spiral: $name=$value is not a number"
         }
     }
-    if {$w < 1.999e-6 || $w > 30.001e-6} {
+    if {$w < 2e-6 - 1e-12 || $w > 30e-6 + 1e-12} {
         error "spiral: w=$w is outside 2 um to 30 um"
     }
-    if {$s < 2.099e-6 || $s > 30.001e-6} {
+    if {$s < 2.1e-6 - 1e-12 || $s > 30e-6 + 1e-12} {
         error "spiral: s=$s is outside 2.1 um to 30 um"
     }
     if {$n != floor($n) || $n < 1 || $n > 10} {
         error "spiral: nr_r=$n is not an integer from 1 to 10"
     }
     set least [dmin $w $s $n]
-    if {$d < 0.999*$least || $d > 500.001e-6} {
-        error "spiral: d=$d is outside [format %.4g $least] m to 500 um"
+    if {$d < $least - 1e-12 || $d > 500e-6 + 1e-12} {
+        error "spiral: d=$d is outside [format %.6g $least] m to 500 um"
     }
 }
 

@@ -2,8 +2,8 @@
 # inductor.test    spiral model against hand figures, the PCell and Magic
 # ============================================================================
 #
-# Each ngspice, KLayout and Magic run works in a folder of its own under the
-# system temporary folder and removes it afterwards. The geometries below
+# Each ngspice, KLayout and Magic run works in a folder of its own under
+# build/tests/inductor and removes it afterwards. The geometries below
 # are fixed test inputs and do not follow design/lna/sizes.tcl.
 
 package require tcltest 2
@@ -45,8 +45,8 @@ proc ::inductor_test::kit {} {
 
 proc ::inductor_test::folder {} {
     variable runs
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set dir [file join $base sasha-inductor-[pid]-[incr runs]]
+    variable root
+    set dir [file join $root build tests inductor run-[pid]-[incr runs]]
     file delete -force $dir
     file mkdir $dir
     return $dir
@@ -440,72 +440,174 @@ test inductor-magic-open {oxide capacitance against Magic without fill blockage}
 # Legal range
 # ----------------------------------------------------------------------------
 
-# Each case changes the two-turn spiral. Values just past a limit must stop
-# ngspice before any analysis, and values at the limit must run.
-proc ::inductor_test::ranged {params} {
-    set body "I1 0 p dc 0 ac 1\nX1 p 0 0 inductor2 $params\n"
-    append body ".control\nac lin 1 2.44g 2.44g\nlet zr = real(v(p))\nprint zr\n.endc\n"
+# Geometries as w,s,nr_r in um, with their least d from the kit, for the
+# range cases below.
+set ::inductor_test::kit_dmin {
+    8,2.1,1         43.73
+    8,2.1,2         75.305
+    4,2.1,3         71.675
+    8,2.1,10        123.965
+    2,2.1,1         14.76
+    30,2.1,2        256.64
+    8,30,2          198.455
+    30,30,10        669.385
+    15.26,8.275,7   275.92
+}
+
+# Least d of the ngspice copy, one ngspice run for all geometries.
+proc ::inductor_test::spice_dmin {geometries} {
+    set body "V1 a 0 dc 1\n"
+    set control ".control\nset numdgt=12\nop\n"
+    set index 0
+    foreach item $geometries {
+        lassign [split $item ,] w s n
+        incr index
+        append body "R$index a 0 {spiral_dmin(${w}u, ${s}u, $n)*1e6}\n"
+        append control "let dmin$index = @r$index\[resistance\]\nprint dmin$index\n"
+    }
+    set values [figures "$body$control.endc\n"]
+    set result {}
+    for {set i 1} {$i <= $index} {incr i} {
+        lappend result [figure $values dmin$i]
+    }
+    return $result
+}
+
+# The kit's PCell declares the lower limits and draws any d below
+# inductor_minD at that value, which both copies must reproduce.
+test inductor-range-kit {lower limits and least d of both copies against the kit PCell} -body {
+    namespace eval ::inductor_test {
+        tool klayout
+        set geometries [dict keys $kit_dmin]
+        set dir [folder]
+        try {
+            lassign [run $dir klayout -zz -r [file join $root tests cases inductor_limits.py] \
+                         -rd geometries=[join $geometries " "]] status output
+        } finally {
+            file delete -force $dir
+        }
+        if {$status != 0} {
+            error "inductor_limits.py failed with status $status: $output"
+        }
+        set declared {}
+        foreach key {Wmin Smin minNr_t} {
+            if {![regexp -line "^$key = (\\S+)\$" $output - value]} {
+                error "inductor_limits.py printed no $key: $output"
+            }
+            lappend declared $value
+        }
+        set problems {}
+        foreach item $geometries spice [spice_dmin $geometries] {
+            if {![regexp -line "^dmin [string map {. \\.} $item] = (\\S+)\$" $output - kit]} {
+                error "inductor_limits.py printed no dmin for $item: $output"
+            }
+            lassign [split $item ,] w s n
+            set tcl [expr {[spiral::dmin [expr {$w*1e-6}] [expr {$s*1e-6}] $n]*1e6}]
+            foreach {copy value} [list table [dict get $kit_dmin $item] ngspice $spice spiral.tcl $tcl] {
+                if {abs($value - $kit) > 1e-6} {
+                    lappend problems "$copy gives d >= $value um at $item, the kit $kit um"
+                }
+            }
+        }
+        list $declared $problems
+    }
+} -result {{2u 2.1u 1} {}}
+
+# Each case lists w, s, d, nr_r and the parameter that spiral.tcl must name.
+# A case one drawing step past a limit must be refused by inductor2,
+# spiral_substrate and spiral.tcl, and a case at the limit must run in all
+# three. The PCell draws w and d on 10 nm and s on 5 nm.
+set ::inductor_test::outside {
+    narrow      1.99e-6   2.1e-6    150e-6     2    w
+    wide        30.01e-6  2.1e-6    300e-6     2    w
+    tight       8e-6      2.095e-6  150e-6     2    s
+    loose       8e-6      30.005e-6 300e-6     2    s
+    small-1     8e-6      2.1e-6    43.72e-6   1    d
+    small-2     8e-6      2.1e-6    75.30e-6   2    d
+    small-3     4e-6      2.1e-6    71.67e-6   3    d
+    large       8e-6      2.1e-6    500.01e-6  2    d
+    zero-turns  8e-6      2.1e-6    150e-6     0    nr_r
+    many-turns  8e-6      2.1e-6    150e-6     11   nr_r
+    half-turn   8e-6      2.1e-6    150e-6     1.5  nr_r
+    unitless    8         2.1e-6    150e-6     2    w
+}
+set ::inductor_test::inside {
+    narrowest   2e-6      2.1e-6    150e-6     2    -
+    widest      30e-6     2.1e-6    300e-6     2    -
+    tightest    8e-6      2.1e-6    150e-6     2    -
+    loosest     8e-6      30e-6     300e-6     2    -
+    smallest-1  8e-6      2.1e-6    43.73e-6   1    -
+    smallest-2  8e-6      2.1e-6    75.305e-6  2    -
+    smallest-3  4e-6      2.1e-6    71.675e-6  3    -
+    largest     8e-6      2.1e-6    500e-6     2    -
+    one-turn    8e-6      2.1e-6    150e-6     1    -
+    ten-turns   8e-6      2.1e-6    150e-6     10   -
+}
+
+# Runs inductor2 or spiral_substrate with params and returns whether the run
+# failed, whether it printed its figure, and whether the output carries the
+# refusal. The model refuses by writing inf into an element value, and
+# numparam refuses a parameter that is no number.
+proc ::inductor_test::ranged {cell params} {
+    if {$cell eq "inductor2"} {
+        set body "I1 0 p dc 0 ac 1\nX1 p 0 0 inductor2 $params\n"
+        append body ".control\nac lin 1 2.44g 2.44g\nlet zr = real(v(p))\nprint zr\n.endc\n"
+        set printed {^zr = }
+    } else {
+        set body "V1 p 0 dc 1\nX1 p 0 spiral_substrate $params\n"
+        append body ".control\nop\nprint i(v1)\n.endc\n"
+        set printed {^i\(v1\) = }
+    }
     lassign [spice $body] status output
-    return [list [expr {$status != 0}] [regexp -line {^zr = } $output]]
+    set written [regexp -line {^\s*r\.x1\.\S+ .*\s-?(inf|nan)(\s|$)} $output]
+    set unknown [regexp {unknown parameter \(-?(inf|nan)\)} $output]
+    set garbled [regexp {Undefined parameter \[} $output]
+    set refused [expr {($written && $unknown) || $garbled}]
+    return [list [expr {$status != 0}] [regexp -line $printed $output] $refused]
 }
 
-set ::inductor_test::least [spiral::dmin 8e-6 2.1e-6 2]
-foreach {name params} [list \
-    no-w        {s=2.1u d=150u nr_r=2} \
-    no-s        {w=8u d=150u nr_r=2} \
-    no-d        {w=8u s=2.1u nr_r=2} \
-    no-turns    {w=8u s=2.1u d=150u} \
-    narrow      {w=1.98u s=2.1u d=150u nr_r=2} \
-    wide        {w=30.1u s=2.1u d=300u nr_r=2} \
-    tight       {w=8u s=2.08u d=150u nr_r=2} \
-    loose       {w=8u s=30.1u d=300u nr_r=2} \
-    small       [format {w=8u s=2.1u d=%.6g nr_r=2} [expr {0.998*$::inductor_test::least}]] \
-    large       {w=8u s=2.1u d=501u nr_r=2} \
-    zero-turns  {w=8u s=2.1u d=150u nr_r=0} \
-    many-turns  {w=8u s=2.1u d=150u nr_r=11} \
-    half-turn   {w=8u s=2.1u d=150u nr_r=1.5} \
-    unitless    {w=8 s=2.1u d=150u nr_r=2} \
-    garbled     {w=abc s=2.1u d=150u nr_r=2} \
-    shunt-two   {w=8u s=2.1u d=150u nr_r=2 shunt=2} \
-    shunt-half  {w=8u s=2.1u d=150u nr_r=2 shunt=0.5}] {
-    test inductor-range-fail-$name "inductor2 stops on $params" -body {
-        ::inductor_test::ranged $params
-    } -result {1 0}
+foreach {table expected tcl_code} {outside {1 0 1} 1 inside {0 1 0} 0} {
+    foreach {name w s d n refused} [set ::inductor_test::$table] {
+        set params [format "w=%.10g s=%.10g d=%.10g nr_r=%s" $w $s $d $n]
+        foreach cell {inductor2 spiral_substrate} {
+            test inductor-range-$cell-$name "$cell with $params" -body {
+                ::inductor_test::ranged $cell $params
+            } -result $expected
+        }
+        test inductor-range-tcl-$name "spiral.tcl with $params" -body {
+            set code [catch {spiral::figures $w $s $d $n} message]
+            list $code [expr {$code ? [string match "spiral: $refused=*" $message]
+                                    : [dict exists $message inductance]}]
+        } -result [list $tcl_code 1]
+    }
 }
 
-foreach {name params} [list \
-    narrowest   {w=2u s=2.1u d=150u nr_r=2} \
-    widest      {w=30u s=2.1u d=300u nr_r=2} \
-    tightest    {w=8u s=2.1u d=150u nr_r=2} \
-    loosest     {w=8u s=30u d=300u nr_r=2} \
-    smallest    [format {w=8u s=2.1u d=%.6g nr_r=2} [expr {1.0005*$::inductor_test::least}]] \
-    largest     {w=8u s=2.1u d=500u nr_r=2} \
-    one-turn    {w=8u s=2.1u d=150u nr_r=1} \
-    ten-turns   {w=8u s=2.1u d=150u nr_r=10} \
-    no-shunt    {w=8u s=2.1u d=150u nr_r=2 shunt=0}] {
-    test inductor-range-pass-$name "inductor2 runs with $params" -body {
-        ::inductor_test::ranged $params
-    } -result {0 1}
+# Missing, garbled and further parameters, for both ngspice forms.
+foreach {name params cells} {
+    no-w        {s=2.1u d=150u nr_r=2}              {inductor2 spiral_substrate}
+    no-s        {w=8u d=150u nr_r=2}                {inductor2 spiral_substrate}
+    no-d        {w=8u s=2.1u nr_r=2}                {inductor2 spiral_substrate}
+    no-turns    {w=8u s=2.1u d=150u}                {inductor2 spiral_substrate}
+    garbled     {w=abc s=2.1u d=150u nr_r=2}        {inductor2 spiral_substrate}
+    shunt-two   {w=8u s=2.1u d=150u nr_r=2 shunt=2}   inductor2
+    shunt-half  {w=8u s=2.1u d=150u nr_r=2 shunt=0.5} inductor2
+} {
+    foreach cell $cells {
+        test inductor-range-$cell-$name "$cell stops on $params" -body {
+            ::inductor_test::ranged $cell $params
+        } -result {1 0 1}
+    }
 }
 
-test inductor-range-substrate {spiral_substrate stops on a missing d} -body {
-    lassign [::inductor_test::spice "V1 p 0 dc 1\nX1 p 0 spiral_substrate w=8u s=2.1u nr_r=2\n.control\nop\nprint i(v1)\n.endc\n"] status output
-    list [expr {$status != 0}] [regexp -line {^i\(v1\) = } $output]
-} -result {1 0}
-
-test inductor-range-substrate-pass {spiral_substrate runs on the two-turn spiral} -body {
-    lassign [::inductor_test::spice "V1 p 0 dc 1\nX1 p 0 spiral_substrate w=8u s=2.1u d=150u nr_r=2\n.control\nop\nprint i(v1)\n.endc\n"] status output
-    list [expr {$status != 0}] [regexp -line {^i\(v1\) = } $output]
-} -result {0 1}
+test inductor-range-inductor2-no-shunt {inductor2 runs with shunt=0} -body {
+    ::inductor_test::ranged inductor2 {w=8u s=2.1u d=150u nr_r=2 shunt=0}
+} -result {0 1 0}
 
 foreach {name geometry} {
     garbled   {8e-6 abc 150e-6 2}
     empty     {{} 2.1e-6 150e-6 2}
-    narrow    {1.98e-6 2.1e-6 150e-6 2}
-    small     {8e-6 2.1e-6 70e-6 2}
-    half-turn {8e-6 2.1e-6 150e-6 1.5}
 } {
-    test inductor-tcl-range-$name "spiral.tcl stops on $geometry" -body {
+    test inductor-range-tcl-$name "spiral.tcl stops on $geometry" -body {
         spiral::figures {*}$geometry
     } -returnCodes error -match glob -result {spiral: *}
 }
