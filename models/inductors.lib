@@ -109,15 +109,20 @@
 *
 * Every edge of every turn counts its full perimeter capacitance, so the
 * figure of a two-turn spiral stands about 15 percent above that of Magic,
-* which shields the facing edges of neighbouring turns. The spiral's metal
-* has the spreading resistance of a disc of equal area, rho/(4 a). Each end
-* carries twice that, so that the two ends in parallel give the footprint's
-* figure.
+* which shields the facing edges of neighbouring turns. The turns spread
+* their current into the substrate as a ring of width b, the span of the
+* turns, on the circle r whose perimeter is the mean turn's. A thin ring on
+* a half-space has rho ln(32 r/b)/(2 pi^2 r). Each end carries twice that,
+* so that the two ends in parallel give the ring's figure. A disc of the
+* metal area alone would ignore the spread between the turns and read 33
+* to 56 percent high on these spirals.
 
 .func spiral_oxide(w, s, d, n) {3.233u*spiral_area_tm2(w, s, d, n) + 31.175p*spiral_perimeter_tm2(w, s, d, n) +
 +   5.649u*spiral_area_tm1(w, s, n) + 37.383p*spiral_perimeter_tm1(w, s, n)}
-.func spiral_substrate_end(w, s, d, n) {0.5*1.77245385/
-+   (2*sqrt(spiral_area_tm2(w, s, d, n) + spiral_area_tm1(w, s, n)))}
+.func spiral_span(w, s, n) {n*w + (n - 1)*s}
+.func spiral_radius(w, s, d, n) {3.31370850*(d + spiral_span(w, s, n))/6.28318531}
+.func spiral_substrate_end(w, s, d, n) {0.5*ln(32*spiral_radius(w, s, d, n)/spiral_span(w, s, n))/
++   (9.86960440*spiral_radius(w, s, d, n))}
 
 * ----------------------------------------------------------------------------
 * Spiral

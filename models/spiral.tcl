@@ -164,13 +164,13 @@ proc spiral::oxide {w s d n} {
 }
 
 # Substrate resistance of one end, twice the spreading resistance of a
-# disc with the metal's area.
+# thin ring of the turns' span on a half-space.
 proc spiral::substrate_end {w s d n} {
     variable substrate_rho
     variable pi
-    set g [geometry $w $s $d $n]
-    set area [expr {[dict get $g area_tm2] + [dict get $g area_tm1]}]
-    return [expr {$substrate_rho*sqrt($pi)/(2*sqrt($area))}]
+    set span   [expr {$n*$w + ($n - 1)*$s}]
+    set radius [expr {8*tan($pi/8)*($d + $span)/(2*$pi)}]
+    return [expr {$substrate_rho*log(32*$radius/$span)/($pi*$pi*$radius)}]
 }
 
 # ----------------------------------------------------------------------------

@@ -345,14 +345,14 @@ test inductor-extracted-1 {extracted form keeps Q, driven at p} -body {
         lassign [extracted_q $two_turn p 0] q_model q_extracted
         list [format %.3f $q_model] [near Q $q_extracted $q_model 1e-6]
     }
-} -result {5.585 ok}
+} -result {5.517 ok}
 
 test inductor-extracted-2 {extracted form keeps Q, driven at m} -body {
     namespace eval ::inductor_test {
         lassign [extracted_q $two_turn m 0] q_model q_extracted
         list [format %.3f $q_model] [near Q $q_extracted $q_model 1e-6]
     }
-} -result {5.585 ok}
+} -result {5.517 ok}
 
 # Without the substrate resistance the wiring capacitors lose nothing, and Q
 # rises by about 0.8 percent, far outside the tolerance above.
@@ -465,56 +465,49 @@ proc ::inductor_test::substrate_against {geometry hand tolerance} {
 # SG13G2_os_process_spec.pdf, Rev. 1.2, section 2.13, Resistances, Line
 # Width Deltas, Temperature Coefficients) gives the substrate resistivity
 # RSBLK as 37.5, 50 and 62.5 ohm cm at minimum, target and maximum. The
-# model takes the target, 0.5 ohm m. It spreads the current from a disc of
-# the spiral's metal area A into a half-space, rho/(4a) with a = sqrt(A/pi),
-# and gives each end twice that.
+# model takes the target, 0.5 ohm m. A thin ring of mean radius r and width
+# b on a half-space has rho ln(32 r/b)/(2 pi^2 r), and each end carries
+# twice that.
 #
-# Two turns at w = 8 um, s = 2.1 um and d = 150 um have 1114.07 um of ring
-# and two TopMetal1 leads of 31 + 2 x 8 + 2.1 = 49.1 um, all 8 um wide, so
-# A = 8912.6 + 785.6 = 9698.2 um2, a = 55.56 um, rho/(4a) = 2249.8 ohm and
-# each end 4499.6 ohm.
+# Two turns at w = 8 um, s = 2.1 um and d = 150 um span b = 2 x 8 + 2.1 =
+# 18.1 um. The mean turn, 168.1 um across flats, has the perimeter
+# 8 tan(pi/8) 168.1 = 557.0 um of a circle of r = 88.65 um. ln(32 r/b) =
+# ln(156.7) = 5.054, so the ring has 1444 ohm and each end 2888 ohm.
 test inductor-substrate-1 {two-turn substrate resistance against the kit's resistivity by hand} -body {
-    namespace eval ::inductor_test {
-        set rho   0.5
-        set ring  [expr {8*tan(3.14159265358979/8)*(158.0 + 178.2)}]
-        set area  [expr {(8.0*$ring + 2*8.0*49.1)*1e-12}]
-        set hand  [expr {2*$rho/(4*sqrt($area/3.14159265358979))}]
-        substrate_against $two_turn $hand 1e-3
-    }
-} -result {4500 ok ok ok}
-
-# One turn at d = 60 um has 3.3137 x 68 = 225.33 um of ring and two
-# TopMetal2 leads of 31 um, so A = 1802.6 + 496 = 2298.6 um2, a = 27.05 um,
-# rho/(4a) = 4621 ohm and each end 9242 ohm.
-test inductor-substrate-2 {one-turn substrate resistance against the kit's resistivity by hand} -body {
-    namespace eval ::inductor_test {
-        set rho   0.5
-        set ring  [expr {8*tan(3.14159265358979/8)*68.0}]
-        set area  [expr {(8.0*$ring + 2*8.0*31.0)*1e-12}]
-        set hand  [expr {2*$rho/(4*sqrt($area/3.14159265358979))}]
-        substrate_against $one_turn $hand 1e-3
-    }
-} -result {9242 ok ok ok}
-
-# The spreading resistance of a ring of mean radius r and width b on a
-# half-space is rho ln(32 r/b)/(2 pi^2 r) while b is small against r. The
-# two-turn spiral's mean turn, 168.1 um across flats, has the perimeter of
-# a circle of r = 88.65 um, and its turns span b = 2 x 8 + 2.1 = 18.1 um,
-# so the ring gives 1444 ohm and each end 2888 ohm. The disc of its outline,
-# an octagon of 2 (sqrt 2 - 1) 186.2^2 = 28722 um2, gives 1307 ohm, close
-# to the ring. The disc of the metal area in the model gives 2250 ohm, 56
-# percent above the ring. The model is left as it is, since the sized LNA
-# depends on it.
-test inductor-substrate-ring {two-turn substrate resistance against a ring of its turns} \
-    -constraints knownMiss -body {
     namespace eval ::inductor_test {
         set rho   0.5
         set r     [expr {8*tan(3.14159265358979/8)*168.1e-6/(2*3.14159265358979)}]
         set b     18.1e-6
         set hand  [expr {2*$rho*log(32*$r/$b)/(2*3.14159265358979**2*$r)}]
-        substrate_against $two_turn $hand 0.10
+        substrate_against $two_turn $hand 1e-3
     }
 } -result {2888 ok ok ok}
+
+# One turn at w = 8 um and d = 60 um spans b = 8 um on a mean turn of
+# 68 um across flats, a circle of r = 35.86 um. ln(32 r/b) = ln(143.4) =
+# 4.966, so the ring has 3508 ohm and each end 7015 ohm.
+test inductor-substrate-2 {one-turn substrate resistance against the kit's resistivity by hand} -body {
+    namespace eval ::inductor_test {
+        set rho   0.5
+        set r     [expr {8*tan(3.14159265358979/8)*68.0e-6/(2*3.14159265358979)}]
+        set b     8.0e-6
+        set hand  [expr {2*$rho*log(32*$r/$b)/(2*3.14159265358979**2*$r)}]
+        substrate_against $one_turn $hand 1e-3
+    }
+} -result {7015 ok ok ok}
+
+# A second estimate of the two-turn spiral: the disc of its outline, an
+# octagon of 2 (sqrt 2 - 1) 186.2^2 = 28722 um2, so a = 95.62 um, and
+# rho/(4a) = 1307 ohm, 2615 ohm at each end. The ring stands 10.5 percent
+# above it, since the centre of the outline carries no metal.
+test inductor-substrate-ring {two-turn substrate resistance against the disc of its outline} -body {
+    namespace eval ::inductor_test {
+        set rho   0.5
+        set area  [expr {2*(sqrt(2) - 1)*186.2e-6**2}]
+        set hand  [expr {2*$rho/(4*sqrt($area/3.14159265358979))}]
+        substrate_against $two_turn $hand 0.15
+    }
+} -result {2615 ok ok ok}
 
 # ----------------------------------------------------------------------------
 # Legal range
