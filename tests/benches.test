@@ -1,5 +1,5 @@
 # ============================================================================
-# benches.test    LNA dc and sp benches and the sp post script
+# benches.test    LNA benches, the sp post script and the NaN note
 # ============================================================================
 
 package require tcltest
@@ -12,6 +12,28 @@ source [file join $root benches sparam.tcl]
 # ----------------------------------------------------------------------------
 # Bench runner
 # ----------------------------------------------------------------------------
+
+# The start-up lines of the [spice] table of signoff/lna.toml. ngspice reads
+# them before the netlist, so they go into the run folder's .spiceinit after
+# the kit's own lines, as signoff writes its start-up file.
+proc signoff_init {} {
+    global root
+    set channel [open [file join $root signoff lna.toml] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?w)^\[spice\]$(.*?)^\[} $text -> table]
+        || ![regexp {(?n)^init\s*=\s*\[(.*)\]\s*$} $table -> list]} {
+        error "signoff/lna.toml has no init list in its \[spice\] table"
+    }
+    set lines {}
+    foreach {- line} [regexp -all -inline {"([^"]*)"} $list] {
+        lappend lines $line
+    }
+    if {[llength $lines] == 0} {
+        error "the init list of signoff/lna.toml holds no line"
+    }
+    return $lines
+}
 
 # Builds a deck as signoff does for a bench, from kit models at the typical
 # corner, a temperature, vdd, the model files, a cell and the bench's lines,
@@ -53,7 +75,13 @@ proc bench_run {name deck cell libraries celsius {appended {}}} {
     set channel [open [file join $folder run.sp] w]
     puts $channel [join $lines "\n"]
     close $channel
-    file copy -force [file join $models .spiceinit] $folder
+    set channel [open [file join $models .spiceinit] r]
+    set init [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [string trimright $init]
+    puts $channel [join [signoff_init] "\n"]
+    close $channel
     set here [pwd]
     cd $folder
     try {
@@ -516,5 +544,190 @@ test benches-7.6 {both benches take the same board network and block instance} -
     }
     expr {[lindex $found 0] eq [lindex $found 1] ? "same" : $found}
 } -result same
+
+# ----------------------------------------------------------------------------
+# 8  Impedance into the base of Q1
+# ----------------------------------------------------------------------------
+
+# Returns ok, or the two values when they differ by more than a fraction.
+proc within {label value expected fraction} {
+    if {abs($value - $expected) <= $fraction * abs($expected)} {
+        return ok
+    }
+    format "%s: %.6g against %.6g" $label $value $expected
+}
+
+# The model files of the [spice] table of signoff/lna.toml.
+set block_models {models/inductors.lib models/package.lib design/lna/board.spice}
+
+# Netlists the committed schematic as `make netlist` does, once for the
+# suite, into build/tests/benches/schematic, and returns the netlist's path.
+# A failed netlist is an error of the test.
+proc schematic_netlist {} {
+    global root schematic_path
+    if {[info exists schematic_path]} {
+        return $schematic_path
+    }
+    set path [file join $root build tests benches schematic lna.spice]
+    file delete -force [file dirname $path]
+    file mkdir [file dirname $path]
+    exec sh [file join $root sasha bin netlist_schematic] [file join $root design lna lna.sch] $path
+    if {![file exists $path]} {
+        error "no schematic netlist at $path"
+    }
+    set schematic_path $path
+}
+
+# Writes a copy of the schematic netlist with each {pattern replacement
+# count} substitution made count times, for a variant that tells where the
+# note comes from, and returns its path.
+proc netlist_variant {name edits} {
+    global root
+    set channel [open [file join $root [schematic_netlist]] r]
+    set text [read $channel]
+    close $channel
+    foreach {pattern replacement count} $edits {
+        set made [regsub -all -line $pattern $text $replacement text]
+        if {$made != $count} {
+            error "$name: '$pattern' made $made substitutions, not $count"
+        }
+    }
+    set folder [file join $root build tests benches $name-cell]
+    file mkdir $folder
+    set path [file join $folder lna.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# w = 2 pi 2.44 GHz = 1.533097e10 1/s. On the passive stand-in, with ideal
+# leads, the base sees 100 ohm and 1 nH to ground and RFIN adds 1 pF:
+#   zbase = 100 + j w 1 nH                 = 100 + j15.331 ohm
+#   zrfin = zbase - j / (w 1 pF)           = 100 + j15.331 - j65.227
+#                                          = 100 - j49.896 ohm
+test benches-8.1 {zin_base on a passive stand-in gives the hand values} -body {
+    set folder [bench_run zin_passive benches/zin_base.sp tests/cases/bench_zin_passive.spice $ideal 27]
+    set figures [log_figures $folder]
+    list [figure $figures zbase_re 3] [figure $figures zbase_im 3] \
+         [figure $figures zrfin_re 3] [figure $figures zrfin_im 3]
+} -result {100.000 15.331 100.000 -49.896}
+
+test benches-8.2 {zin_base on a cell without a base node fails} -body {
+    set folder [file join $root build tests benches zin_no_base_cell]
+    file mkdir $folder
+    set channel [open [file join $root tests cases bench_zin_passive.spice] r]
+    set text [read $channel]
+    close $channel
+    set cell [file join $folder lna.spice]
+    set channel [open $cell w]
+    puts $channel [regsub -all {\mbase\M} $text gate]
+    close $channel
+    list [catch {bench_run zin_no_base benches/zin_base.sp $cell $ideal 27} message] \
+         [string match "ngspice failed*" $message]
+} -result {1 1}
+
+test benches-8.3 {zin_base with a missing cell netlist fails} -body {
+    list [catch {bench_run zin_no_cell benches/zin_base.sp build/lna/missing.spice $block_models 27} message] \
+         [string match "ngspice failed*" $message]
+} -result {1 1}
+
+# The figures of the schematic at typical, 27 C, are held within 0.5
+# percent of those that the bench gave on the schematic of this commit.
+# The real part is set against the hand figure of doc/lna_sizing.rst,
+# sections 3 and 4:
+#   wT      = gm / Ct = 51.3 mS / 214.3 fF    = 2.3938e11 1/s
+#   Le      = 1.50 nH spiral + 0.25 nH wires  = 1.75 nH
+#   wT Le   = 418.9 ohm,  rb + re = 7.0 + 1.8 = 8.8 ohm
+# The effective transit frequency is (Re zbase - rb - re) / (2 pi Le).
+# Cin of 1.00 pF gives zbase - zrfin = j / (w Cin) = j65.23 ohm.
+test benches-8.4 {zin_base on the schematic against the run and the hand figures} -body {
+    set folder [bench_run zin_schematic benches/zin_base.sp [schematic_netlist] $block_models 27]
+    set figures [log_figures $folder]
+    set pi     3.14159265358979
+    set omega  [expr {2 * $pi * 2.44e9}]
+    set le     [expr {1.50e-9 + 0.25e-9}]
+    set wt_le  [expr {51.3e-3 / 214.3e-15 * $le}]
+    set real   [dict get $figures zbase_re]
+    set ratio  [expr {$real / $wt_le}]
+    set ft     [expr {($real - 7.0 - 1.8) / (2 * $pi * $le)}]
+    set cin    [expr {[dict get $figures zbase_im] - [dict get $figures zrfin_im]}]
+    puts [format "zin_base: zbase %.2f %+.2fj ohm, zrfin %.2f %+.2fj ohm" $real \
+        [dict get $figures zbase_im] [dict get $figures zrfin_re] [dict get $figures zrfin_im]]
+    puts [format "zin_base: wT Le %.1f ohm by hand, Re zbase / wT Le = %.3f, effective fT %.1f GHz" \
+        $wt_le $ratio [expr {$ft / 1e9}]]
+    list [within zbase_re $real 226.07 0.005] \
+         [within zbase_im [dict get $figures zbase_im] -272.53 0.005] \
+         [within zrfin_re [dict get $figures zrfin_re] 226.12 0.005] \
+         [within zrfin_im [dict get $figures zrfin_im] -337.49 0.005] \
+         [within cin $cin [expr {1 / ($omega * 1.00e-12)}] 0.01] \
+         [format %.2f $ratio]
+} -result {ok ok ok ok ok 0.54}
+
+# A 1 H choke in series with RB keeps the bias and opens RB's branch at
+# 2.44 GHz, so that the base shows Q1 with Cex and Le alone. The real part
+# stays within 1 percent, and the reactance falls by about 29 ohm.
+test benches-8.5 {zin_base on the schematic with RB's branch opened at RF} -body {
+    set cell [netlist_variant zin_rb_choked [list \
+        {^XRB refc base } {XRB refc rb_choke } 1 \
+        {^\.ends$} "Lchoke rb_choke base 1\n.ends" 1]]
+    set figures [log_figures [bench_run zin_rb_choked benches/zin_base.sp $cell $block_models 27]]
+    set real [dict get $figures zbase_re]
+    set imaginary [dict get $figures zbase_im]
+    puts [format "zin_base: zbase %.2f %+.2fj ohm with RB's branch opened" $real $imaginary]
+    list [within zbase_re $real 225.45 0.005] [within zbase_im $imaginary -301.87 0.005] \
+         [expr {abs($real / 226.07 - 1) < 0.01}] [format %.0f [expr {$imaginary + 272.53}]]
+} -result {ok ok 1 -29}
+
+# ----------------------------------------------------------------------------
+# 9  NaN note of the kit on the schematic
+# ----------------------------------------------------------------------------
+
+# Whether a bench log holds the kit's NaN note and gmin stepping.
+proc newton_notes {folder} {
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    list [string match "*temperature limiting function received NaN*" $log] \
+         [string match "*Starting dynamic gmin stepping*" $log]
+}
+
+# The first Newton attempt of the operating point fails in the PSP mirror,
+# and the self-heating limiter of npn13G2 prints the note (tests/models.test).
+# ngspice then converges by gmin stepping. A starting guess on the IREF pin
+# avoids the failure and leaves the operating point where it was.
+test benches-9.1 {the dc bench note on the schematic comes with gmin stepping and moves no figure} -body {
+    set cell [schematic_netlist]
+    set plain [bench_run dc_schematic benches/dc.sp $cell $block_models 27]
+    set guessed [bench_run dc_schematic_nodeset benches/dc.sp $cell $block_models 27 \
+        tests/cases/bench_iref_nodeset.sp]
+    set first [log_figures $plain]
+    set second [log_figures $guessed]
+    set moved {}
+    foreach name {supply_ma ic_q1 vbe_q1 vce_q1} {
+        if {[within $name [dict get $first $name] [dict get $second $name] 1e-4] ne "ok"} {
+            lappend moved $name
+        }
+    }
+    list [newton_notes $plain] [newton_notes $guessed] $moved
+} -result {{1 1} {0 0} {}}
+
+# With selft=0 on every npn13G2 no device has a thermal node, and the first
+# attempt fails all the same.
+test benches-9.2 {without self-heating the schematic's first attempt fails unnoted} -body {
+    set cell [netlist_variant dc_no_self_heating {{^(Xq\S+ .* npn13G2 Nx=\d+)$} {\1 selft=0} 12}]
+    newton_notes [bench_run dc_no_self_heating benches/dc.sp $cell $block_models 27]
+} -result {0 1}
+
+# The four PSP devices of the mirror become level 1 MOSFETs with the same
+# w, l and m, whose gate steps ngspice limits. The first attempt converges.
+test benches-9.3 {with level 1 MOSFETs in the mirror the schematic converges at once} -body {
+    set models ".model nlevel1 nmos level=1 vto=0.4 kp=200u\n"
+    append models ".model plevel1 pmos level=1 vto=-0.4 kp=60u\n.ends"
+    set cell [netlist_variant dc_level1_mirror [list \
+        {^X(M\S+)((?: \S+){4}) sg13_lv_(n|p)mos w=(\S+) l=(\S+) ng=1 m=(\S+)$} {\1\2 \3level1 w=\4 l=\5 m=\6} 4 \
+        {^\.ends$} $models 1]]
+    newton_notes [bench_run dc_level1_mirror benches/dc.sp $cell $block_models 27]
+} -result {0 0}
 
 cleanupTests
