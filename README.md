@@ -44,6 +44,7 @@ The folders follow the plan.
 | Path        | Content                                             |
 |-------------|-----------------------------------------------------|
 | `sasha/`    | the Tcl program and its schematic writer            |
+| `spec/`     | spec files read by `sasha/bin/sasha size`           |
 | `design/`   | sizes, schematics, symbols and board parameters     |
 | `layout/`   | Magic Tcl and KLayout Python layout scripts         |
 | `models/`   | spiral, board and package models                    |
@@ -51,4 +52,5 @@ The folders follow the plan.
 | `rules/`    | own layout checks                                   |
 | `signoff/`  | sign-off configuration, the locked limits and pending |
 | `tests/`    | tcltest suites, own cases and fault patches         |
-| `doc/`      | sizing notes and the design review table            |
+| `perf/`     | benchmarks, which judge nothing                     |
+| `doc/`      | sizing notes, the design review table and the SASHA manual |
