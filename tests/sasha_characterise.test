@@ -274,13 +274,14 @@ test sasha_characterise-3.7 {an ngspice run that fails names its run folder and 
 
 test sasha_characterise-3.8 {a kit that is not there fails and names the run folder} -body {
     set folder [file join $scratch nokit]
-    set saved $::env(PDK_ROOT)
+    set saved [array get ::env PDK_ROOT]
     set ::env(PDK_ROOT) [file join $scratch nokit_root]
     try {
         list [catch {::sasha::characterise::run $folder "title\n.end\n"} message] \
             [string match "$folder: the ihp-sg13g2 kit has no *" $message]
     } finally {
-        set ::env(PDK_ROOT) $saved
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
     }
 } -result {1 1}
 
