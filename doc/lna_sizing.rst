@@ -44,23 +44,32 @@ of 260 ohm per square and 70 ohm um at the heads.
 3 Input device at the bias point
 ================================
 
-The table gives the small-signal data of Q1 at 1.406 mA and a VCE of
-0.38 V, typical corner, from an ngspice operating point of one instance of
-two emitters, times eight. rb and re are the model card's rbx + rbi and re
-scaled to two emitters and divided by eight.
+The table gives the small-signal data of Q1 at 1.4 mA, typical corner, from
+the device characterisation of ``sasha/bin/sasha size spec/lna.spec``, which
+keeps its decks under ``build/sasha/lna``. Q1 is eight instances of two
+emitters. VCE is set by Q2 with its base at the supply. ``doc/sasha.rst``
+names the model quantities behind each figure.
 
 ==================  ===========  ======================================
 Quantity            Value        Source
 ==================  ===========  ======================================
-gm                  51.3 mS      8 x 6.42 mS
-Cpi                 70.2 fF      8 x (cbe + cbep)
-Cmu                 7.2 fF       8 x cbc
+VCE                 0.369 V      operating point of Q1 under Q2
+gm                  51.17 mS     intrinsic gm of the VBIC model
+Cpi                 56.77 fF     base-emitter charge
+Cmu                 33.60 fF     intrinsic and extrinsic base-collector
 Cex                 136.9 fF     cap_cmim of 9.5 um square
-Ct                  214.3 fF     Cpi + Cmu + Cex
-wT                  2.40e11 1/s  gm / Ct, an fT of 38.1 GHz
-rb                  7.0 ohm      (6.93 + 22.0) x 2^0.95 / 8
-re                  1.8 ohm      7.13 x 2 / 8
+Ct                  227.3 fF     Cpi + Cmu + Cex
+wT                  2.25e11 1/s  gm / Ct, an effective fT of 35.8 GHz
+rb                  6.09 ohm     rbx and the intrinsic base at the bias
+re                  1.78 ohm     the model card's re
+beta                800          DC current gain
+fT                  90.1 GHz     gm / (2 pi (Cpi + Cmu))
+fT, AC run          95.9 GHz     unity current gain frequency
 ==================  ===========  ======================================
+
+The first cut of this note took Cmu as 7.2 fF, since it counted the
+extrinsic base-collector charge into Cpi. The corrected Ct is 6 percent
+larger and lowers wT Le by the same amount.
 
 4 Input ladder from the board side
 ==================================
@@ -69,35 +78,38 @@ The ladder is solved from the base outward, one element at a time, at
 2.44 GHz. The emitter inductance is the spiral Le, 1.50 nH in the stated
 model at an inner diameter of 170 um, plus the four GNDE bond wires in
 parallel, 0.25 nH. The impedance at the base is
-rb + re + wT Le + j (w Le - 1 / (w Ct)).
+rb + re + wT Le + j (w Le - 1 / (w Ct)), with the figures of section 3.
 
 ==========================  ==================  ============================
 Step                        Element             Impedance (ohm)
 ==========================  ==================  ============================
-base of Q1                  wT Le, Ct, Le       428.4 - j277.5
-after Cin                   1.00 pF in series   428.4 - j342.5
-after the pad               100 fF to ground    155.4 - j291.5
-after the bond wire         1 nH and 1 ohm      156.4 - j276.2
-after the pin               100 fF to ground    75.1 - j206.7
+base of Q1                  wT Le, Ct, Le       401.9 - j260.2
+after Cin                   1.00 pF in series   401.9 - j325.4
+after the pad               100 fF to ground    153.0 - j280.0
+after the bond wire         1 nH and 1 ohm      154.0 - j264.7
+after the pin               100 fF to ground    75.8 - j201.0
 ==========================  ==================  ============================
 
-A series inductance of 13.5 nH would cancel the remaining reactance. The
+A series inductance of 13.1 nH would cancel the remaining reactance. The
 board part Lb carries 82 fF of parallel capacitance for its self-resonance
-at 6 GHz, so a part of 8.55 nH looks like 10.2 nH with 3.9 ohm of loss at
-2.44 GHz, and the hand ladder ends at 79.0 - j49.6 ohm on the board side.
+at 6 GHz, so a part of 8.55 nH looks like 10.2 nH with 4.7 ohm of loss at
+2.44 GHz, and the hand ladder ends at 80.5 - j44.0 ohm on the board side.
 The pad and pin capacitances step the real part down by a factor of almost
 six, which is why the spiral is over 1 nH and not the 0.2 nH that
 wT Le = 50 ohm would ask for without them (design review fault 1.9).
 
 The sp bench at typical on the extracted netlist gave 41.7 + j2.1 ohm
-(section 8). An AC run with a current source at RFIN on the schematic put
-the base at 225 - j275 ohm. The reactance agrees with the hand value, but
-the real part is half of wT Le, so the effective transit frequency of the
-stage at 2.44 GHz is near 20 GHz and not the 38 GHz of gm / Ct. That AC run
-was a scratch deck and is not kept. Carried through the same pad, wire and
-pin, the simulated base gives 54.7 - j18.0 ohm on the board side. SASHA's
-device characterisation of the next issue measures the unity current gain
-frequency for this reason (plan, section 4.3).
+(section 8). The bench ``benches/zin_base.sp`` drives the RFIN pin of the
+die with an AC current inside the pad capacitance and prints the impedance
+at the base of Q1. On the schematic at typical it gives 225.8 - j272.9 ohm,
+as ``tests/benches.test`` case benches-11.4 prints it. The real part is 0.57
+of the hand value of wT Le, so the effective transit frequency of the stage
+at 2.44 GHz is near 20 GHz and not the 35.8 GHz of gm / Ct. The reactance
+holds the RB branch in parallel. With RB's branch opened at RF by a choke
+(case benches-11.5) the base shows 225.3 - j302.7 ohm. The cause of the
+lower real part is not settled here. SASHA's comparison of the next issues
+holds wT against Rs over Le from the simulated Re Zin for this reason (plan,
+section 4.7).
 
 5 Output network
 ================

@@ -866,9 +866,9 @@ test benches-11.3 {zin_base with a missing cell netlist fails} -body {
 # percent of those that the bench gave on the schematic of this commit.
 # The real part is set against the hand figure of doc/lna_sizing.rst,
 # sections 3 and 4:
-#   wT      = gm / Ct = 51.3 mS / 214.3 fF    = 2.3938e11 1/s
-#   Le      = 1.50 nH spiral + 0.25 nH wires  = 1.75 nH
-#   wT Le   = 418.9 ohm,  rb + re = 7.0 + 1.8 = 8.8 ohm
+#   wT      = gm / Ct = 51.17 mS / 227.3 fF     = 2.2512e11 1/s
+#   Le      = 1.50 nH spiral + 0.25 nH wires    = 1.75 nH
+#   wT Le   = 394.0 ohm,  rb + re = 6.09 + 1.78 = 7.87 ohm
 # The effective transit frequency is (Re zbase - rb - re) / (2 pi Le).
 # Cin of 1.00 pF gives zbase - zrfin = j / (w Cin) = j65.23 ohm.
 test benches-11.4 {zin_base on the schematic against the run and the hand figures} -body {
@@ -877,26 +877,26 @@ test benches-11.4 {zin_base on the schematic against the run and the hand figure
     set pi     3.14159265358979
     set omega  [expr {2 * $pi * 2.44e9}]
     set le     [expr {1.50e-9 + 0.25e-9}]
-    set wt_le  [expr {51.3e-3 / 214.3e-15 * $le}]
+    set wt_le  [expr {51.17e-3 / 227.3e-15 * $le}]
     set real   [dict get $figures zbase_re]
     set ratio  [expr {$real / $wt_le}]
-    set ft     [expr {($real - 7.0 - 1.8) / (2 * $pi * $le)}]
+    set ft     [expr {($real - 6.09 - 1.78) / (2 * $pi * $le)}]
     set cin    [expr {[dict get $figures zbase_im] - [dict get $figures zrfin_im]}]
     puts [format "zin_base: zbase %.2f %+.2fj ohm, zrfin %.2f %+.2fj ohm" $real \
         [dict get $figures zbase_im] [dict get $figures zrfin_re] [dict get $figures zrfin_im]]
     puts [format "zin_base: wT Le %.1f ohm by hand, Re zbase / wT Le = %.3f, effective fT %.1f GHz" \
         $wt_le $ratio [expr {$ft / 1e9}]]
-    list [within zbase_re $real 226.07 0.005] \
-         [within zbase_im [dict get $figures zbase_im] -272.53 0.005] \
-         [within zrfin_re [dict get $figures zrfin_re] 226.12 0.005] \
-         [within zrfin_im [dict get $figures zrfin_im] -337.49 0.005] \
+    list [within zbase_re $real 225.84 0.005] \
+         [within zbase_im [dict get $figures zbase_im] -272.94 0.005] \
+         [within zrfin_re [dict get $figures zrfin_re] 225.89 0.005] \
+         [within zrfin_im [dict get $figures zrfin_im] -337.90 0.005] \
          [within cin $cin [expr {1 / ($omega * 1.00e-12)}] 0.01] \
          [format %.2f $ratio]
-} -result {ok ok ok ok ok 0.54}
+} -result {ok ok ok ok ok 0.57}
 
 # A 1 H choke in series with RB keeps the bias and opens RB's branch at
 # 2.44 GHz, so that the base shows Q1 with Cex and Le alone. The real part
-# stays within 1 percent, and the reactance falls by about 29 ohm.
+# stays within 1 percent, and the reactance falls by about 30 ohm.
 test benches-11.5 {zin_base on the schematic with RB's branch opened at RF} -body {
     set cell [netlist_variant zin_rb_choked [list \
         {^XRB refc base } {XRB refc rb_choke } 1 \
@@ -905,9 +905,9 @@ test benches-11.5 {zin_base on the schematic with RB's branch opened at RF} -bod
     set real [dict get $figures zbase_re]
     set imaginary [dict get $figures zbase_im]
     puts [format "zin_base: zbase %.2f %+.2fj ohm with RB's branch opened" $real $imaginary]
-    list [within zbase_re $real 225.45 0.005] [within zbase_im $imaginary -301.87 0.005] \
-         [expr {abs($real / 226.07 - 1) < 0.01}] [format %.0f [expr {$imaginary + 272.53}]]
-} -result {ok ok 1 -29}
+    list [within zbase_re $real 225.28 0.005] [within zbase_im $imaginary -302.74 0.005] \
+         [expr {abs($real / 225.84 - 1) < 0.01}] [within shift [expr {$imaginary + 272.94}] -29.80 0.05]
+} -result {ok ok 1 ok}
 
 # ----------------------------------------------------------------------------
 # 12  NaN note of the kit on the schematic

@@ -6,9 +6,9 @@
 # ngspice prints it from its log limiter of a self-heating temperature,
 # which the VBIC model calls on the thermal node of npn13G2. The cases
 # below hold the finding on tests/cases/nan_mirror.sp and its variants.
-# The NaN comes from ngspice's first Newton attempt on a PSP diode fed by
-# an ideal current, and npn13G2 only reports it. No project model takes
-# part. The cases pass while the kit and ngspice behave as found, and
+# The NaN comes from a failed first Newton attempt, on a PSP diode fed by
+# an ideal current or on a forward-biased npn13G2 away from 27 C, and the
+# limiter of npn13G2 reports it. No project model takes part. The cases pass while the kit and ngspice behave as found, and
 # tests/benches.test holds the same on the schematic of the LNA.
 
 package require tcltest 2
@@ -141,6 +141,22 @@ test models-1.5 {a starting guess on the gate removes the note and keeps the poi
         list $noted $stepped [expr {abs($vgate - $plain) < 50e-6}]
     }
 } -result {0 0 1}
+
+# With the diode's gate forced by a source, the mirror cannot fail. An
+# npn13G2 forward-biased from that node alone then prints the note at 85 C,
+# where ngspice's first attempt fails on the npn itself, and not at 27 C.
+test models-1.7 {a forward-biased npn13G2 alone prints the note at 85 C and not at 27 C} -body {
+    namespace eval ::models_test {
+        set edits {
+            {^isink .*$}  {vforce pgate 0 dc 0.75}
+            {^xq .*$}     {xq vcc pgate 0 0 npn13G2 Nx=1}
+        }
+        list [lrange [seen [run hot_npn {*}$edits {^\.temp 27$} {.temp 85}]] 0 1] \
+             [lrange [seen [run room_npn {*}$edits]] 0 1] \
+             [lrange [seen [run hot_npn_no_self_heating {*}$edits {^\.temp 27$} {.temp 85} \
+                 {^(xq .*)$} {\1 selft=0}]] 0 0]
+    }
+} -result {{1 1} {0 0} 0}
 
 test models-1.6 {an edit that misses the case deck is an error} -body {
     namespace eval ::models_test {

@@ -32,6 +32,11 @@ The project needs the tools below on the path, and the ihp-sg13g2 kit under
 | KLayout   | kit PCells, the guard ring check and the kit's DRC  |
 | tclsh 8.6 | SASHA, the post scripts and the tests               |
 
+The KLayout scripts run under the Python that `PYTHON_EXE` names. Where it
+is not set, `sasha/bin/klayout_python` takes the first `python3` or `python`
+on the path that imports `klayout.db`, and `make` stops with a message when
+there is none.
+
 `signoff run signoff/lna.toml` judges the LNA. Its last line is the verdict.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which CI prints on
@@ -54,3 +59,21 @@ The folders follow the plan.
 | `tests/`    | tcltest suites, own cases and fault patches         |
 | `perf/`     | benchmarks, which judge nothing                     |
 | `doc/`      | sizing notes, the design review table and the SASHA manual |
+
+## 4 Known messages
+
+ngspice prints "The temperature limiting function received NaN." in most
+runs of the LNA. The message is the kit's and not the project's. It comes
+from the self-heating limiter that ngspice runs on the thermal node of the
+VBIC model, which npn13G2 has switched on by default. In
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib`, line 45
+sets `selft=1` in `.subckt npn13G2`, line 48 places the VBIC device with
+its thermal node, and line 119 gives it the thermal resistance
+`rth = '1*selft*3.26E+03*(4/Nx)**0.9'`. The limiter reports the NaN of a
+failed first Newton attempt at the operating point. That attempt fails on
+the PSP diode of the bias mirror fed by IREF, and on a forward-biased
+npn13G2 by itself at 85 C. ngspice then reaches the operating point by gmin
+stepping. `tests/models.test` holds these findings on
+`tests/cases/nan_mirror.sp`. The four figures of the dc bench that gmin
+stepping reaches agree within 1e-4 with those of a run started from a guess
+on the IREF pin, as case benches-12.1 of `tests/benches.test` holds.
