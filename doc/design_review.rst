@@ -213,9 +213,10 @@ mixer, which is not built yet.
        ``tests/inductor.test`` holds the spiral's Q at 2.44 GHz equal in the
        model and the extracted form, and ``tests/extract.test`` holds the
        written resistance to the model's spiral_substrate. The substrate
-       resistance of these spirals is 2.1 to 3.4 kohm per end, three to five
-       times the reactance of their oxide capacitance, so the substrate
-       branch adds little loss. In a scratch run at typical the plain
+       resistance now follows a ring of the turns on a half-space, held by
+       hand in ``tests/inductor.test``. It is 1.6 kohm per end for Ld and
+       2.4 kohm for Le, 4.7 and 2.7 times the reactance of their oxide
+       capacitance at each end, so the substrate branch adds little loss. In a scratch run at typical the plain
        capacitors loaded the tank with their whole capacitance and detuned
        it, so S21 fell instead of rising.
    * - 3
