@@ -219,6 +219,13 @@ foreach cell $spirals {
 # Every cell but the spirals is flattened, since Magic finds a device only
 # where its layers share a cell. flatten keeps whole any cell with ports,
 # the top among them, so their ports become plain labels first.
+load $top
+select top cell
+set pins {}
+for {set index [port first]} {$index != -1} {set index [port $index next]} {
+    if {![string is integer -strict $index] || [dict exists $pins $index]} { fail "cannot list the ports of $top" }
+    dict set pins $index [port $index name]
+}
 foreach cell [list $top {*}$cells] {
     if {$cell in $spirals} { continue }
     load $cell
@@ -237,6 +244,17 @@ select clear
 foreach cell $kept {
     if {$cell ni $spirals} { fail "cell $cell was not flattened" }
 }
+
+# The pins of the top become ports of the flat cell again. extresist starts
+# a net's resistance at its port, and a net such as RFIN or GNDE, which
+# reaches no source or drain of a device, has no other place to start and
+# would be left without wire resistance.
+foreach {index name} $pins {
+    select clear
+    findlabel $name
+    port make $index
+}
+select clear
 
 # ----------------------------------------------------------------------------
 # Emitters

@@ -144,6 +144,79 @@ proc extract::check_spiral {cell w s d turns area} {
     }
 }
 
+# ext2spice names the port of a spiral cell after the net that it joins,
+# which is the name of the net's first piece, the pin where the net has one.
+# extresist keeps the port as a piece of its own, named CELL_USE/PORT in its
+# .res.ext file, so each of its wire resistors is found there and hung on a
+# new piece that carries the spiral's terminal. Otherwise the spiral would
+# sit on the pin, past the resistance of the wire between them.
+proc extract::spiral_pieces {path blackbox resistors} {
+    variable lumped
+    set links {}
+    foreach {- a b ohms} [regexp -all -line -inline {^resist "([^"]+)" "([^"]+)" (\S+)$} [read_text $path]] {
+        lappend links [list $a $b [number $ohms]]
+    }
+    set highest [dict create]
+    foreach resistor $resistors {
+        foreach node [lrange $resistor 0 1] {
+            if {[regexp {^(.*)\.t(\d+)$} $node -> net index] && $index > [dict_get $highest $net -1]} {
+                dict set highest $net $index
+            }
+        }
+    }
+    set claimed [dict create]
+    set calls {}
+    foreach call $blackbox {
+        lassign $call instance cell terminals
+        set placed {}
+        foreach terminal $terminals port {p m} {
+            set net [net_of $terminal]
+            if {[dict exists $lumped $net]} {
+                lappend placed $terminal
+                continue
+            }
+            set piece ""
+            set bare [string map {# ""} $terminal]
+            foreach link $links {
+                lassign $link a b ohms
+                if {$a eq "$instance/$port"} {
+                    set partner $b
+                } elseif {$b eq "$instance/$port"} {
+                    set partner $a
+                } else {
+                    continue
+                }
+                set partner [string map {# ""} $partner]
+                set best ""
+                set index 0
+                foreach resistor $resistors {
+                    lassign $resistor first second value
+                    set ends [lsort [list [string map {# ""} $first] [string map {# ""} $second]]]
+                    if {![dict exists $claimed $index] && $ends eq [lsort [list $bare $partner]]} {
+                        set miss [expr {abs($value - $ohms)}]
+                        if {$best eq "" || $miss < [lindex $best 1]} { set best [list $index $miss] }
+                    }
+                    incr index
+                }
+                if {$best eq ""} { fail "no wire resistor of Magic's netlist joins spiral port $instance/$port to $partner" }
+                if {$piece eq ""} {
+                    set number [expr {[dict_get $highest $net -1] + 1}]
+                    dict set highest $net $number
+                    set piece $net.t$number
+                }
+                set index [lindex $best 0]
+                dict set claimed $index 1
+                set resistor [lindex $resistors $index]
+                set end [expr {[string map {# ""} [lindex $resistor 0]] eq $bare ? 0 : 1}]
+                lset resistors $index $end $piece
+            }
+            lappend placed [expr {$piece eq "" ? $terminal : $piece}]
+        }
+        lappend calls [list $instance $cell $placed]
+    }
+    return [list $calls $resistors]
+}
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -256,6 +329,7 @@ proc extract::write {folder top out ports ground source} {
             dict set lumped $net 1
         }
     }
+    lassign [spiral_pieces [file join $folder $name.res.ext] $blackbox $resistors] blackbox resistors
 
     # Each element goes out as {name nodes rest}.
     set elements {}
