@@ -2,18 +2,20 @@
 # Makefile    builds and signs off the SASHA front end
 # ============================================================================
 
-PDK_ROOT   ?= /opt/pdk
-PYTHON_EXE := $(shell sh sasha/bin/klayout_python)
+PDK_ROOT    ?= /opt/pdk
+PYTHON_EXE  := $(shell sh sasha/bin/klayout_python)
 ifeq ($(PYTHON_EXE),)
 $(error no Python with the klayout module, see the message above)
 endif
-BUILD      := build/lna
-SIZES      := design/lna/sizes.tcl
+BUILD       := build/lna
+WIRING      := build/wiring
+WIRING_JOBS ?= 2
+SIZES       := design/lna/sizes.tcl
 
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views schematic netlist layout extract guard_ring signoff test clean
+.PHONY: all views schematic netlist layout extract guard_ring signoff wiring test clean
 
 # ----------------------------------------------------------------------------
 # Everything
@@ -66,6 +68,14 @@ guard_ring: $(BUILD)/lna.gds
 
 signoff: views schematic
 	signoff run signoff/lna.toml
+
+# signoff refuses an inductor in an extracted netlist, so this check adds the
+# estimated inductance of the long wires to a copy and holds the sp rows.
+wiring: views schematic
+	$(PYTHON_EXE) layout/wires.py $(BUILD)/lna.gds --top lna --out $(WIRING)/wires.txt
+	tclsh layout/wired_netlist.tcl $(BUILD)/lna_extracted.spice $(WIRING)/wires.txt $(WIRING)/lna_wired.spice
+	tclsh benches/wiring.tcl signoff/lna.toml $(BUILD)/lna_extracted.spice $(WIRING)/lna_wired.spice \
+	      $(WIRING) $(WIRING_JOBS)
 
 test:
 	tclsh tests/all.tcl

@@ -52,3 +52,29 @@ The folders follow the plan.
 | `signoff/`  | sign-off configuration, the locked limits and pending |
 | `tests/`    | tcltest suites, own cases and fault patches         |
 | `doc/`      | sizing notes and the design review table            |
+
+## 4 Wire inductance
+
+The project's extraction gives every wire its capacitance, and every wire
+that touches no npn13G2 its resistance. No wire has inductance, because
+Magic extracts none and signoff refuses an inductor in an extracted netlist.
+`signoff run` therefore judges the LNA without the inductance of its wires.
+
+`make wiring` stands in for it. CI runs it after `make all` and fails when it
+fails. It takes the steps below.
+
+| Step | Script                     | Result                                                        |
+|------|----------------------------|---------------------------------------------------------------|
+| 1    | `layout/wires.py`          | length, width, inductance and resistance of each long route, read from the GDS, in `build/wiring/wires.txt` |
+| 2    | `layout/wired_netlist.tcl` | a copy of the extracted netlist with each route as a series inductor, and as a series resistor where the extraction has none, in `build/wiring/lna_wired.spice` |
+| 3    | `benches/wiring.tcl`       | the sp bench at typical, slow_hot and fast_cold and on the 20 mismatch samples at slow_hot and fast_cold, with and without the wires |
+
+The routes are GNDE from Le to its pin, VCC from the cold end of Ld to Cdec,
+the tank to Cout, RFIN to Cin, and the stacks from the emitters of Q1 down to
+Le and from the collectors of Q2 up to the tank. Each route's inductance is
+that of a straight bar of its length, width and thickness. `signoff sim`
+writes each run's deck and netlist. The check runs each deck again on a copy
+with the wired netlist, holds S21, NF, S11 and mu to the rows of
+`signoff/lna.limits.toml` and `signoff/lna.toml`, and prints the figures with
+and without the wires side by side. Its last line is `WIRING PASS` or
+`WIRING FAIL`.
