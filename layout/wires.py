@@ -62,7 +62,7 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # its start to its end. A terminal is a label of the top cell, the lead of
 # the one spiral on the net, the plate of the one capacitor on the net (whose
 # other plate is on the net of a second label where one is named), or a pin
-# of every npn13G2 on the net, the farthest of which sets the route. The cut
+# of every npn13G2 on the net, which share the current equally. The cut
 # tells layout/wired_netlist.tcl where the wire goes into the netlist.
 ROUTES = [
     #  route        label    start               end                       metals         cut

@@ -115,8 +115,16 @@ test wires-1.7 {the emitter route climbs 10.485 um from Metal2 to the TopMetal2 
 
 # Ld's TopMetal2 lead, down TopMetal2 onto the TopMetal1 plate of Cdec:
 # 12.730 - 7.430 = 5.300 um.
-test wires-1.8 {the VCC route climbs from TopMetal2 down to the plate of Cdec} -body {
-    list [near [column $near_table vcc plan_um] 65 0.01] [near [column $near_table vcc rise_um] 5.3 0.001]
+test wires-1.8 {the VCC route runs 65 um down an 8 um bar and climbs down to the plate of Cdec} -body {
+    list [near [column $near_table vcc plan_um] 65 0.01] [near [column $near_table vcc width_um] 8 0.01] \
+        [near [column $near_table vcc rise_um] 5.3 0.001]
+} -result {near near near}
+
+# The tank turns twice, 50 + 30 + 49.96 um to the plate of Cout along the
+# middle of its 6 um TopMetal1. Where it turns, the runs along both arms are
+# long, and only the diagonal run keeps the width near 6 um.
+test wires-1.9 {the tank route with two bends is 130 um long and 6 um wide} -body {
+    list [near [column $near_table tank length_um] 129.96 0.02] [near [column $near_table tank width_um] 6 0.05]
 } -result {near near}
 
 # ----------------------------------------------------------------------------

@@ -10,8 +10,8 @@
 #   emitter    Metal2 strip, 8 wide, from two npn13G2 emitters 20 and 50 um
 #              below lead B of Le, up a stack of every metal to the lead
 #   vcc        TopMetal2 bar, 8 wide, from lead A of Ld down onto Cdec
-#   tank       TopMetal1 bar, 100 by 6, from the label tank to Cout, whose
-#              Metal5 plate is RFOUT
+#   tank       TopMetal1, 6 wide, from the label tank 50 um right, 30 um down
+#              and 50 um right to Cout, whose Metal5 plate is RFOUT
 #   collector  an npn13G2 collector 5 um from the label tank, stacked up to
 #              the TopMetal1 of the tank
 #   rfin       TopMetal1 bar, 80 by 4, from the label RFIN to Cin
@@ -137,11 +137,13 @@ place(capacitor, 390, -75)
 # Tank, collector and RFOUT
 # ----------------------------------------------------------------------------
 
-rect(TOPMETAL1, -1, -153, 101, -147)
+rect(TOPMETAL1, -1, -153, 53, -147)
+rect(TOPMETAL1, 47, -183, 53, -147)
+rect(TOPMETAL1, 47, -183, 101, -177)
 label(TOPMETAL1, "tank", 0, -150)
-place(capacitor, 100, -155)
-rect(METAL5, 110.6, -151, 130, -149)
-label(METAL5, "RFOUT", 129, -150, (128.5, -151, 130, -149))
+place(capacitor, 100, -185)
+rect(METAL5, 110.6, -181, 130, -179)
+label(METAL5, "RFOUT", 129, -180, (128.5, -181, 130, -179))
 
 # Collector pin centre at (5, -150), stacked to the tank.
 place(bipolar, 5, -151.13)
