@@ -124,17 +124,17 @@ holds the row of the chosen geometry against an ngspice AC run of
 ==========  ==========  =====  ======  ======  ===========
 w, s        d           turns  L       Q       Rp 27 / 85 C
 ==========  ==========  =====  ======  ======  ===========
-8, 2.1      150         2      1.38    5.6     122 / 106
-8, 2.1      200         3      4.04    7.4     468 / 411
-12, 2.1     200         4      6.51    8.7     879 / 799
-12, 2.1     220         4      7.25    8.4     940 / 860
-15, 2.1     240         4      7.80    8.1     988 / 919
+8, 2.1      150         2      1.38    5.5     121 / 105
+8, 2.1      200         3      4.04    6.9     439 / 388
+12, 2.1     200         4      6.51    7.8     791 / 726
+12, 2.1     220         4      7.25    7.3     828 / 765
+15, 2.1     240         4      7.80    7.1     862 / 809
 ==========  ==========  =====  ======  ======  ===========
 
 The draft geometry of 1.4 nH could not reach the 420 ohm that the plan names
 for S21 at slow_hot. The 15 um, 240 um spiral drew a fill blocking marker
 432 um across, over the 400 um of the kit's rule GFil.i, so the design takes
-12 um, 220 um and four turns, whose marker is 389 um and which keeps 860 ohm
+12 um, 220 um and four turns, whose marker is 389 um and which keeps 765 ohm
 at 85 C. Larger spirals add little Rp because their own shunt capacitance
 brings the self-resonance down towards the band.
 

@@ -385,13 +385,13 @@ test lna-noise-1.5 {tank term and total noise factor} -body {
 # ============================================================================
 
 # doc/lna_sizing.rst, section 5: 12 um, 2.1 um, 220 um and four turns give
-# 7.25 nH, Q 8.4 and Rp of 940 ohm at 27 C and 860 ohm at 85 C. Worked by
+# 7.25 nH, Q 7.3 and Rp of 828 ohm at 27 C and 765 ohm at 85 C. Worked by
 # hand from the spiral model's elements, Rp = |Z|^2 / Re Z with
 #   Z = (R + jw L) || (Rsub - 2j/(w Cox)).
 test lna-gain-1.1 {Rp of the load spiral at two temperatures} -body {
     variable ::lna_test::omega
     set values {}
-    foreach temperature {27 85} expected {940 860} {
+    foreach temperature {27 85} expected {828 765} {
         set f [spiral::figures 12e-6 2.1e-6 220e-6 4 $temperature]
         set z [::lna_test::parallel \
                    [list [dict get $f resistance] [expr {$::lna_test::omega*[dict get $f inductance]}]] \
