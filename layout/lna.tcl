@@ -70,11 +70,13 @@ proc height_of {area} { expr {[lindex $area 3] - [lindex $area 1]} }
 proc middle_x {area}  { expr {([lindex $area 0] + [lindex $area 2]) / 2.0} }
 proc middle_y {area}  { expr {([lindex $area 1] + [lindex $area 3]) / 2.0} }
 
-# A box of a cell, as placed at (x, y) upright or turned by 180 degrees.
+# A box of a cell, as placed at (x, y) upright or turned. Magic turns a cell
+# clockwise, so a quarter turn takes (x, y) to (y, -x).
 proc moved {area x y {orientation 0}} {
     lassign $area x1 y1 x2 y2
     switch -- $orientation {
         0   { list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}] }
+        90  { list [expr {$x + $y1}] [expr {$y - $x2}] [expr {$x + $y2}] [expr {$y - $x1}] }
         180 { list [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}] }
         default { error "lna.tcl: orientation $orientation is not drawn" }
     }
@@ -153,25 +155,27 @@ foreach path $files {
 }
 load lna -silent
 
+
 # ----------------------------------------------------------------------------
 # Spacing
 # ----------------------------------------------------------------------------
 
 set space(device)   0.5     ;# between device outlines in a row
-set space(band)     2.0     ;# between the reference and Q2
 set space(rows)     0.5     ;# between the rows of Q1 and Q2
+set space(spirals)  70.0    ;# between the spiral markers
+set space(tank)     8.0     ;# tank plate to the emitter tower
+set space(fill)     20.0    ;# metal fill blocking above the lead line
 set ring(width)     1.0
 set ring(margin)    2.5     ;# device outline to the ring's inner edge
 set reach           2.55    ;# base and collector rails, from the emitter line
 set landing         4.0     ;# spiral lead landings on TopMetal1 and TopMetal2
-set bar             8.0     ;# VCC and GNDE bars on TopMetal2
-set vcc_band        8.0     ;# VCC trunk on TopMetal2 down the right edge
-set ground_width    3.0     ;# GND strip on TopMetal1 under Cd and Cout
+set clearance       1.5     ;# lead line to the top of the core
+set band            6.0     ;# tank line on TopMetal2
+set rail            2.0     ;# GND and VCC rails along the bottom edge
 set gap             2.5     ;# between unrelated wiring
 set edge            0.6     ;# wiring to the cell's edge
-set trunk(width)    1.2     ;# vertical Metal3 trunks beside the core
-set trunk(pitch)    2.6
 set plate           0.6     ;# Metal5 plate of a cap_cmim beyond its MIM
+set pin             8.0     ;# width of a pin stub at the bottom edge
 
 # ----------------------------------------------------------------------------
 # Device geometry
@@ -206,12 +210,6 @@ proc mim_of {role} {
 proc cap_width {role}  { width_of [mim_of $role] }
 proc cap_height {role} { height_of [mim_of $role] }
 
-# How far the top plate of a cap_cmim starts above the bottom of its MIM.
-proc plate_inset {role} {
-    global cell shapes
-    expr {[lindex [lindex $shapes($cell($role),topmetal1) 0] 1] - [lindex [mim_of $role] 1]}
-}
-
 # A cap_cmim with its MIM's lower left corner at (x, y): {mim metal5 topmetal1}.
 proc cap {role x y} {
     global cell shapes
@@ -234,28 +232,51 @@ proc onto_plate {layer strip plate} {
                 [expr {min(max($x1, $x2), $px2)}] [expr {max($y1, $y2, $py2)}]
 }
 
-# An rppd with its outline's lower left corner at (x, y): {bottom_pad top_pad},
-# each the Metal2 box of a via just beyond the contact strip.
-proc resistor {role x y} {
+# An rppd with its outline's lower left corner at (x, y), upright or turned a
+# quarter: {low_pad high_pad}, the bottom and top pads or the left and right
+# ones, each the Metal2 box of a via just beyond the contact strip.
+proc resistor {role x y {orientation 0}} {
     global cell shapes extent
     set name $cell($role)
-    set x [snap [expr {$x - [lindex $extent($name) 0]}]]
-    set y [snap [expr {$y - [lindex $extent($name) 1]}]]
-    place $name $x $y
-    lassign [lsort -real -index 1 $shapes($name,metal1)] low high
-    lassign [moved $low $x $y] x1 y1 x2 y2
-    rect metal1 $x1 [expr {$y1 - 0.7}] $x2 $y2
-    set bottom [list $x1 [expr {$y1 - 0.7}] $x2 [expr {$y1 - 0.1}]]
-    via 1 {*}[grow $bottom -0.06]
-    lassign [moved $high $x $y] x1 y1 x2 y2
-    rect metal1 $x1 $y1 $x2 [expr {$y2 + 0.7}]
-    set top [list $x1 [expr {$y2 + 0.1}] $x2 [expr {$y2 + 0.7}]]
-    via 1 {*}[grow $top -0.06]
-    list $bottom $top
+    lassign $extent($name) ex1 ey1 ex2 ey2
+    if {$orientation == 90} {
+        set x [snap [expr {$x - $ey1}]]
+        set y [snap [expr {$y + $ex2}]]
+    } else {
+        set x [snap [expr {$x - $ex1}]]
+        set y [snap [expr {$y - $ey1}]]
+    }
+    place $name $x $y $orientation
+    set pads {}
+    foreach head [lsort -real -index 1 $shapes($name,metal1)] side {low high} {
+        lassign [moved $head $x $y $orientation] x1 y1 x2 y2
+        switch -- $orientation/$side {
+            0/low   { set strap [list $x1 [expr {$y1 - 0.7}] $x2 $y2]
+                      set pad   [list $x1 [expr {$y1 - 0.7}] $x2 [expr {$y1 - 0.1}]] }
+            0/high  { set strap [list $x1 $y1 $x2 [expr {$y2 + 0.7}]]
+                      set pad   [list $x1 [expr {$y2 + 0.1}] $x2 [expr {$y2 + 0.7}]] }
+            90/low  { set strap [list [expr {$x1 - 0.7}] $y1 $x2 $y2]
+                      set pad   [list [expr {$x1 - 0.7}] $y1 [expr {$x1 - 0.1}] $y2] }
+            90/high { set strap [list $x1 $y1 [expr {$x2 + 0.7}] $y2]
+                      set pad   [list [expr {$x2 + 0.1}] $y1 [expr {$x2 + 0.7}] $y2] }
+        }
+        rect_box metal1 $strap
+        via 1 {*}[grow $pad -0.06]
+        lappend pads $pad
+    }
+    return $pads
 }
 
 proc outline_width {role}  { global cell extent; width_of $extent($cell($role)) }
 proc outline_height {role} { global cell extent; height_of $extent($cell($role)) }
+
+# Size of an rppd as placed, across and up.
+proc resistor_size {role {orientation 0}} {
+    if {$orientation == 90} {
+        return [list [outline_height $role] [outline_width $role]]
+    }
+    list [outline_width $role] [outline_height $role]
+}
 
 # A MOS PCell with its Activ's lower left corner at (x, y), strapped: a poly
 # bar with contacts below the gates, the even diffusion columns joined on
@@ -312,194 +333,136 @@ proc mos {role x y} {
 }
 
 # ----------------------------------------------------------------------------
-# Floor plan across
+# Wiring helpers
 # ----------------------------------------------------------------------------
 
-# Core rows in a frame with the right end of the rows at x = 0 and the emitter
-# line of Q1 at y = 0. Q2 and the reference share the upper row.
-set band   [expr {$span(qr) + $space(band) + $span(q2)}]
-set rise   [expr {[lindex $outline(q1) 3] + $space(rows) \
-                  - min([lindex $outline(q2) 1], [lindex $outline(qr) 1])}]
+# A Metal2 drop from a box down to the GND rail, with its via onto the rail.
+proc to_ground {x1 x2 top} {
+    global ground_rail
+    rect metal2 $x1 [lindex $ground_rail 1] $x2 $top
+    via 2 [expr {$x1 + 0.06}] [expr {[lindex $ground_rail 1] + 0.06}] \
+          [expr {$x2 - 0.06}] [expr {[lindex $ground_rail 3] - 0.06}]
+}
+
+# A Metal2 drop from a box down to the VCC rail, climbing onto it there.
+proc to_supply {x1 x2 top} {
+    global supply_rail
+    rect metal2 $x1 [lindex $supply_rail 1] $x2 $top
+    stack $x1 [lindex $supply_rail 1] $x2 [lindex $supply_rail 3] 2 4
+}
+
+# A Metal2 riser from a box up or down to the refc line, with its via.
+proc to_refc {x1 x2 y} {
+    global refc_line
+    rect metal2 $x1 [expr {min($y, [lindex $refc_line 1])}] $x2 [expr {max($y, [lindex $refc_line 3])}]
+    via 2 [expr {$x1 + 0.06}] [expr {[lindex $refc_line 1] + 0.06}] \
+          [expr {$x2 - 0.06}] [expr {[lindex $refc_line 3] - 0.06}]
+}
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+# The spirals stand side by side on the lead line y = 0 with their leads
+# down, Ld on the left and Le on the right, and the rest of the block lies
+# in a strip below that line. Le's emitter lead comes straight down onto Q1
+# and its other lead straight down to the GNDE pin. The markers stand far
+# enough apart that the centres of the spirals keep the distance they had
+# when the spirals were stacked, about 400 um, since no extraction carries
+# their coupling.
+set ld_x [snap [expr {-[lindex $marker(ld) 0]}]]
+set le_x [snap [expr {$ld_x + [lindex $marker(ld) 2] + $space(spirals) - [lindex $marker(le) 0]}]]
+lassign [list [moved [lindex $leads(ld) 0] $ld_x 0] [moved [lindex $leads(ld) 1] $ld_x 0]] vcc_lead tank_lead
+lassign [list [moved [lindex $leads(le) 0] $le_x 0] [moved [lindex $leads(le) 1] $le_x 0]] emit_lead gnde_lead
+set width [expr {$le_x + [lindex $marker(le) 2]}]
+set height [expr {[lindex $marker(ld) 3] - [lindex $marker(ld) 1]}]
+
+# Core frame: Q1 in the lower row with its right end at x = 0 and its
+# emitter line at y = 0, Q2 above the left end of Q1. The emitter tower of Le
+# comes down over the right end of Q1, where the upper row is empty.
+set rise    [expr {[lindex $outline(q1) 3] + $space(rows) - [lindex $outline(q2) 1]}]
 set row(q1) [list [expr {-$span(q1)}] [lindex $outline(q1) 1] 0 [lindex $outline(q1) 3]]
-set row(q2) [list [expr {-$span(q2)}] [expr {$rise + [lindex $outline(q2) 1]}] \
-                  0                   [expr {$rise + [lindex $outline(q2) 3]}]]
-set row(qr) [list [expr {-$band}]     [expr {$rise + [lindex $outline(qr) 1]}] \
-                  [expr {$span(qr) - $band}] [expr {$rise + [lindex $outline(qr) 3]}]]
-set hole   [list [grow $row(q1) $ring(margin)] \
-                 [grow [list [lindex $row(qr) 0] [lindex $row(q2) 1] 0 [lindex $row(q2) 3]] $ring(margin)]]
-set core   [grow [list [expr {min([lindex $row(q1) 0], [lindex $row(qr) 0])}] [lindex $row(q1) 1] \
-                       0 [lindex $row(q2) 3]] [expr {$ring(margin) + $ring(width)}]]
+set row(q2) [list [expr {-$span(q1)}] [expr {$rise + [lindex $outline(q2) 1]}] \
+                  [expr {$span(q2) - $span(q1)}] [expr {$rise + [lindex $outline(q2) 3]}]]
+set core    [grow [list [expr {-$span(q1)}] [lindex $row(q1) 1] 0 [lindex $row(q2) 3]] \
+                  [expr {$ring(margin) + $ring(width)}]]
 
-# The emitter lead of Le, its right one once turned, sits under the middle of Q2.
-set lead_offset [expr {-[middle_x [lindex $leads(le) 0]] - [middle_x $row(q2)]}]
-
-# Left side. Below the GNDE bar, from the edge: the VCC trunk on Metal4, the
-# bias, the trunks to the core and Le. Above it the input capacitors sit
-# against the guard ring, right of the trunks.
-set vcc_west     [list $edge [expr {$edge + 2.0}]]
-set left_x       [expr {$edge + 2.0 + $gap}]
-
-set cref_x       [expr {$left_x + $plate}]
-set cref_right   [expr {$cref_x + [cap_width cref]}]
-set rb_x         [expr {$cref_right + 2.0 + $gap}]
-set rcomp_x      [expr {$rb_x + [outline_width rb] + $gap}]
-set bias_right   [expr {$rcomp_x + [outline_width rcomp]}]
-
-set mos_width    [expr {[width_of [lindex $shapes($cell(mp1),activ) 0]] + $gap \
-                       + [width_of [lindex $shapes($cell(mp2),activ) 0]]}]
-set mos_width    [expr {max($mos_width, 2 * [width_of [lindex $shapes($cell(mn),activ) 0]] + $gap + 3.0)}]
-set mos_right    [expr {$left_x + $mos_width + 1.0}]
-
-set channel_x    [expr {max($bias_right, $mos_right) + $gap}]
-foreach net {refc ground refb base} index {0 1 2 3} {
-    set trunk_x($net) [expr {$channel_x + $trunk(width) / 2.0 + $index * $trunk(pitch)}]
+# The right end of Q1 lines up with the emitter lead, and the core hangs
+# from the lead line.
+set core_x [snap [lindex $emit_lead 2]]
+set q1_y   [snap [expr {-$clearance - [lindex $core 3]}]]
+set q2_y   [expr {$q1_y + $rise}]
+foreach key {q1 q2} {
+    set row($key) [moved $row($key) $core_x $q1_y]
 }
-set channel_right [expr {$trunk_x(base) + $trunk(width) / 2.0}]
+set core [moved $core $core_x $q1_y]
+set hole(core) [list [grow $row(q1) $ring(margin)] [grow $row(q2) $ring(margin)]]
 
-# Input capacitors from their left edge. Base climbs to TopMetal1 between Cin
-# and Cex: clear of the TopMetal1 of Cin by 1.64 um and of its MIM by 0.6 um,
-# with TopMetal1 0.35 um beyond the vias.
-set cin_plate    [lindex $shapes($cell(cin),topmetal1) 0]
-set cin_x        $plate
-set base_x1      [expr {$cin_x + max([lindex $cin_plate 2] + 2.05, [cap_width cin] + 1.0)}]
-set base_x2      [expr {$base_x1 + 1.0}]
-set cex_x        [expr {$base_x2 + 0.4 + $plate}]
-set input_width  [expr {$cex_x + [cap_width cex] + $plate + 2.0}]
-
-set le_axis [snap [expr {max($channel_right + 2 * $gap + $input_width - $lead_offset - [lindex $core 0], \
-                             $channel_right + $gap + [lindex $marker(le) 2])}]]
-set shift_x      [snap [expr {$le_axis + $lead_offset}]]
-foreach key [array names row] {
-    set row($key) [moved $row($key) $shift_x 0]
+# Rows of the strip, from the lead line down: the tank line on TopMetal2,
+# the parts, and the VCC and GND rails under them at the bottom edge.
+set tank_line    [list [lindex $tank_lead 0] [expr {-$clearance - $band}] \
+                       [lindex $row(q2) 2] [expr {-$clearance}]]
+set parts_top    [expr {[lindex $tank_line 1] - $gap}]
+set parts_height 0.0
+foreach role {cref ccas} {
+    set parts_height [expr {max($parts_height, [cap_height $role] + 2 * $plate)}]
 }
-set hole         [list [moved [lindex $hole 0] $shift_x 0] [moved [lindex $hole 1] $shift_x 0]]
-set core         [moved $core $shift_x 0]
-set input_x      [expr {[lindex $core 0] - $gap - $input_width}]
-foreach name {cin_x base_x1 base_x2 cex_x} {
-    set $name [expr {[set $name] + $input_x}]
-}
-
-# Ld puts its tank lead over Q2 unless that takes it past the left edge.
-set ld_axis      [snap [expr {max([middle_x $row(q2)] - [middle_x [lindex $leads(ld) 1]], \
-                                  -[lindex $marker(ld) 0])}]]
-
-# Right side: trunks beside the core and Le, a column of resistors, the
-# capacitors, and the VCC trunk along the edge.
-set right_x      [expr {max([lindex $core 2], $le_axis - [lindex $marker(le) 0]) + $gap}]
-set trunk_x(ground_right) [expr {$right_x + $trunk(width) / 2.0}]
-set trunk_x(cbase)        [expr {$trunk_x(ground_right) + $trunk(pitch)}]
-set column_x     [expr {$trunk_x(cbase) + $trunk(width) / 2.0 + $gap}]
-set column_width [expr {max([outline_width rcasd], [outline_width rdec], 1.4)}]
-set cd_x         [expr {$column_x + 1.4 + $plate}]
-set cout_x       [expr {$cd_x + [cap_width cd] + 2 * $plate + $gap}]
-set ccas_x       [expr {$column_x + $column_width + $gap + $plate}]
-set rcas_x       [expr {$ccas_x + [cap_width ccas] + $plate + $gap}]
-set width [expr {max($ld_axis + [lindex $marker(ld) 2], \
-                     $cout_x + [cap_width cout] + $plate + $gap + [outline_width rout] + $gap + $vcc_band + $edge, \
-                     $rcas_x + [outline_width rcas] + $gap + $vcc_band + $edge, \
-                     $column_x + $column_width + $gap + 2 * $plate + [cap_width cdec] + $edge)}]
-set vcc_east     [list [expr {$width - $edge - $vcc_band}] [expr {$width - $edge}]]
-set cdec_x       [expr {$width - $edge - $plate - [cap_width cdec]}]
+set depth [snap [expr {max(-$parts_top + $parts_height + $edge, \
+                           -[lindex $core 1] + $edge, \
+                           [cap_height cin] + 2 * $plate + $clearance + 2 * $edge)}]]
+set ground_rail [list 0 [expr {-$depth + $edge}] 0 [expr {-$depth + $edge + $rail}]]
+set supply_rail [list 0 [expr {[lindex $ground_rail 3] + 1.0}] 0 [expr {[lindex $ground_rail 3] + 1.0 + $rail}]]
+set refc_line   [list 0 [expr {$parts_top - 4.0}] 0 [expr {$parts_top - 2.8}]]
 
 # ----------------------------------------------------------------------------
-# Floor plan up
+# Spirals
 # ----------------------------------------------------------------------------
 
-set mp_height [height_of [lindex $shapes($cell(mp1),activ) 0]]
-set mn_height [height_of [lindex $shapes($cell(mn),activ) 0]]
+place $cell(ld) $ld_x 0
+place $cell(le) $le_x 0
 
-# Depth of the bias below the GNDE bar, from its top: Rcomp, with RB and Cref
-# beside its top, then the PMOS and NMOS mirrors under its foot.
-set rcomp_top    0.6
-set rb_top       [expr {$rcomp_top + 3.0}]
-set rcomp_foot   [expr {$rcomp_top + [outline_height rcomp] + 0.6}]
-set cref_foot    [expr {$rb_top + [cap_height cref] + 2 * $plate}]
-set mp_base      [expr {max($rcomp_foot, $cref_foot) + $gap + $mp_height + 2.6}]
-set mn_base      [expr {$mp_base + 1.48 + $gap + $mn_height + 0.9}]
-set left_depth   [expr {$mn_base + 1.48 + $edge}]
-
-# Depth of the right side under Cd and Cout, from its top: Ccas with Rcas and
-# Rcasd, then Cdec with Rdec.
-set ccas_top     $plate
-set rcasd_top    [expr {$ccas_top + 2.0 + $gap}]
-set ccas_foot    [expr {max($ccas_top + [cap_height ccas] + $plate, \
-                            $rcasd_top + [outline_height rcasd] + 0.6, [outline_height rcas] + 1.3)}]
-set cdec_top     [expr {$ccas_foot + $gap + $plate}]
-set right_depth  [expr {$cdec_top + [cap_height cdec] + $plate + $edge}]
-
-set le_height    [height_of $marker(le)]
-# Cex sits between the base rail of Q1 and the emitter line, which it joins.
-set cex_middle   [expr {([lindex $base(q1) 3] - $reach) / 4.0}]
-set cin_reach    [expr {[cap_height cin] / 2.0 + $plate - ([lindex $base(q1) 3] - $reach) / 2.0}]
-
-# Heights follow from the floor, the bottom of Le.
-set vertical {
-    set le_y       [expr {$floor + [lindex $marker(le) 3]}]
-    set gnde_top   [expr {$le_y + $landing + $bar}]
-    set bias_top   [expr {$le_y + $landing - $gap}]
-    set q1_y       [expr {max($gnde_top + $gap - [lindex $core 1], \
-                              $gnde_top + $gap + $cin_reach, \
-                              $gnde_top + $gap + [cap_height cex] / 2.0 + $plate - $cex_middle)}]
-    set q1_y       [snap $q1_y]
-    set q2_y       [expr {$q1_y + $rise}]
-    set tank_y     [expr {$q1_y + [lindex $core 3] + $gap}]
-    set input_top  [expr {max($q1_y + $cex_middle + [cap_height cex] / 2.0 + $plate, \
-                              $q1_y - $cin_reach + [cap_height cin] + 2 * $plate)}]
-    set vcc_y      [expr {max($tank_y + $bar + $gap, $input_top + $gap)}]
-    set ld_y       [expr {$vcc_y + $bar + $gap + $landing}]
-    set out_top    [expr {$tank_y + $bar - 0.5}]
-    set ground_top [expr {min($out_top - max([cap_height cd], [cap_height cout]) - 0.65, $tank_y - 1.7)}]
-    foreach role {cd cout} {
-        set ground_top [expr {min($ground_top, $out_top - [cap_height $role] + [plate_inset $role] - 1.7)}]
-    }
-    set right_top  [expr {min($ground_top - $ground_width, $tank_y, $q1_y - 0.75, $q2_y - $reach) - $gap}]
-    foreach name {le_y gnde_top bias_top q2_y tank_y input_top vcc_y ld_y out_top ground_top right_top} {
-        set $name [snap [set $name]]
-    }
+# Both top metals at every lead, whichever one the PCell brings out.
+foreach lead [list $vcc_lead $tank_lead $emit_lead $gnde_lead] {
+    stack [lindex $lead 0] -$landing [lindex $lead 2] 0 6 7
 }
 
-# Le sits on the bottom edge unless the bias or the right side reach lower.
-set floor 0
-eval $vertical
-set floor [snap [expr {max(0, $left_depth - ($le_height + $landing - $gap), $right_depth - $right_top)}]]
-eval $vertical
-set core [moved $core 0 $q1_y]
-foreach key [array names row] {
-    set row($key) [moved $row($key) 0 $q1_y]
-}
-set hole [list [moved [lindex $hole 0] 0 $q1_y] [moved [lindex $hole 1] 0 $q1_y]]
+# GNDE from its lead straight down to its pin and nowhere else.
+set gnde_bar [list [lindex $gnde_lead 0] -$depth [lindex $gnde_lead 2] 0]
+rect_box metal7 $gnde_bar
 
-lassign [lsort -real -index 0 [list [moved [lindex $leads(le) 0] $le_axis $le_y 180] \
-                                    [moved [lindex $leads(le) 1] $le_axis $le_y 180]]] gnde_lead emit_lead
-lassign [list [moved [lindex $leads(ld) 0] $ld_axis $ld_y] [moved [lindex $leads(ld) 1] $ld_axis $ld_y]] vcc_lead tank_lead
-set height [expr {$ld_y + [lindex $marker(ld) 3]}]
+# VCC from its lead straight down to its pin, and onto the VCC rail.
+set vcc_bar [list [lindex $vcc_lead 0] -$depth [lindex $vcc_lead 2] 0]
+rect_box metal7 $vcc_bar
+stack [lindex $vcc_bar 0] [lindex $supply_rail 1] [lindex $vcc_bar 2] [lindex $supply_rail 3] 4 7
 
 # ----------------------------------------------------------------------------
-# Guard ring
+# Guard rings
 # ----------------------------------------------------------------------------
 
-# One layer of the ring: painted over the hole grown by outer, then cleared
-# over the hole grown by inner. Magic's psc is the contact window itself, so it
-# is drawn inside the Activ by more than the kit's 0.07 um, and before psd,
-# since psc painted over psd takes its place.
-proc ring_layer {layer inner outer} {
-    global hole
-    foreach area $hole {
+# One layer of the rings: painted over each hole grown by outer, then
+# cleared over each hole grown by inner. Magic's psc is the contact window
+# itself, so it is drawn inside the Activ by more than the kit's 0.07 um, and
+# before psd, since psc painted over psd takes its place.
+proc ring_layer {holes layer inner outer} {
+    foreach area $holes {
         rect_box $layer [grow $area $outer]
     }
-    foreach area $hole {
+    foreach area $holes {
         set area [grow $area $inner]
         box [um [lindex $area 0]] [um [lindex $area 1]] [um [lindex $area 2]] [um [lindex $area 3]]
         erase $layer
     }
 }
 
-ring_layer psc    0.12 [expr {$ring(width) - 0.12}]
-ring_layer psd    0    $ring(width)
-ring_layer metal1 0    $ring(width)
+proc guard_ring {holes} {
+    global ring
+    ring_layer $holes psc    0.12 [expr {$ring(width) - 0.12}]
+    ring_layer $holes psd    0    $ring(width)
+    ring_layer $holes metal1 0    $ring(width)
+}
 
 # ----------------------------------------------------------------------------
-# Core: Q1, Q2 and the reference
+# Core: Q1 and Q2
 # ----------------------------------------------------------------------------
 
 proc row_of {role area y} {
@@ -518,218 +481,289 @@ proc rail {area y strip side} {
     lassign $area x1 _ x2 _
     if {$side eq "below"} {
         rect metal1 $x1 [expr {$y - $reach}] $x2 [expr {$y + [lindex $strip 3]}]
-    } else {
-        rect metal1 $x1 [expr {$y + [lindex $strip 1]}] $x2 [expr {$y + $reach}]
+        return [list $x1 [expr {$y - $reach}] $x2 [expr {$y + [lindex $strip 3]}]]
     }
+    rect metal1 $x1 [expr {$y + [lindex $strip 1]}] $x2 [expr {$y + $reach}]
+    list $x1 [expr {$y + [lindex $strip 1]}] $x2 [expr {$y + $reach}]
 }
 
-proc emitter_rail {role y} {
-    global row emitter
-    list [lindex $row($role) 0] [expr {$y + [lindex $emitter($role) 1]}] \
-         [lindex $row($role) 2] [expr {$y + [lindex $emitter($role) 3]}]
+proc emitter_rail {role area y} {
+    global emitter
+    list [lindex $area 0] [expr {$y + [lindex $emitter($role) 1]}] \
+         [lindex $area 2] [expr {$y + [lindex $emitter($role) 3]}]
 }
 
-row_of q1 $row(q1) $q1_y
-row_of q2 $row(q2) $q2_y
-row_of qr $row(qr) $q2_y
-foreach role {q1 q2 qr} y [list $q1_y $q2_y $q2_y] {
-    rail $row($role) $y $base($role)      below
-    rail $row($role) $y $collector($role) above
-}
-# The base rail of Q1 is doubled on Metal2, which carries it out of the ring.
-via 1 {*}[grow [list [lindex $row(q1) 0] [expr {$q1_y - $reach}] \
-                     [lindex $row(q1) 2] [expr {$q1_y + [lindex $base(q1) 3]}]] -0.06]
-set q1_emitter [emitter_rail q1 $q1_y]
-set qr_emitter [emitter_rail qr $q2_y]
-rect_box metal2 $q1_emitter
-via 2 {*}[grow $q1_emitter -0.06]
-rect_box metal2 $qr_emitter
-
-# Collectors of Q1 and emitters of Q2 share one Metal2 plate.
-set mid_low [expr {$q1_y + [lindex $collector(q1) 1] + 0.1}]
-rect metal2 [lindex $row(q2) 0] $mid_low [lindex $row(q2) 2] [expr {$q2_y + [lindex $emitter(q2) 3]}]
-via 1 {*}[grow [list [expr {max([lindex $row(q1) 0], [lindex $row(q2) 0])}] $mid_low \
-                     [expr {min([lindex $row(q1) 2], [lindex $row(q2) 2])}] [expr {$q1_y + $reach}]] -0.06]
-
-# Rails leave the rows on Metal1 and climb to Metal2 inside the ring, which
+# Rails leave a row on Metal1 and climb to Metal2 inside the ring, which
 # they cross on Metal2. Each exit is the box of its via.
-proc exit_of {area y strip side end} {
-    global reach
-    if {$side eq "below"} {
-        set y1 [expr {$y - $reach}]
-        set y2 [expr {$y + [lindex $strip 3]}]
-    } else {
-        set y1 [expr {$y + [lindex $strip 1]}]
-        set y2 [expr {$y + $reach}]
-    }
+proc exit_of {rail end} {
+    lassign $rail x1 y1 x2 y2
     if {$end eq "left"} {
-        set x [lindex $area 0]
-        rect metal1 [expr {$x - 2.2}] $y1 $x $y2
-        set via [list [expr {$x - 2.2}] $y1 [expr {$x - 0.9}] $y2]
+        rect metal1 [expr {$x1 - 2.2}] $y1 $x1 $y2
+        set via [list [expr {$x1 - 2.2}] $y1 [expr {$x1 - 0.9}] $y2]
     } else {
-        set x [lindex $area 2]
-        rect metal1 $x $y1 [expr {$x + 2.2}] $y2
-        set via [list [expr {$x + 0.9}] $y1 [expr {$x + 2.2}] $y2]
+        rect metal1 $x2 $y1 [expr {$x2 + 2.2}] $y2
+        set via [list [expr {$x2 + 0.9}] $y1 [expr {$x2 + 2.2}] $y2]
     }
     via 1 {*}[grow $via -0.06]
     return $via
 }
 
-set exit(base)   [exit_of $row(q1) $q1_y $base(q1)      below left]
-set exit(refb)   [exit_of $row(qr) $q2_y $base(qr)      below left]
-set exit(refc)   [exit_of $row(qr) $q2_y $collector(qr) above left]
-set exit(cbase)  [exit_of $row(q2) $q2_y $base(q2)      below right]
-set exit(ground) [list [expr {[lindex $row(qr) 0] - 2.2}] [lindex $qr_emitter 1] \
-                       [lindex $row(qr) 0] [lindex $qr_emitter 3]]
-rect_box metal2 $exit(ground)
+# The ring goes first, since drawing it clears Metal1 inside.
+guard_ring $hole(core)
+row_of q1 $row(q1) $q1_y
+row_of q2 $row(q2) $q2_y
+set base_rail      [rail $row(q1) $q1_y $base(q1)      below]
+set mid_rail       [rail $row(q1) $q1_y $collector(q1) above]
+set cbase_rail     [rail $row(q2) $q2_y $base(q2)      below]
+set tank_rail      [rail $row(q2) $q2_y $collector(q2) above]
 
-# The ring joins GND where the reference's emitters cross it, and again on
-# its right side.
-set band_hole [lindex $hole 1]
-via 1 [expr {[lindex $band_hole 0] - 0.9}] [expr {[lindex $exit(ground) 1] + 0.06}] \
-      [expr {[lindex $band_hole 0] - 0.1}] [expr {[lindex $exit(ground) 3] - 0.06}]
-set ring_east [expr {[lindex [lindex $hole 0] 2]}]
-set exit(ground_right) [list [expr {$ring_east + 0.1}] [expr {$q1_y - 0.75}] \
-                             [expr {$ring_east + 0.9}] [expr {$q1_y + 0.75}]]
-via 1 {*}[grow $exit(ground_right) -0.06]
+# The base rail of Q1 is doubled on Metal2, which carries it out of the ring.
+via 1 {*}[grow $base_rail -0.06]
+set q1_emitter [emitter_rail q1 $row(q1) $q1_y]
+rect_box metal2 $q1_emitter
+via 2 {*}[grow $q1_emitter -0.06]
+
+# Collectors of Q1 and emitters of Q2 share one Metal2 plate.
+set mid_plate [list [lindex $row(q2) 0] [lindex $mid_rail 1] \
+                    [lindex $row(q2) 2] [expr {$q2_y + [lindex $emitter(q2) 3]}]]
+rect_box metal2 $mid_plate
+via 1 {*}[grow [list [lindex $row(q2) 0] [lindex $mid_rail 1] [lindex $row(q2) 2] [lindex $mid_rail 3]] -0.06]
+
+set exit(base_left)  [exit_of $base_rail left]
+set exit(base_right) [exit_of $base_rail right]
+set exit(cbase)      [exit_of $cbase_rail left]
+
+# The ring joins GND under the left end of Q1.
+set core_ground [list [expr {[lindex $core 0] + 1.5}] [lindex $core 1] \
+                      [expr {[lindex $core 0] + 3.0}] [expr {[lindex $core 1] + $ring(width)}]]
+via 1 {*}[grow $core_ground -0.06]
 
 # ----------------------------------------------------------------------------
-# Spirals and the RF paths
+# Emitter tower and tank plate
 # ----------------------------------------------------------------------------
 
-place $cell(le) $le_axis $le_y 180
-place $cell(ld) $ld_axis $ld_y
-
-# Both top metals at every lead, whichever one the PCell brings out.
-foreach lead [list $gnde_lead $emit_lead] {
-    stack [lindex $lead 0] $le_y [lindex $lead 2] [expr {$le_y + $landing}] 6 7
+# Emitters of Q1: a Metal3 plate over the row, every metal up to TopMetal2
+# over the right end of the row, and the top metals up to the emitter lead.
+set emit_plate [list [lindex $row(q1) 0] [expr {[lindex $q1_emitter 1] - 1.5}] \
+                     [lindex $row(q1) 2] [lindex $q1_emitter 3]]
+rect_box metal3 $emit_plate
+set tower [list [expr {[lindex $row(q2) 2] + $space(tank)}] [lindex $emit_plate 1] \
+                [lindex $row(q1) 2] [lindex $emit_plate 3]]
+stack {*}$tower 3 7
+foreach layer {metal6 metal7} {
+    rect $layer [lindex $emit_lead 0] [lindex $tower 1] [lindex $emit_lead 2] -$landing
 }
-foreach lead [list $vcc_lead $tank_lead] {
-    stack [lindex $lead 0] [expr {$ld_y - $landing}] [lindex $lead 2] $ld_y 6 7
-}
 
-# Emitters of Q1 down to Le: a Metal3 plate over the row and a tower.
-set tower_top [expr {[lindex $core 1] - 1.0}]
-rect metal3 [expr {min([lindex $row(q1) 0], [lindex $emit_lead 0])}] [expr {[lindex $q1_emitter 1] - 1.5}] \
-            [expr {max([lindex $row(q1) 2], [lindex $emit_lead 2])}] [lindex $q1_emitter 3]
-rect metal3 [lindex $emit_lead 0] $tower_top [lindex $emit_lead 2] [lindex $q1_emitter 3]
-stack [lindex $emit_lead 0] [expr {$le_y + 0.5}] [lindex $emit_lead 2] $tower_top 3 7
-rect metal7 [lindex $emit_lead 0] $le_y [lindex $emit_lead 2] $tower_top
-
-# GNDE from its lead to the left edge and nowhere else.
-rect metal7 [lindex $gnde_lead 0] $le_y [lindex $gnde_lead 2] $gnde_top
-set gnde_bar [list 0 [expr {$gnde_top - $bar}] [lindex $gnde_lead 2] $gnde_top]
-rect_box metal7 $gnde_bar
-
-# Collectors of Q2 up to a TopMetal1 plate. The tank runs from it to Ld,
-# Cd and Cout on TopMetal1 under the VCC bar.
-set tank_plate [list [lindex $row(q2) 0] [expr {$q2_y + [lindex $collector(q2) 1] + 0.13}] \
-                     [lindex $row(q2) 2] [expr {$tank_y + $bar}]]
-stack [expr {[lindex $row(q2) 0] + 0.5}] [expr {$q2_y + [lindex $collector(q2) 1] + 0.48}] \
-      [expr {[lindex $row(q2) 2] - 0.5}] [expr {$q2_y + $reach}] 1 6
+# Collectors of Q2 up to a TopMetal1 plate under the tank line.
+set tank_plate [list [lindex $row(q2) 0] [expr {[lindex $tank_rail 1] + 0.13}] \
+                     [lindex $row(q2) 2] [lindex $tank_line 3]]
+stack [expr {[lindex $row(q2) 0] + 0.5}] [expr {[lindex $tank_rail 1] + 0.48}] \
+      [expr {[lindex $row(q2) 2] - 0.5}] [lindex $tank_rail 3] 1 6
 rect_box metal6 $tank_plate
-rect metal6 [lindex $tank_lead 0] $tank_y [lindex $tank_lead 2] [expr {$ld_y - $landing}]
-
-# VCC bar under Ld, fed by its other lead.
-set vcc_bar [list 0 $vcc_y $width [expr {$vcc_y + $bar}]]
-rect_box metal7 $vcc_bar
-rect metal7 [lindex $vcc_lead 0] [expr {$vcc_y + $bar}] [lindex $vcc_lead 2] [expr {$ld_y - $landing}]
 
 # ----------------------------------------------------------------------------
-# Input: Cin and Cex
+# Tank line, Cd, Cout and Rout
 # ----------------------------------------------------------------------------
 
-set base_low  [expr {$q1_y - $reach}]
-set base_high [expr {$q1_y + [lindex $base(q1) 3]}]
-lassign [cap cin $cin_x [expr {($base_low + $base_high) / 2.0 - [cap_height cin] / 2.0}]] cin_mim cin_m5 cin_tm1
-lassign [cap cex $cex_x [expr {$q1_y + $cex_middle - [cap_height cex] / 2.0}]] cex_mim cex_m5 cex_tm1
+# The tank line runs on TopMetal2 from the plate over Q2 to the tank lead of
+# Ld. Cout and Cd hang from it beside the lead, so that the current between
+# Ld and the capacitors does not flow along the line.
+rect_box metal7 $tank_line
+stack [lindex $tank_plate 0] [lindex $tank_line 1] [lindex $tank_plate 2] [lindex $tank_line 3] 6 7
 
-# Base: bottom plate of Cin and top plate of Cex, from the Q1 exit.
-rect metal2 $base_x1 $base_low [lindex $exit(base) 2] $base_high
-stack $base_x1 $base_low $base_x2 $base_high 2 6
-onto_plate metal5 [list $base_x2 $base_low [expr {[lindex $cin_m5 2] - 0.1}] $base_high] $cin_m5
-onto_plate metal6 [list $base_x2 [expr {$base_low - 0.35}] [expr {[lindex $cex_tm1 0] + 1.7}] [expr {$base_high + 0.35}]] $cex_tm1
+set cout_x [expr {[lindex $tank_lead 2] + $gap + $plate}]
+set cap_top [expr {[lindex $tank_line 1] - 2.0}]
+lassign [cap cout $cout_x [expr {$cap_top - [cap_height cout]}]] cout_mim cout_m5 cout_tm1
+set cd_x [expr {[lindex $cout_m5 2] + $gap + $plate}]
+lassign [cap cd $cd_x [expr {$cap_top - [cap_height cd]}]] cd_mim cd_m5 cd_tm1
 
-# Emitter: bottom plate of Cex, from the Metal3 plate over Q1 on Metal4.
-set emit_low  [expr {$q1_y - 0.75}]
-set emit_high [expr {$q1_y + 0.75}]
-set cex_east  [lindex $cex_m5 2]
-onto_plate metal5 [list [expr {$cex_east + 2.0}] $emit_low [expr {$cex_east - 0.1}] $emit_high] $cex_m5
-stack [expr {$cex_east + 0.3}] $emit_low [expr {$cex_east + 1.9}] $emit_high 4 5
-rect metal4 [expr {$cex_east + 0.3}] $emit_low [expr {[lindex $row(q1) 0] + 1.5}] $emit_high
-stack [lindex $row(q1) 0] $emit_low [expr {[lindex $row(q1) 0] + 1.5}] $emit_high 3 4
+# The top plates join a TopMetal1 strip under the tank line.
+set branch [list [lindex $tank_lead 0] [lindex $tank_line 1] [expr {[lindex $cd_tm1 2]}] [lindex $tank_line 3]]
+stack {*}$branch 6 7
+foreach plate_box [list $cout_tm1 $cd_tm1] {
+    onto_plate metal6 [list [lindex $plate_box 0] [lindex $branch 1] \
+                            [lindex $plate_box 2] [expr {[lindex $plate_box 3] - 1.0}]] $plate_box
+}
 
-# RFIN: top plate of Cin to the left edge.
-set rfin [list 0 [expr {[middle_y $cin_tm1] - 2.0}] [expr {[lindex $cin_tm1 0] + 1.0}] \
-               [expr {[middle_y $cin_tm1] + 2.0}]]
+# RFOUT from the bottom plate of Cout straight down to its pin.
+set rfout [list [expr {[middle_x $cout_m5] - $pin / 2.0}] -$depth \
+                [expr {[middle_x $cout_m5] + $pin / 2.0}] [expr {[lindex $cout_m5 1] + 0.5}]]
+rect_box metal5 $rfout
+
+# Cd returns to the GND rail on Metal3.
+set x [expr {[middle_x $cd_m5]}]
+set drop [list [expr {$x - 0.8}] [lindex $ground_rail 1] [expr {$x + 0.8}] [expr {[lindex $cd_m5 1] + 1.6}]]
+stack [lindex $drop 0] [expr {[lindex $cd_m5 1] + 0.2}] [lindex $drop 2] [lindex $drop 3] 3 5
+rect_box metal3 $drop
+set ground_east [lindex $drop 2]
+
+# Rout beside Cd, from the bottom plate of Cout down to the GND rail.
+set x [expr {[lindex $drop 2] + $gap}]
+lassign [resistor rout $x [expr {[lindex $cd_m5 1] - 9.0}]] low high
+stack {*}$high 2 5
+rect metal5 [expr {[lindex $cout_m5 2] - 0.1}] [lindex $high 1] [lindex $high 2] [lindex $high 3]
+to_ground [lindex $low 0] [lindex $low 2] [lindex $low 3]
+
+# ----------------------------------------------------------------------------
+# Supply decoupling: Cdec and Rdec
+# ----------------------------------------------------------------------------
+
+# Cdec stands in the corner under the chamfer of Ld, beside the VCC bar.
+set chamfer [expr {$ld_x - ([width_of $marker(ld)] / 2.0) / (1.0 + sqrt(2.0))}]
+set cdec_y  [expr {-$depth + $edge + $plate}]
+set cdec_top [expr {$cdec_y + [cap_height cdec] + $plate}]
+set cdec_x  [expr {min([lindex $vcc_bar 0] - 2 * $gap - [cap_width cdec] - $plate - 10.0, \
+                       $chamfer - max($cdec_top, 0) - 6.0 - [cap_width cdec] - $plate)}]
+lassign [cap cdec $cdec_x $cdec_y] cdec_mim cdec_m5 cdec_tm1
+set strap [list [expr {[lindex $cdec_tm1 2] - 2.0}] [expr {[middle_y $cdec_tm1] - 8.0}] \
+                [lindex $vcc_bar 2] [expr {[middle_y $cdec_tm1] + 2.0}]]
+onto_plate metal6 $strap $cdec_tm1
+stack [lindex $vcc_bar 0] [lindex $strap 1] [lindex $vcc_bar 2] [lindex $strap 3] 6 7
+
+set x [expr {[lindex $cdec_m5 2] + $gap}]
+lassign [resistor rdec $x [expr {[lindex $ground_rail 3] + 1.0}]] low high
+stack {*}$high 2 5
+set ddamp_strip [list [expr {[lindex $cdec_m5 2] - 0.1}] [lindex $high 1] [lindex $high 2] [lindex $high 3]]
+rect_box metal5 $ddamp_strip
+to_ground [lindex $low 0] [lindex $low 2] [lindex $low 3]
+set ground_west [lindex $low 0]
+
+# ----------------------------------------------------------------------------
+# Input: Cex, Cin and RFIN beyond the GNDE bar
+# ----------------------------------------------------------------------------
+
+lassign $exit(base_right) - base_low - base_high
+set base_middle [expr {($base_low + $base_high) / 2.0}]
+set cex_x [expr {[lindex $gnde_bar 2] + $gap + $plate}]
+lassign [cap cex $cex_x [expr {[middle_y $emit_plate] - [cap_height cex] / 2.0}]] cex_mim cex_m5 cex_tm1
+
+# Emitter: the tower's Metal5 on to the bottom plate of Cex, under GNDE.
+onto_plate metal5 [list [expr {[lindex $tower 2] - 0.1}] [lindex $emit_plate 1] \
+                        [expr {[lindex $cex_m5 0] + 0.1}] [lindex $emit_plate 3]] $cex_m5
+
+# Base: from the right end of Q1 on Metal2 to a pillar beside Cex, then the
+# top plate of Cex on TopMetal1 and the bottom plate of Cin on Metal5. Cin
+# keeps its TopMetal1 1.64 um clear of the pillar's.
+set pillar [list [expr {[lindex $cex_m5 2] + 0.4}] $base_low [expr {[lindex $cex_m5 2] + 1.4}] $base_high]
+set base_right [list [lindex $exit(base_right) 0] $base_low [lindex $pillar 2] $base_high]
+rect_box metal2 $base_right
+stack {*}$pillar 2 6
+onto_plate metal6 [list [expr {[lindex $cex_tm1 2] - 1.7}] [expr {$base_low - 0.35}] \
+                        [lindex $pillar 0] [expr {$base_high + 0.35}]] $cex_tm1
+set cin_x [expr {[lindex $pillar 2] + 2.0}]
+lassign [cap cin $cin_x [expr {-$depth + $edge + $plate}]] cin_mim cin_m5 cin_tm1
+onto_plate metal5 [list [lindex $pillar 0] $base_low [expr {[lindex $cin_m5 0] + 0.1}] $base_high] $cin_m5
+
+# RFIN from the top plate of Cin straight down to its pin.
+set rfin [list [expr {[middle_x $cin_tm1] - $pin / 2.0}] -$depth \
+               [expr {[middle_x $cin_tm1] + $pin / 2.0}] [expr {[lindex $cin_tm1 1] + 1.0}]]
 rect_box metal6 $rfin
 
 # ----------------------------------------------------------------------------
-# Trunks
+# Cascode base: Rcas, Ccas and Rcasd, and RB, left of the core
 # ----------------------------------------------------------------------------
 
-proc trunk {net low high} {
-    global trunk_x trunk
-    set half [expr {$trunk(width) / 2.0}]
-    rect metal3 [expr {$trunk_x($net) - $half}] $low [expr {$trunk_x($net) + $half}] $high
-}
+# RB lies across at the height of the base rail of Q1, which it meets on
+# Metal2 through the ring.
+lassign [resistor_size rb 90] across up
+set x [expr {[lindex $core 0] - $gap - 1.0 - $across}]
+lassign [resistor rb $x [expr {$base_middle - $up / 2.0}] 90] rb_refc rb_base
+set base_left [list [lindex $rb_base 0] $base_low [lindex $exit(base_left) 2] $base_high]
+rect_box metal2 $base_left
+set rb_x $x
 
-# A Metal2 stub from a box to a trunk, with its via onto the trunk.
-proc tap {net area} {
-    global trunk_x trunk
-    set half [expr {$trunk(width) / 2.0}]
-    lassign $area x1 y1 x2 y2
-    set x $trunk_x($net)
-    rect metal2 [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2
-    via 2 [expr {$x - $half + 0.06}] [expr {$y1 + 0.06}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.06}]
-    return [list $y1 $y2]
-}
+# Rcas stands with its top pad on the cbase line from Q2.
+lassign $exit(cbase) - cbase_low - cbase_high
+set top_pad [expr {[lindex [lsort -real -index 3 $shapes($cell(rcas),metal1)] end 3] \
+                   - [lindex $extent($cell(rcas)) 1] + 0.4}]
+set rcas_x [expr {$rb_x - 0.7 - $gap - [outline_width rcas]}]
+lassign [resistor rcas $rcas_x [expr {($cbase_low + $cbase_high) / 2.0 - $top_pad}]] low high
+to_supply [lindex $low 0] [lindex $low 2] [lindex $low 3]
+set supply_east [lindex $low 2]
 
-foreach net {base refb refc ground cbase ground_right} {
-    set reached($net) [tap $net $exit($net)]
-}
+# cbase climbs to TopMetal1 on a pillar beside Ccas.
+set pillar [list [expr {$rcas_x - $gap - 1.0}] $cbase_low [expr {$rcas_x - $gap}] $cbase_high]
+set cbase_line [list [lindex $pillar 0] $cbase_low [lindex $exit(cbase) 2] $cbase_high]
+rect_box metal2 $cbase_line
+stack {*}$pillar 2 6
+set ccas_x [expr {[lindex $pillar 0] - 0.4 - $plate - [cap_width ccas]}]
+lassign [cap ccas $ccas_x [expr {$parts_top - $plate - [cap_height ccas]}]] ccas_mim ccas_m5 ccas_tm1
+onto_plate metal6 [list [expr {[lindex $ccas_tm1 2] - 1.7}] [expr {$cbase_low - 0.35}] \
+                        [lindex $pillar 0] [expr {$cbase_high + 0.35}]] $ccas_tm1
 
-# Another tap onto a trunk, which then runs far enough to meet it.
-proc extend {net area} {
-    global reached
-    lassign [tap $net $area] y1 y2
-    lassign $reached($net) low high
-    set reached($net) [list [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
-}
+set x [expr {[lindex $ccas_m5 0] - $gap - [outline_width rcasd]}]
+lassign [resistor rcasd $x [expr {[lindex $refc_line 1] - 8.0}]] low high
+stack {*}$high 2 5
+set cdamp_strip [list [lindex $high 0] [lindex $high 1] [expr {[lindex $ccas_m5 0] + 0.1}] [lindex $high 3]]
+rect_box metal5 $cdamp_strip
+to_ground [lindex $low 0] [lindex $low 2] [lindex $low 3]
+set rcasd_x $x
 
 # ----------------------------------------------------------------------------
-# Bias: RB, Rcomp, Cref and the current mirrors
+# Bias: Cref, the reference, Rcomp and the current mirrors
 # ----------------------------------------------------------------------------
 
-lassign [resistor rcomp $rcomp_x [expr {$bias_top - $rcomp_top - [outline_height rcomp]}]] low high
-extend refb $high
-extend refc $low
-lassign [resistor rb $rb_x [expr {$bias_top - $rb_top - [outline_height rb]}]] low high
-extend base $high
-extend refc $low
+# Cref, its top plate fed from the refc line on a pillar beside it.
+set pillar [list [expr {$rcasd_x - $gap - 1.2}] [lindex $refc_line 1] [expr {$rcasd_x - $gap}] [lindex $refc_line 3]]
+stack {*}$pillar 3 6
+set cref_x [expr {[lindex $pillar 0] - 0.4 - $plate - [cap_width cref]}]
+lassign [cap cref $cref_x [expr {$parts_top - $plate - [cap_height cref]}]] cref_mim cref_m5 cref_tm1
+onto_plate metal6 [list [expr {[lindex $cref_tm1 2] - 1.7}] [expr {[lindex $refc_line 1] - 0.35}] \
+                        [lindex $pillar 0] [expr {[lindex $refc_line 3] + 0.35}]] $cref_tm1
+stack [expr {[lindex $cref_m5 0] + 0.5}] [lindex $ground_rail 1] \
+      [expr {[lindex $cref_m5 2] - 0.5}] [lindex $ground_rail 3] 3 5
 
-lassign [cap cref $cref_x [expr {$bias_top - $rb_top - $plate - [cap_height cref]}]] cref_mim cref_m5 cref_tm1
-set x1 [expr {[lindex $cref_mim 2] + 1.0}]
-set x2 [expr {$x1 + 1.0}]
-set y  [expr {[lindex $cref_mim 1] + 1.0}]
-stack $x1 $y $x2 [expr {$y + 1.0}] 2 5
-onto_plate metal5 [list $x2 $y [expr {[lindex $cref_m5 2] - 0.1}] [expr {$y + 1.0}]] $cref_m5
-extend ground [list $x1 $y $x2 [expr {$y + 1.0}]]
-set y  [expr {$y + 2.5}]
-stack $x1 $y $x2 [expr {$y + 1.0}] 2 6
-onto_plate metal6 [list $x2 [expr {$y - 0.35}] [expr {[lindex $cref_tm1 2] - 1.7}] [expr {$y + 1.35}]] $cref_tm1
-extend refc [list $x1 $y $x2 [expr {$y + 1.0}]]
+# The reference in a ring of its own. Its collector rises to the refc line,
+# its base meets Rcomp on the left and its emitters join the ring and GND.
+set ring_east [expr {[lindex $cref_m5 0] - $gap}]
+set qr_top    [expr {[lindex $refc_line 1] - 1.0}]
+set qr_y      [snap [expr {$qr_top - $ring(margin) - $ring(width) - [lindex $outline(qr) 3]}]]
+set qr_right  [snap [expr {$ring_east - $ring(margin) - $ring(width)}]]
+set row(qr)   [list [expr {$qr_right - $span(qr)}] [expr {$qr_y + [lindex $outline(qr) 1]}] \
+                    $qr_right [expr {$qr_y + [lindex $outline(qr) 3]}]]
+set hole(qr)  [grow $row(qr) $ring(margin)]
+guard_ring [list $hole(qr)]
+row_of qr $row(qr) $qr_y
+set refb_rail [rail $row(qr) $qr_y $base(qr)      below]
+set refc_rail [rail $row(qr) $qr_y $collector(qr) above]
+set exit(refc) [exit_of $refc_rail right]
+set exit(refb) [exit_of $refb_rail left]
+to_refc [lindex $exit(refc) 0] [lindex $exit(refc) 2] [lindex $exit(refc) 1]
 
-# PMOS mirror: MP1 diode and MP2 side by side in one NWell with its tie.
-set mp_y [expr {$bias_top - $mp_base}]
+set qr_emitter [emitter_rail qr $row(qr) $qr_y]
+set x [lindex $hole(qr) 2]
+rect metal2 [lindex $qr_emitter 0] [lindex $qr_emitter 1] [expr {$x + 0.9}] [lindex $qr_emitter 3]
+via 1 [expr {$x + 0.1}] [expr {[lindex $qr_emitter 1] + 0.06}] [expr {$x + 0.9}] [expr {[lindex $qr_emitter 3] - 0.06}]
+to_ground [expr {$x + 0.1}] [expr {$x + 0.9}] [lindex $qr_emitter 3]
+
+# Rcomp lies across at the height of the base rail of the reference.
+lassign $exit(refb) - refb_low - refb_high
+lassign [resistor_size rcomp 90] across up
+set rcomp_x [expr {[lindex $hole(qr) 0] - $ring(width) - $gap - 1.0 - $across}]
+lassign [resistor rcomp $rcomp_x [expr {($refb_low + $refb_high) / 2.0 - $up / 2.0}] 90] low high
+set refb_strip [list [lindex $high 0] $refb_low [lindex $exit(refb) 2] $refb_high]
+rect_box metal2 $refb_strip
+to_refc [lindex $low 0] [lindex $low 2] [lindex $low 1]
+set rcomp_west [lindex $low 0]
+
+# PMOS mirror: MP1 diode and MP2 side by side in one NWell with its tie,
+# and the NMOS mirror of IREF below them with a substrate tie.
+set mp_height [height_of [lindex $shapes($cell(mp1),activ) 0]]
+set mn_height [height_of [lindex $shapes($cell(mn),activ) 0]]
+set mos_width [expr {[width_of [lindex $shapes($cell(mp1),activ) 0]] + $gap \
+                   + [width_of [lindex $shapes($cell(mp2),activ) 0]]}]
+set mos_width [expr {max($mos_width, 2 * [width_of [lindex $shapes($cell(mn),activ) 0]] + $gap + 3.0)}]
+set left_x    [expr {$rcomp_west - $gap - 1.0 - $mos_width}]
+set mos_east  [expr {$left_x + $mos_width}]
+
+set mp_y [expr {$parts_top - 0.5 - 2.2 - $mp_height}]
 lassign [mos mp1 $left_x $mp_y] mp1_gate mp1_even mp1_odd mp1_active
 lassign [mos mp2 [expr {[lindex $mp1_active 2] + $gap}] $mp_y] mp2_gate mp2_even mp2_odd
-set mos_east [expr {$left_x + $mos_width}]
 rect metal1 [lindex $mp1_gate 0] [lindex $mp1_gate 1] [lindex $mp2_gate 2] [lindex $mp1_gate 3]
 set pgate $mp1_gate
 rect metal2 [lindex $mp1_odd 0] [lindex $mp1_gate 1] [lindex $mp1_odd 2] [lindex $mp1_odd 3]
 via 1 [lindex $mp1_odd 0] [lindex $mp1_gate 1] [lindex $mp1_odd 2] [lindex $mp1_gate 3]
-extend refc $mp2_odd
+to_refc [expr {[lindex $mp2_odd 2] - 1.0}] [lindex $mp2_odd 2] [lindex $mp2_odd 1]
 set tie_low  [expr {$mp_y + $mp_height + 1.4}]
 set tie_high [expr {$mp_y + $mp_height + 2.2}]
 rect nsd $left_x $tie_low $mos_east $tie_high
@@ -737,18 +771,16 @@ rect nsc [expr {$left_x + 0.12}] [expr {$tie_low + 0.12}] [expr {$mos_east - 0.1
 rect metal1 $left_x [lindex $mp1_even 1] $mos_east $tie_high
 rect nwell [expr {$left_x - 0.6}] [expr {$mp_y - 0.31}] [expr {$mos_east + 0.6}] [expr {$tie_high + 0.4}]
 
-# VCC comes down the left edge on Metal4.
-rect metal1 [lindex $vcc_west 0] $tie_low $left_x $tie_high
-stack [lindex $vcc_west 0] $tie_low [lindex $vcc_west 1] $tie_high 1 4
-rect metal4 [lindex $vcc_west 0] $tie_low [lindex $vcc_west 1] [expr {$vcc_y + $bar - 0.5}]
-stack [lindex $vcc_west 0] [expr {$vcc_y + 0.5}] [lindex $vcc_west 1] [expr {$vcc_y + $bar - 0.5}] 4 7
+# VCC reaches the tie from the left.
+rect metal1 [expr {$left_x - 3.0}] $tie_low $left_x $tie_high
+via 1 [expr {$left_x - 2.9}] [expr {$tie_low + 0.06}] [expr {$left_x - 1.9}] [expr {$tie_high - 0.06}]
+to_supply [expr {$left_x - 2.9}] [expr {$left_x - 1.9}] $tie_high
+set supply_west [expr {$left_x - 2.9}]
 
-# NMOS mirror: MN1 diode on IREF and MN2, with a substrate tie beside them.
-set mn_y [expr {$bias_top - $mn_base}]
+set mn_y [expr {$mp_y - 1.48 - $gap - $mn_height - 0.9}]
 lassign [mos mn $left_x $mn_y] mn1_gate mn1_even mn1_odd mn1_active
 lassign [mos mn [expr {[lindex $mn1_active 2] + $gap}] $mn_y] mn2_gate mn2_even mn2_odd mn2_active
 rect metal1 [lindex $mn1_gate 0] [lindex $mn1_gate 1] [lindex $mn2_gate 2] [lindex $mn1_gate 3]
-rect metal2 [lindex $mn1_odd 0] [lindex $mn1_gate 1] [lindex $mn1_odd 2] [lindex $mn1_odd 3]
 via 1 [lindex $mn1_odd 0] [lindex $mn1_gate 1] [lindex $mn1_odd 2] [lindex $mn1_gate 3]
 rect metal2 [lindex $mn2_odd 0] [lindex $mn2_odd 1] [lindex $mn2_odd 2] [lindex $pgate 3]
 via 1 [lindex $mn2_odd 0] [lindex $pgate 1] [lindex $mn2_odd 2] [lindex $pgate 3]
@@ -760,92 +792,33 @@ rect metal1 $tie_x1 $mn_y $tie_x2 [lindex $mn1_even 3]
 rect metal1 [lindex $mn1_even 0] [lindex $mn1_even 1] $tie_x2 [lindex $mn1_even 3]
 set ground_tap [list $tie_x1 [lindex $mn1_even 1] $tie_x2 [lindex $mn1_even 3]]
 via 1 {*}[grow $ground_tap -0.06]
-extend ground $ground_tap
-set iref [list 0 [lindex $mn1_gate 1] [lindex $mn1_gate 0] [lindex $mn1_gate 3]]
-rect_box metal1 $iref
+to_ground $tie_x1 $tie_x2 [lindex $ground_tap 3]
+
+# IREF: the drain and gate of MN1 straight down to its pin.
+set iref [list [lindex $mn1_odd 0] -$depth [lindex $mn1_odd 2] [lindex $mn1_odd 3]]
+rect_box metal2 $iref
 
 # ----------------------------------------------------------------------------
-# Output: Cd and Cout on the tank
+# Rails and lines
 # ----------------------------------------------------------------------------
 
-lassign [cap cd   $cd_x   [expr {$out_top - [cap_height cd]}]]   cd_mim cd_m5 cd_tm1
-lassign [cap cout $cout_x [expr {$out_top - [cap_height cout]}]] cout_mim cout_m5 cout_tm1
-set branch [list [expr {min([lindex $tank_plate 0], [lindex $tank_lead 0])}] $tank_y \
-                 [expr {max([lindex $cout_tm1 0] + 1.7, [lindex $tank_lead 2])}] [expr {$tank_y + $bar - 1.5}]]
-onto_plate metal6 $branch $cd_tm1
-onto_plate metal6 $branch $cout_tm1
+# The core's ring joins the GND rail under the left end of Q1.
+to_ground [lindex $core_ground 0] [lindex $core_ground 2] [lindex $core_ground 3]
 
-# GND pin under the output capacitors, so that Cd returns to it on
-# TopMetal1 at once and the tank sees no resistance of the inner GND wiring.
-set ground [list [expr {$trunk_x(ground_right) - $trunk(width) / 2.0}] [expr {$ground_top - $ground_width}] \
-                 $width $ground_top]
-rect_box metal6 $ground
-set y1 [expr {[lindex $ground 1] + 0.5}]
-set y2 [expr {[lindex $ground 3] - 0.5}]
-rect metal5 [lindex $cd_m5 0] $y1 [lindex $cd_m5 2] [expr {[lindex $cd_m5 1] + 0.1}]
-stack [expr {[lindex $cd_m5 0] + 0.5}] $y1 [expr {[lindex $cd_m5 2] - 0.5}] $y2 5 6
-stack [expr {$trunk_x(ground_right) - $trunk(width) / 2.0}] $y1 \
-      [expr {$trunk_x(ground_right) + $trunk(width) / 2.0}] $y2 3 6
-set reached(ground_right) [list [expr {min([lindex $reached(ground_right) 0], $y1)}] \
-                                [expr {max([lindex $reached(ground_right) 1], $y2)}]]
-set rfout [list [expr {[lindex $cout_m5 2] - 0.1}] [expr {[middle_y $cout_m5] - 1.5}] \
-                $width [expr {[middle_y $cout_m5] + 1.5}]]
-rect_box metal5 $rfout
+set ground_rail [lreplace $ground_rail 0 0 [expr {min($ground_west, $supply_west) - 0.1}]]
+set ground_rail [lreplace $ground_rail 2 2 [expr {[lindex $core_ground 2] + 0.1}]]
+rect_box metal3 $ground_rail
+set supply_rail [lreplace $supply_rail 0 0 [lindex $vcc_bar 0]]
+set supply_rail [lreplace $supply_rail 2 2 [expr {$supply_east + 0.1}]]
+rect_box metal4 $supply_rail
+set refc_line [lreplace $refc_line 0 0 [expr {[lindex $mp2_odd 2] - 1.1}]]
+set refc_line [lreplace $refc_line 2 2 [expr {[lindex $rb_refc 2] + 0.1}]]
+rect_box metal3 $refc_line
+to_refc [lindex $rb_refc 0] [lindex $rb_refc 2] [lindex $rb_refc 1]
 
-# Rout beside Cout, from RFOUT down to GND under the capacitors.
-set x [expr {[lindex $cout_m5 2] + $gap}]
-lassign [resistor rout $x [expr {$right_top + 1.0}]] low high
-stack {*}$high 2 5
-rect metal5 [lindex $high 0] [expr {min([lindex $high 1], [lindex $rfout 1])}] \
-            [lindex $high 2] [expr {max([lindex $high 3], [lindex $rfout 3])}]
-extend ground_right $low
-
-# ----------------------------------------------------------------------------
-# Cascode base: Rcas, Ccas and Rcasd
-# ----------------------------------------------------------------------------
-
-lassign [cap ccas $ccas_x [expr {$right_top - $ccas_top - [cap_height ccas]}]] ccas_mim ccas_m5 ccas_tm1
-set y [expr {[lindex $ccas_mim 3] - 2.0}]
-stack $column_x $y [expr {$column_x + 1.0}] [expr {$y + 1.0}] 2 6
-onto_plate metal6 [list [expr {$column_x - 0.35}] [expr {$y - 0.35}] [expr {[lindex $ccas_tm1 0] + 1.7}] [expr {$y + 1.35}]] $ccas_tm1
-extend cbase [list $column_x $y [expr {$column_x + 1.0}] [expr {$y + 1.0}]]
-
-lassign [resistor rcasd $column_x [expr {$right_top - $rcasd_top - [outline_height rcasd]}]] low high
-stack {*}$high 2 5
-set cdamp_strip [list [lindex $high 0] [lindex $high 1] [expr {[lindex $ccas_m5 0] + 0.1}] [lindex $high 3]]
-onto_plate metal5 $cdamp_strip $ccas_m5
-extend ground_right $low
-
-lassign [resistor rcas $rcas_x [expr {$right_top - [outline_height rcas] - 0.7}]] low high
-set x [expr {[lindex $vcc_east 0] + 1.0}]
-rect metal2 [lindex $high 0] [lindex $high 1] [expr {$x + 2.0}] [lindex $high 3]
-stack $x [expr {[lindex $high 3] - 2.0}] [expr {$x + 2.0}] [lindex $high 3] 2 7
-set x [expr {[lindex $low 0] - 1.4}]
-rect metal2 $x [expr {[lindex $low 3] - 1.0}] [lindex $low 2] [lindex $low 3]
-stack $x [expr {[lindex $low 3] - 1.0}] [expr {$x + 1.0}] [lindex $low 3] 2 6
-onto_plate metal6 [list [expr {$x + 1.35}] [expr {[lindex $low 3] - 1.35}] [expr {[lindex $ccas_tm1 2] - 1.7}] [expr {[lindex $low 3] + 0.35}]] $ccas_tm1
-
-# ----------------------------------------------------------------------------
-# Supply decoupling: Cdec and Rdec, and VCC down the right edge
-# ----------------------------------------------------------------------------
-
-lassign [cap cdec $cdec_x [expr {$right_top - $cdec_top - [cap_height cdec]}]] cdec_mim cdec_m5 cdec_tm1
-rect metal7 [lindex $vcc_east 0] [expr {[lindex $cdec_tm1 1] + 0.5}] [lindex $vcc_east 1] [expr {$vcc_y + $bar}]
-via 6 [expr {[lindex $vcc_east 0] + 0.5}] [expr {[lindex $cdec_tm1 1] + 0.5}] \
-          [expr {[lindex $cdec_tm1 2] - 0.5}] [expr {[lindex $cdec_tm1 3] - 0.5}]
-lassign [resistor rdec $column_x [expr {[lindex $cdec_mim 3] - [outline_height rdec]}]] low high
-stack {*}$high 2 5
-set ddamp_strip [list [lindex $high 0] [lindex $high 1] [expr {[lindex $cdec_m5 0] + 0.1}] [lindex $high 3]]
-onto_plate metal5 $ddamp_strip $cdec_m5
-extend ground_right $low
-
-# ----------------------------------------------------------------------------
-# Trunks, drawn over the span that their taps reached
-# ----------------------------------------------------------------------------
-
-foreach net [array names reached] {
-    trunk $net {*}$reached($net)
-}
+# GND pin under the drop from Cd.
+set ground_pin [list [lindex $drop 0] -$depth [expr {[lindex $drop 0] + $pin}] [lindex $ground_rail 3]]
+rect_box metal3 $ground_pin
 
 # ----------------------------------------------------------------------------
 # Inner net labels
@@ -860,14 +833,13 @@ proc label_net {name layer area} {
     label $name FreeSans 1um 0 0 0 c $layer
 }
 
-set half [expr {$trunk(width) / 2.0}]
-foreach net {base refb refc cbase} {
-    label_net $net metal3 [list [expr {$trunk_x($net) - $half}] [lindex $reached($net) 0] \
-                                [expr {$trunk_x($net) + $half}] [lindex $reached($net) 1]]
-}
-label_net emit  metal4 [list [expr {$cex_east + 0.3}] $emit_low [expr {[lindex $row(q1) 0] + 1.5}] $emit_high]
-label_net mid   metal2 [list [lindex $row(q2) 0] $mid_low [lindex $row(q2) 2] [expr {$q2_y + [lindex $emitter(q2) 3]}]]
+label_net base  metal2 $base_right
+label_net emit  metal3 $emit_plate
+label_net mid   metal2 $mid_plate
 label_net tank  metal6 $tank_plate
+label_net cbase metal2 $cbase_line
+label_net refc  metal3 $refc_line
+label_net refb  metal2 $refb_strip
 label_net pgate metal1 $mp1_gate
 label_net cdamp metal5 $cdamp_strip
 label_net ddamp metal5 $ddamp_strip
@@ -876,12 +848,32 @@ label_net ddamp metal5 $ddamp_strip
 # Pins
 # ----------------------------------------------------------------------------
 
-label_port RFIN  metal6 [list 0 [lindex $rfin 1] 1.0 [lindex $rfin 3]] 1
-label_port RFOUT metal5 [list [expr {$width - 1.0}] [lindex $rfout 1] $width [lindex $rfout 3]] 2
-label_port VCC   metal7 [list 0 $vcc_y 1.0 [expr {$vcc_y + $bar}]] 3
-label_port GNDE  metal7 [list 0 [lindex $gnde_bar 1] 1.0 [lindex $gnde_bar 3]] 4
-label_port GND   metal6 [list [expr {$width - 1.0}] [lindex $ground 1] $width [lindex $ground 3]] 5
-label_port IREF  metal1 [list 0 [lindex $iref 1] 1.0 [lindex $iref 3]] 6
+# Every pin is a stub that ends on the bottom edge of the block.
+proc bottom_of {area} {
+    global depth
+    list [lindex $area 0] -$depth [lindex $area 2] [expr {-$depth + 1.0}]
+}
+
+label_port RFIN  metal6 [bottom_of $rfin]       1
+label_port RFOUT metal5 [bottom_of $rfout]      2
+label_port VCC   metal7 [bottom_of $vcc_bar]    3
+label_port GNDE  metal7 [bottom_of $gnde_bar]   4
+label_port GND   metal3 [bottom_of $ground_pin] 5
+label_port IREF  metal2 [bottom_of $iref]       6
+
+# ----------------------------------------------------------------------------
+# Fill blocking
+# ----------------------------------------------------------------------------
+
+# NoMetFiller keeps the kit's metal fill, Metal1 to TopMetal2, out of the
+# strip and out of a band above the lead line, where it would sit beside
+# wires that no extraction carries it for. The spirals' markers block their
+# own area. Activ and GatPoly fill is left to the kit's spacing rules, which
+# keep it off the devices and outside the guard rings; the project's Magic
+# extraction reads the Activ:nofill and GatPoly:nofill purposes as
+# conducting obstructions and would add capacitance that silicon lacks.
+box [um 0] [um -$depth] [um $width] [um $space(fill)]
+paint fillblock
 
 # ----------------------------------------------------------------------------
 # Output
@@ -892,5 +884,6 @@ label_port IREF  metal1 [list 0 [lindex $iref 1] 1.0 [lindex $iref 3]] 6
 select top cell
 gds write [file join $build lna.gds]
 lef write [file join $build lna.lef] -hide
-puts "lna: [format {%.2f x %.2f um} $width $height]"
+puts "lna: [format {%.2f x %.2f um, GNDE %.2f um} $width [expr {$height + $depth}] \
+             [expr {$depth + [lindex $gnde_lead 1]}]]"
 quit -noprompt

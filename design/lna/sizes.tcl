@@ -83,6 +83,6 @@ set lna(rdec_l)       2e-6
 # Off-chip input network
 # ----------------------------------------------------------------------------
 
-set lna(lb)           8.55e-9    ;# base inductor on the board
+set lna(lb)           8.82e-9    ;# base inductor on the board
 set lna(lb_q)         40         ;# its quality factor at 2.44 GHz
 set lna(lb_srf)       6e9        ;# its self-resonant frequency
