@@ -542,14 +542,16 @@ via 1 {*}[grow $core_ground -0.06]
 # Emitter tower and tank plate
 # ----------------------------------------------------------------------------
 
-# Emitters of Q1: a Metal3 plate over the row, every metal up to TopMetal2
-# over the right end of the row, and the top metals up to the emitter lead.
+# Emitters of Q1: a plate of Metal3 to Metal5 over the row, every metal up
+# to TopMetal2 over the right end of the row, and the top metals up to the
+# emitter lead. TopMetal1 stays off the left end, under the tank plate.
 set emit_plate [list [lindex $row(q1) 0] [expr {[lindex $q1_emitter 1] - 1.5}] \
                      [lindex $row(q1) 2] [lindex $q1_emitter 3]]
 rect_box metal3 $emit_plate
 set tower [list [expr {[lindex $row(q2) 2] + $space(tank)}] [lindex $emit_plate 1] \
                 [lindex $row(q1) 2] [lindex $emit_plate 3]]
 stack {*}$tower 3 7
+stack [lindex $emit_plate 0] [lindex $emit_plate 1] [lindex $tower 0] [lindex $emit_plate 3] 3 5
 foreach layer {metal6 metal7} {
     rect $layer [lindex $emit_lead 0] [lindex $tower 1] [lindex $emit_lead 2] -$landing
 }
@@ -735,6 +737,7 @@ set x [lindex $hole(qr) 2]
 rect metal2 [lindex $qr_emitter 0] [lindex $qr_emitter 1] [expr {$x + 0.9}] [lindex $qr_emitter 3]
 via 1 [expr {$x + 0.1}] [expr {[lindex $qr_emitter 1] + 0.06}] [expr {$x + 0.9}] [expr {[lindex $qr_emitter 3] - 0.06}]
 to_ground [expr {$x + 0.1}] [expr {$x + 0.9}] [lindex $qr_emitter 3]
+set reference_ground [expr {$x + 0.5}]
 
 # Rcomp lies across at the height of the base rail of the reference.
 lassign $exit(refb) - refb_low - refb_high
@@ -816,8 +819,11 @@ set refc_line [lreplace $refc_line 2 2 [expr {[lindex $rb_refc 2] + 0.1}]]
 rect_box metal3 $refc_line
 to_refc [lindex $rb_refc 0] [lindex $rb_refc 2] [lindex $rb_refc 1]
 
-# GND pin under the drop from Cd.
-set ground_pin [list [lindex $drop 0] -$depth [expr {[lindex $drop 0] + $pin}] [lindex $ground_rail 3]]
+# GND pin under the drop from the reference's emitters, so that the bias
+# current does not flow along the rail, whose resistance no extraction
+# carries at a bipolar terminal.
+set ground_pin [list [expr {$reference_ground - $pin / 2.0}] -$depth \
+                     [expr {$reference_ground + $pin / 2.0}] [lindex $ground_rail 3]]
 rect_box metal3 $ground_pin
 
 # ----------------------------------------------------------------------------
