@@ -83,13 +83,13 @@ after the pin               100 fF to ground    75.1 - j206.7
 
 A series inductance of 13.5 nH would cancel the remaining reactance. The
 board part Lb carries 82 fF of parallel capacitance for its self-resonance
-at 6 GHz, so a part of 8.55 nH looks like 10.2 nH with 3.9 ohm of loss at
-2.44 GHz, and the hand ladder ends at 79.0 - j49.6 ohm on the board side.
+at 6 GHz, so a part of 8.82 nH looks like 10.6 nH with 4.1 ohm of loss at
+2.44 GHz, and the hand ladder ends at 79.2 - j43.8 ohm on the board side.
 The pad and pin capacitances step the real part down by a factor of almost
 six, which is why the spiral is over 1 nH and not the 0.2 nH that
 wT Le = 50 ohm would ask for without them (design review fault 1.9).
 
-The sp bench at typical on the extracted netlist gave 41.7 + j2.1 ohm
+The sp bench at typical on the extracted netlist gave 46.3 + j1.4 ohm
 (section 8). An AC run with a current source at RFIN on the schematic put
 the base at 225 - j275 ohm. The reactance agrees with the hand value, but
 the real part is half of wT Le, so the effective transit frequency of the
@@ -175,51 +175,62 @@ over 40 percent of it came from the HBT corner, and the rest from
 temperature and the MIM corner in about equal parts. Lb was set
 to centre that spread, so that S11 has equal margins at its two ends.
 
+The floor plan of section 11 took about 10 fF of wiring capacitance off
+RFIN and 10 fF off the base, and added about 9 fF to the emitter, which
+moved Im Zin down by about 6 ohm at every corner. With Lb at 8.55 nH the
+worst mismatch sample at fast_cold kept only 0.09 dB of S11 margin. Lb of
+8.75, 8.80, 8.85 and 8.95 nH were tried on the extracted netlist, and
+8.82 nH puts the worst samples at slow_hot and fast_cold within 0.1 dB of
+each other. It costs about 0.1 dB of S21 at slow_hot.
+
 8 Results at five corners
 =========================
 
 The table gives the figures of ``signoff run signoff/lna.toml`` on the
-extracted netlist, from ``.ci/run`` on a clean clone of commit bdbb227. Its
-verdict was SIGNOFF OPEN, with the iip3 row open because its bench is not
-built yet.
+extracted netlist, run through ``make all`` on commit 19172d6, with the
+floor plan of section 11. Its verdict was SIGNOFF OPEN, with the iip3 row
+open because its bench is not built yet.
 
 =========  ========  =======  ========  =====  ==========  ===========
 Corner     S21 (dB)  NF (dB)  S11 (dB)  mu     Zin (ohm)   Supply (mA)
 =========  ========  =======  ========  =====  ==========  ===========
-typical    18.31     1.43     -17.37    1.102  41.7+j2.1   1.602
-slow_cold  18.64     1.21     -17.43    1.094  45.5+j5.4   1.544
-slow_hot   16.42     1.98     -11.56    1.094  40.5+j16.1  1.587
-fast_cold  19.87     1.00     -12.19    1.111  41.9-j15.5  1.605
-fast_hot   17.80     1.59     -15.55    1.111  38.6-j3.8   1.653
+typical    18.33     1.46     -20.27    1.102  46.3+j1.4   1.601
+slow_cold  18.61     1.23     -18.70    1.094  50.4+j4.9   1.544
+slow_hot   16.44     2.01     -12.22    1.094  44.3+j16.3  1.586
+fast_cold  19.86     1.04     -12.36    1.111  47.5-j17.4  1.604
+fast_hot   17.86     1.62     -17.06    1.111  43.1-j4.8   1.652
 =========  ========  =======  ========  =====  ==========  ===========
 
 The limits are at least 15 dB of S21, at most 3.5 dB of NF, at most -10 dB of
 S11 over 2.4 to 2.4835 GHz, mu of at least 1 from 0.1 to 10 GHz and at most
 2.0 mA of supply current. S21 at slow_hot binds with 1.4 dB of margin, and
-S11 at slow_hot follows with 1.6 dB.
+S11 at slow_hot and fast_cold follows with 2.2 dB. Zin comes from
+``signoff sim signoff/lna.toml sp --corner CORNER`` on the same commit,
+since the sign-off report keeps only the rows.
 
-The dc bench of the same run gave the operating point of Q1 below. ic_q1 is
+The dc bench, run as ``signoff sim signoff/lna.toml dc --corner CORNER`` on
+the same commit, gave the operating point of Q1 below. ic_q1 is
 the current of the GNDE return, which is the emitter current of Q1 and
 exceeds its collector current by under 0.4 percent.
 
 =============  ===========  ==========  ==========
 Corner         ic_q1 (mA)   vbe_q1 (V)  vce_q1 (V)
 =============  ===========  ==========  ==========
-typical        1.369        0.786       0.361
-slow_cold      1.319        0.856       0.298
-slow_hot       1.361        0.737       0.393
-fast_cold      1.365        0.845       0.316
-fast_hot       1.412        0.720       0.421
+typical        1.368        0.786       0.359
+slow_cold      1.319        0.856       0.296
+slow_hot       1.360        0.737       0.391
+fast_cold      1.365        0.845       0.314
+fast_hot       1.411        0.720       0.420
 =============  ===========  ==========  ==========
 
 VCE of Q1 lies below the 0.4 V at which the npn13G2 model card's valid range
 starts, at every corner but fast_hot. The figures there rest on the VBIC
 model outside its measured range, as the plan states in section 3.3.
 
-The stretch rows of the same run gave 16.23 dB of S21 and 2.02 dB of NF at
-slow_hot with a supply of 1.14 V, both met. The area is 288830 um2, which
-misses the 150000 um2 stretch goal, since Ld alone spans about 390 um. The
-p1db stretch row is not measured yet.
+The stretch rows of the sign-off run gave 16.26 dB of S21 and 2.05 dB of NF
+at slow_hot with a supply of 1.14 V, both met. The area is 311542 um2, which
+misses the 150000 um2 stretch goal, since the two spirals side by side span
+741 um. The p1db stretch row is not measured yet.
 
 9 Mismatch
 ==========
@@ -231,18 +242,19 @@ are below.
 ================================  ==========  ==================  ===========
 Row                               Worst       Where               Limit
 ================================  ==========  ==================  ===========
-s21_mismatch                      16.12 dB    slow_hot sample 6   at least 15
-nf_mismatch                       2.01 dB     slow_hot sample 11  at most 3.5
-s11_mismatch                      -10.73 dB   slow_hot sample 11  at most -10
-supply_current_mismatch           1.789 mA    typical sample 19   at most 2.0
-supply_current_mismatch_corners   1.866 mA    fast_hot sample 19  at most 2.0
+s21_mismatch                      15.91 dB    slow_hot sample 20  at least 15
+nf_mismatch                       2.04 dB     slow_hot sample 11  at most 3.5
+s11_mismatch                      -11.34 dB   slow_hot sample 20  at most -10
+supply_current_mismatch           1.793 mA    typical sample 15   at most 2.0
+supply_current_mismatch_corners   1.859 mA    fast_hot sample 15  at most 2.0
 ================================  ==========  ==================  ===========
 
-S11 of the worst sample keeps only 0.7 dB of margin. The dc bench with 20
-samples on the schematic, run as
+S21 of the worst sample keeps 0.9 dB of margin and S11 1.3 dB, where the
+worst sample at fast_cold reaches -11.39 dB. The dc bench with 20 samples on
+the schematic, run as
 ``signoff sim signoff/lna.toml dc --schematic --samples 20 --corner CORNER``
-on the same commit, gave the supply current statistics below. Sigma is the
-sample standard deviation.
+on commit bdbb227 and again on commit 19172d6 with the same figures, gave
+the supply current statistics below. Sigma is the sample standard deviation.
 
 =============  ==========  ===========  =========  ===================
 Corner         Mean (mA)   Sigma (mA)   Max (mA)   Mean + 2.6 sigma
@@ -261,10 +273,81 @@ not vary with the area of the HBTs.
 10 Limitations
 ==============
 
-The extracted netlist carries no inductance of the wiring. GNDE runs about
-160 um of TopMetal2 from Le to its pin, and its inductance adds to the
-emitter inductance in silicon. Nets at npn13G2 terminals carry no wire
-resistance in the project's extraction, because Magic's resistance
-extraction cannot place those terminals. The spiral model has no field solver
-behind it, and its series resistance takes the skin effect on one face of the
-trace, which is the pessimistic of the two common forms.
+The extracted netlist carries no inductance of the wiring, and section 11
+gives the drawn routes that add to it in silicon. Nets at npn13G2 terminals
+carry no wire resistance in the project's extraction, because Magic's
+resistance extraction cannot place those terminals. GND is such a net, so
+the GND pin stands under the ground drop of the reference, where the bias
+current of the reference leaves the block without flowing along the rail.
+No extraction carries the mutual inductance of the two spirals either. The
+spiral model has no field solver behind it, and its series resistance takes
+the skin effect on one face of the trace, which is the pessimistic of the
+two common forms.
+
+11 Floor plan and fill
+======================
+
+The spirals stand side by side with their leads down, Ld on the left and Le
+on the right, and the rest of the block lies in a strip 31.8 um deep under
+their lower edges. Every pin ends on the bottom edge. The markers stand
+70 um apart, so that the centres of the spirals are 409 um apart, about
+the distance they had when Ld stood above Le, since no extraction carries
+their coupling.
+
+Le's emitter lead comes straight down onto the right end of the row of Q1,
+where every metal from Metal3 to TopMetal2 is stacked over the emitter
+line, and its other lead runs straight down to the GNDE pin. Q2 stands
+above the left end of Q1 in the same guard ring. Its collectors feed a
+TopMetal2 tank line to the tank lead of Ld, where Cout and Cd hang, so that
+the current that circulates between Ld and the capacitors stays at the
+lead and the line carries the collector current of Q2 alone. Cex, Cin and
+RFIN lie beyond the GNDE bar. The cascode base network, RB, the reference in
+its own ring and the mirrors lie between the core and the output, over
+the GND and VCC rails. Cdec stands in the corner under the chamfer of Ld,
+beside the VCC bar.
+
+The table gives the drawn routes and their inductance by the bar formula
+L = 0.2 l [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l] nH, with l, w and t in mm.
+
+========================  ================  ===========  ==========  ===========
+Route                     Metal             Length (um)  Width (um)  L (nH)
+========================  ================  ===========  ==========  ===========
+GNDE, Le to its pin       TopMetal2         30.8         12          0.013
+Emitter, Le to Q1         both top metals   16.2         12          0.005
+VCC, Ld to the strap      TopMetal2         12.6         12          0.003
+VCC strap to Cdec         TopMetal1         61.0         10          0.035
+Tank, Ld to Cout          both top metals   about 10     6 to 12     0.003
+RFIN, pin to Cin          TopMetal1         1.5          8           below 0.001
+Collectors of Q2 to Ld    TopMetal2         310.8        6           0.29
+========================  ================  ===========  ==========  ===========
+
+A scratch copy of the nominal sp runs of section 8, with the tank line, the
+emitter route, GNDE and the Cdec strap of the table added as inductors,
+moved S21 by 0.02 to 0.04 dB down, left mu unchanged, and moved the worst
+S11 from -12.36 to -12.24 dB at fast_cold and from -12.22 to -12.37 dB at
+slow_hot. The tank line alone moved S21 by less than 0.02 dB. That copy is
+not kept.
+
+The block draws NoMetFiller over the whole strip and 20 um above the lower
+edges of the spirals, and the inductor2 PCell draws the nofill purposes of
+Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 over each marker.
+The kit's fill macros take NoMetFiller out of the fill area of every metal
+from Metal1 to TopMetal2, so no metal fill lands beside the HBTs, Cin, Cex,
+RFIN, the tank line or the spirals. 223163 of the block's 311542 um2 take no
+metal fill; the rest lies in the corners and in the notch between the
+spirals, at least 20 um from the tank line and from every other RF wire of
+the strip. Activ and GatPoly fill
+is not blocked in the strip. The kit's fill keeps Activ fill 1.0 um from
+TRANS and 0.42 um from Activ, and GatPoly fill 1.1 um from TRANS, Activ,
+pSD, GatPoly and Cont, so neither fits inside the guard rings or beside
+the MOS devices and resistors. It may sit under the capacitors and wires,
+and by the coefficients of the kit's Magic extraction rules a floating poly
+square under Metal2 adds about 9 percent to the area capacitance above it. The block does not draw the nofill purposes itself,
+because the project's Magic extraction reads them as obstruction types. A
+trial with the kit's NoFillerStack cell, Activ and GatPoly nofill alone,
+over the core added 14.5 fF to the base net, which silicon does not have,
+and a trial with the metal obstruction types painted in Magic left the
+substrate on a net apart from GND, so that the extraction stopped.
+The rules M1Fil.h to M5Fil.h ask 25 percent of metal and fill in every
+800 um by 800 um window, so the fill around the block must make up for the
+area that it blocks.
