@@ -339,10 +339,11 @@ spirals, at least 20 um from the tank line and from every other RF wire of
 the strip. Activ and GatPoly fill
 is not blocked in the strip. The kit's fill keeps Activ fill 1.0 um from
 TRANS and 0.42 um from Activ, and GatPoly fill 1.1 um from TRANS, Activ,
-pSD, GatPoly and Cont, so neither fits inside the guard rings or beside
-the MOS devices and resistors. It may sit under the capacitors and wires,
-and by the coefficients of the kit's Magic extraction rules a floating poly
-square under Metal2 adds about 9 percent to the area capacitance above it. The block does not draw the nofill purposes itself,
+pSD, GatPoly and Cont, so neither fits inside the guard rings and both
+keep at least 0.42 um from every device. They may sit under the capacitors
+and wires, and by the coefficients of the kit's Magic extraction rules a
+floating poly square under Metal2 adds about 9 percent to the area
+capacitance above it. The block does not draw the nofill purposes itself,
 because the project's Magic extraction reads them as obstruction types. A
 trial with the kit's NoFillerStack cell, Activ and GatPoly nofill alone,
 over the core added 14.5 fF to the base net, which silicon does not have,
