@@ -336,19 +336,18 @@ from Metal1 to TopMetal2, so no metal fill lands beside the HBTs, Cin, Cex,
 RFIN, the tank line or the spirals. 223163 of the block's 311542 um2 take no
 metal fill; the rest lies in the corners and in the notch between the
 spirals, at least 20 um from the tank line and from every other RF wire of
-the strip. Activ and GatPoly fill
-is not blocked in the strip. The kit's fill keeps Activ fill 1.0 um from
-TRANS and 0.42 um from Activ, and GatPoly fill 1.1 um from TRANS, Activ,
-pSD, GatPoly and Cont, so neither fits inside the guard rings and both
-keep at least 0.42 um from every device. They may sit under the capacitors
-and wires, and by the coefficients of the kit's Magic extraction rules a
-floating poly square under Metal2 adds about 9 percent to the area
-capacitance above it. The block does not draw the nofill purposes itself,
-because the project's Magic extraction reads them as obstruction types. A
-trial with the kit's NoFillerStack cell, Activ and GatPoly nofill alone,
-over the core added 14.5 fF to the base net, which silicon does not have,
-and a trial with the metal obstruction types painted in Magic left the
-substrate on a net apart from GND, so that the extraction stopped.
-The rules M1Fil.h to M5Fil.h ask 25 percent of metal and fill in every
-800 um by 800 um window, so the fill around the block must make up for the
-area that it blocks.
+the strip. Activ and GatPoly fill is not blocked in the strip. The kit's
+fill keeps Activ fill 1.0 um from TRANS and 0.42 um from Activ, and GatPoly
+fill 1.1 um from TRANS, Activ, pSD, GatPoly and Cont, so neither fits inside
+the guard rings and both keep at least 0.42 um from the transistors and
+resistors. They may sit under the capacitors and wires, and by the
+coefficients of the kit's Magic rules a floating poly square under Metal2
+adds about 9 percent to the area capacitance above it. The block does not
+draw the nofill purposes itself, because the project's Magic extraction
+reads them as obstruction types. A trial with the kit's NoFillerStack cell,
+Activ and GatPoly nofill alone, over the core added 14.5 fF to the base net,
+which silicon does not have, and a trial with the metal obstruction types
+painted in Magic left the substrate on a net apart from GND, so that the
+extraction stopped. The rules M1Fil.h to M5Fil.h ask 25 percent of metal and
+fill in every 800 um by 800 um window, so the fill around the block must
+make up for the area that it blocks.
