@@ -227,7 +227,7 @@ VCE of Q1 lies below the 0.4 V at which the npn13G2 model card's valid range
 starts, at every corner but fast_hot. The figures there rest on the VBIC
 model outside its measured range, as the plan states in section 3.3.
 
-The stretch rows of the sign-off run gave 16.26 dB of S21 and 2.05 dB of NF
+The stretch rows of the sign-off run gave 16.26 dB of S21 and 2.06 dB of NF
 at slow_hot with a supply of 1.14 V, both met. The area is 311542 um2, which
 misses the 150000 um2 stretch goal, since the two spirals side by side span
 741 um. The p1db stretch row is not measured yet.
