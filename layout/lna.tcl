@@ -597,7 +597,6 @@ set x [expr {[middle_x $cd_m5]}]
 set drop [list [expr {$x - 0.8}] [lindex $ground_rail 1] [expr {$x + 0.8}] [expr {[lindex $cd_m5 1] + 1.6}]]
 stack [lindex $drop 0] [expr {[lindex $cd_m5 1] + 0.2}] [lindex $drop 2] [lindex $drop 3] 3 5
 rect_box metal3 $drop
-set ground_east [lindex $drop 2]
 
 # Rout beside Cd, from the bottom plate of Cout down to the GND rail.
 set x [expr {[lindex $drop 2] + $gap}]
