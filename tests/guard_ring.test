@@ -538,23 +538,27 @@ namespace eval guard_ring {
     # LNA layout
     # ------------------------------------------------------------------------
 
-    # The LNA ring is 1.00 um wide. Where it is drawn with one row of
-    # contacts, the row lies 0.39 um from one edge and 0.45 um from the
-    # other, so the figure read is 2 x 0.45 = 0.90 um.
+    # The LNA has two rings, the reference's first and that of Q1 and Q2
+    # second, each 1.00 um wide with one row of contacts and tied to GND on
+    # Metal3. In the ring of Q1 and Q2 the row lies 0.45 um from one edge,
+    # so the figure read is 2 x 0.45 = 0.90 um. The reference ring reads
+    # 0.66 um. The derived cases cut the larger ring, that of Q1 and Q2.
+    set reference [list "contact PASS gap 0.660 um, limit 6.000 um" "ground PASS tied to GND on Metal3"]
     test guard_ring-8.1 {the LNA layout passes} -body {
         set result [check [lna clean] --top lna]
         list {*}[rings $result] [verdicts $result PASS]
-    } -result [list 0 [list "contact PASS gap 0.900 um, limit 6.000 um" "ground PASS tied to GND on TopMetal1"] $pass 1]
+    } -result [list 0 [concat $reference [list "contact PASS gap 0.900 um, limit 6.000 um" \
+                                               "ground PASS tied to GND on Metal3"]] $pass 1]
 
-    test guard_ring-8.2 {the LNA layout without the ring's contacts fails} -body {
+    test guard_ring-8.2 {the LNA layout without the core ring's contacts fails} -body {
         set result [check [derive lna_no_contacts] --top lna]
         list {*}[rings $result] [verdicts $result PASS]
-    } -result [list 1 [list $none "ground PASS tied to GND on TopMetal1"] $fail 1]
+    } -result [list 1 [concat $reference [list $none "ground PASS tied to GND on Metal3"]] $fail 1]
 
-    test guard_ring-8.3 {the LNA layout without the ring's Via1 to GND fails} -body {
+    test guard_ring-8.3 {the LNA layout without the core ring's Via1 to GND fails} -body {
         set result [check [derive lna_no_ties] --top lna]
         list {*}[rings $result] [verdicts $result PASS]
-    } -result [list 1 [list "contact PASS gap 0.900 um, limit 6.000 um" $loose] $fail 1]
+    } -result [list 1 [concat $reference [list "contact PASS gap 0.900 um, limit 6.000 um" $loose]] $fail 1]
 
     test guard_ring-8.4 {the LNA layout without its GND label is an error} -body {
         refusal [check [derive lna_no_label] --top lna] {no GND label on metal in cell lna}
