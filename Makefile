@@ -9,6 +9,7 @@ $(error no Python with the klayout module, see the message above)
 endif
 BUILD      := build/lna
 SIZES      := design/lna/sizes.tcl
+SPEC       := spec/lna.spec
 
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS := 1
@@ -27,13 +28,14 @@ views: netlist layout extract guard_ring
 # Schematic
 # ----------------------------------------------------------------------------
 
-# The schematic, symbol and board parameters are committed, so this target
-# rewrites them from the sizes file, and signoff's rebuilt check compares.
+# SASHA writes the five design files from the spec, and they are committed.
+# This target writes them again into the build folder, and signoff's
+# rebuilt check compares the two.
 schematic: $(BUILD)/schematic.stamp
 
-$(BUILD)/schematic.stamp: $(SIZES) sasha/schematic.tcl
+$(BUILD)/schematic.stamp: $(SPEC) $(wildcard sasha/*.tcl) models/spiral.tcl models/inductors.lib
 	mkdir -p $(BUILD)/design
-	tclsh sasha/schematic.tcl $(SIZES) $(BUILD)/design
+	tclsh sasha/bin/sasha size $(SPEC) --out $(BUILD)/design --build $(BUILD)/sasha
 	touch $@
 
 netlist: $(BUILD)/lna.spice

@@ -5,13 +5,14 @@ LNA sizing, first cut
 1 Scope
 =======
 
-This note gives the hand calculation behind ``design/lna/sizes.tcl`` and the
-figures that sign-off returned for it. The topology is the one of the plan,
-section 3. Device data come from ngspice operating points on the kit's
-npn13G2 model. The spirals follow the project's stated model in
-``models/inductors.lib``. SASHA does not size the block yet. Every value was
-first set by hand and then adjusted on simulations of the schematic and of
-the extracted layout, as section 7 states.
+This note gives the hand calculation behind the first cut of
+``design/lna/sizes.tcl`` and the figures that sign-off returned for it. The
+topology is the one of the plan, section 3. Device data come from ngspice
+operating points on the kit's npn13G2 model. The spirals follow the
+project's stated model in ``models/inductors.lib``. Every value of the first
+cut was first set by hand and then adjusted on simulations of the schematic
+and of the extracted layout, as section 7 states. SASHA now writes the sizes
+file, and section 11 gives its figures.
 
 2 Bias and current budget
 =========================
@@ -280,3 +281,51 @@ resistance in the project's extraction, because Magic's resistance
 extraction cannot place those terminals. The spiral model has no field solver
 behind it, and its series resistance takes the skin effect on one face of the
 trace, which is the pessimistic of the two common forms.
+
+11 Sizes written by SASHA
+=========================
+
+``sasha/bin/sasha size spec/lna.spec`` now writes ``design/lna/sizes.tcl``,
+the schematic, the symbol, ``board.spice`` and ``predicted.txt``, and the
+hand sizes of the sections above are replaced. ``doc/sasha.rst``, section
+6, gives the steps. The spec keeps the first cut's fixed parts, its bias
+point and its Ld. The table compares the parts that SASHA solves with
+those of the first cut.
+
+=====================  =================  ==================
+Part                   First cut          SASHA
+=====================  =================  ==================
+Le, inner diameter     170 um, 1.50 nH    150.85 um, 1.31 nH
+Lb                     8.55 nH            8.37 nH
+Cd                     3 um, 14 fF        2.4 um, 9.0 fF
+Cout                   17 um, 0.44 pF     15.84 um, 0.38 pF
+RB                     9.62 um            9.77 um, 5.10 kohm
+Rcomp                  76.92 um           80.09 um, 40.8 kohm
+PMOS ratio             10                 10
+=====================  =================  ==================
+
+The table gives SASHA's predicted figures from ``design/lna/predicted.txt``
+beside those of ``signoff run signoff/lna.toml`` on the extracted netlist of
+the same sizes, from ``make all`` in this work, at the typical corner.
+
+==================  ==============  ============
+Figure              SASHA           Sign-off
+==================  ==============  ============
+Zin (ohm)           37.7 + j0.1     38.9 - j0.4
+S11 worst (dB)      -15.52          -16.46
+S21 (dB)            18.56           18.25
+NF (dB)             1.22            1.39
+ic_q1 (mA)          1.390           1.387
+Supply (mA)         1.623           1.620
+VCE of Q1 (V)       0.368           0.360
+==================  ==============  ============
+
+The worst corners of the same run are below. Each pair gives SASHA's
+figure first and sign-off's second, Zin in ohm and the rest in dB.
+
+=========  ==============  ==============  ===============  ==============
+Corner     Zin SASHA       Zin sign-off    S11              S21
+=========  ==============  ==============  ===============  ==============
+slow_hot   36.3 + j14.0    37.1 + j13.7    -11.01 / -11.30  17.15 / 16.85
+fast_cold  38.7 - j17.5    40.6 - j18.0    -11.02 / -11.29  19.50 / 19.15
+=========  ==============  ==============  ===============  ==============

@@ -5,10 +5,11 @@
 #
 # sh perf/sasha_size.sh [SPEC]
 #
-# Runs sasha size on SPEC (spec/lna.spec by default), characterisation
-# included, pinned to one processor with one ngspice thread, and prints the
-# wall time and the count of ngspice runs. It judges nothing. The aim is
-# under 30 seconds.
+# Runs sasha size on SPEC (spec/lna.spec by default), every run and the
+# five files included, pinned to one processor with one ngspice thread, and
+# prints the wall time and the count of ngspice runs. The files go to the
+# build folder, not to design/lna. It judges nothing. The aim is under 30
+# seconds.
 
 set -eu
 cd "$(dirname "$0")/.."
@@ -30,7 +31,7 @@ if command -v taskset >/dev/null; then
 fi
 
 start=$(date +%s.%N)
-if ! $pin tclsh sasha/bin/sasha size "$spec" --build "$build" >"$log" 2>&1; then
+if ! $pin tclsh sasha/bin/sasha size "$spec" --build "$build" --out "$build/design" >"$log" 2>&1; then
     cat "$log" >&2
     echo "sasha_size: sasha size failed on $spec" >&2
     exit 1

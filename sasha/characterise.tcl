@@ -26,6 +26,15 @@ namespace eval ::sasha::characterise {
         cbeo cbco rbx re xrbx xre tnom
     }
 
+    # Collector capacitances of the first Q2 instance, printed by the same
+    # run. Each is a capacitance from the tank to a node at AC ground.
+    variable cascode_names {
+        q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco
+    }
+
+    # The models folder of the project, for the spiral and package models.
+    variable models [file join [file dirname [file dirname [file normalize [info script]]]] models]
+
     # ngspice runs started since the program began.
     variable runs 0
 }
@@ -44,6 +53,9 @@ proc ::sasha::characterise::settings {spec corner} {
     return [dict create \
         corner           $corner \
         hbt              [dict get $fields hbt] \
+        mos              [dict get $fields mos] \
+        cap              [dict get $fields cap] \
+        res              [dict get $fields res] \
         temperature      [dict get $fields temperature] \
         supply           [dict get $value supply] \
         ic               [dict get $value ic_q1] \
@@ -81,8 +93,9 @@ proc ::sasha::characterise::Devices {prefix count emitters nodes} {
 # the block, so that VCE of Q1 is the supply less VBE of Q2. A servo sets
 # the base voltage: the design current flows into the node servo and the
 # collector current of Q1 is drawn back out of it, so the operating point
-# holds the two equal. The 1 Gohm that keeps the node defined moves Ic by
-# under 1 nA.
+# holds the two equal. The 100 Mohm that keeps the node defined moves Ic by
+# under 10 nA. With 1 Gohm the kit's model found no operating point for
+# eight single-emitter instances at 0.93 mA, hbt_wcs and 85 C.
 proc ::sasha::characterise::op_deck {settings} {
     dict with settings {}
     set probe "@q.xq1_1.qnpn13g2"
@@ -94,7 +107,7 @@ proc ::sasha::characterise::op_deck {settings} {
         "ebase  base   0      servo 0 1" \
         "iset   0      servo  dc [format %.9g $ic]" \
         "fsense servo  0      vsense 1" \
-        "rservo servo  0      1e9" \
+        "rservo servo  0      1e8" \
         [Devices q1 $count $emitters "coll base 0 0"] \
         [Devices q2 $cascode_count $cascode_emitters "vcc vcc mid 0"] \
         "" \
@@ -123,6 +136,12 @@ proc ::sasha::characterise::op_deck {settings} {
         "print ic vbe vce ic_unit ib_unit gm_unit gx_unit" \
         "print cbe_unit cbex_unit cbc_unit cbcx_unit cbep_unit cbeo cbco" \
         "print rbx re xrbx xre tnom" \
+        "let q2_cbc    = @q.xq2_1.qnpn13g2\[cbc\]" \
+        "let q2_cbcx   = @q.xq2_1.qnpn13g2\[cbcx\]" \
+        "let q2_cbep   = @q.xq2_1.qnpn13g2\[cbep\]" \
+        "let q2_cbcp   = @q.xq2_1.qnpn13g2\[cbcp\]" \
+        "let q2_cbco   = @xq2_1:npn13g2_nx_vbic\[cbco\]" \
+        "print q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco" \
         ".endc" \
         "" \
         ".end" \
@@ -157,6 +176,184 @@ proc ::sasha::characterise::ac_deck {settings vbe vce} {
         "" \
         ".end" \
         ""] \n]
+}
+
+# The input stage as the block builds it around Q1, in copies that differ
+# only in an ideal emitter inductance to the board's ground. Each copy has
+# Cex, Q2 with its base network, the load spiral with Cd, Cout, Rout and
+# the output lead into the load, and the layout allowances as capacitors.
+# The block copies take the supply, GND and decoupling through their bond
+# wires as the benches do, and Cin, RB and Cref, whose returns to GND see
+# the same bond wire. An AC current into their RFIN pin, inside the pad,
+# gives the impedance there and the voltage across the load at three
+# frequencies over the band. The bare copies, of the first three
+# inductances, take an ideal supply and ground and the current into the
+# base, and are what the equations describe. The emitter spiral, the GNDE
+# wires and the ladder outside the pin are left to SASHA.
+#
+# The block's GND is the node ground, since the kit's .spiceinit lets
+# ngspice tie a node named gnd to its ground, which would short the GND
+# bond wire. 1 Gohm gives the pin a DC level behind Cin and is 3e-7 of the
+# impedance that it shunts.
+proc ::sasha::characterise::stage_deck {settings stage} {
+    variable models
+    dict with settings {}
+    dict with stage {}
+    set lines [list \
+        [Header "input stage" $settings] \
+        ".lib cornerCAP.lib cap_$cap" \
+        ".lib cornerRES.lib res_$res" \
+        ".include [file join $models inductors.lib]" \
+        ""]
+    foreach kind {block bare} {
+        lappend lines ".subckt stage_$kind vbias le=1n"
+        if {$kind eq "block"} {
+            set ground ground
+            lappend lines \
+                "vsupply     vcc_board    0            [format %.9g $supply]" \
+                "rvcc        vcc_board    vcc_wire     [format %.9g $wire_r]" \
+                "lvcc        vcc_wire     vcc          [format %.9g $wire_l]" \
+                "cvcc_pad    vcc          0            [format %.9g $pad_c]" \
+                "rground     0            ground_wire  [format %.9g $wire_r]" \
+                "lground     ground_wire  ground       [format %.9g $wire_l]" \
+                "cground_pad ground       0            [format %.9g $pad_c]"
+        } else {
+            set ground 0
+            lappend lines "vsupply     vcc          0            [format %.9g $supply]"
+        }
+        if {$kind eq "block"} {
+            lappend lines \
+                "iin         0            rfin         dc 0 ac 1" \
+                "rhold       rfin         0            1e9" \
+                "xcin        rfin         base         cap_cmim w=$cin_w l=$cin_l" \
+                "xrb         refc         base         ground       rppd w=$rb_w l=$rb_l" \
+                "xcref       refc         ground       cap_cmim w=$cref_w l=$cref_l" \
+                "lrefc       vbias        refc         1"
+            if {$wiring_rfin > 0} {
+                lappend lines [format "c%-10s %-12s %-12s %.9g" wiring_rfin rfin ground $wiring_rfin]
+            }
+        } else {
+            lappend lines "iin         0            base         dc 0 ac 1"
+        }
+        lappend lines \
+            "xcdec       vcc          ddamp        cap_cmim w=$cdec_w l=$cdec_l" \
+            "xrdec       ddamp        $ground       $ground       rppd w=$rdec_w l=$rdec_l" \
+            "lbias       vbias        base         1" \
+            [Devices q1 $count $emitters "mid base e $ground"] \
+            "xcex        base         e            cap_cmim w=$cex_w l=$cex_l" \
+            "vle         e            le_top       0" \
+            "le          le_top       0            {le}" \
+            [Devices q2 $cascode_count $cascode_emitters "tank cbase mid $ground"] \
+            "xrcas       vcc          cbase        $ground       rppd w=$rcas_w l=$rcas_l" \
+            "xccas       cbase        cdamp        cap_cmim w=$ccas_w l=$ccas_l" \
+            "xrcasd      cdamp        $ground       $ground       rppd w=$rcasd_w l=$rcasd_l" \
+            "xld         vcc          tank         $ground       inductor2 w=$ld_w s=$ld_s d=$ld_d nr_r=$ld_nr" \
+            "xcd         tank         $ground       cap_cmim w=$cd_w l=$cd_l" \
+            "xcout       tank         rfout        cap_cmim w=$cout_w l=$cout_l" \
+            "xrout       rfout        $ground       $ground       rppd w=$rout_w l=$rout_l" \
+            "cout_pad    rfout        0            [format %.9g $pad_c]" \
+            "rout_wire   rfout        out_wire     [format %.9g $wire_r]" \
+            "lout_wire   out_wire     out_pin      [format %.9g $wire_l]" \
+            "cout_pin    out_pin      0            [format %.9g $pin_c]" \
+            "rload       out_pin      0            [format %.9g $load]"
+        foreach {name nodes} [list \
+            wiring_base          [list base $ground] \
+            wiring_base_emitter  {base e} \
+            wiring_emitter       [list e $ground] \
+            wiring_emitter_mid   {e mid} \
+            wiring_mid           [list mid $ground] \
+            wiring_tank          [list tank $ground] \
+            wiring_rfout         [list rfout $ground]] {
+            set value [dict get $stage $name]
+            if {$value > 0} {
+                lappend lines [format "c%-10s %-12s %-12s %.9g" $name {*}$nodes $value]
+            }
+        }
+        lappend lines ".ends stage_$kind" ""
+    }
+    lappend lines "vbias       vbias        0            [format %.9g $vbe]"
+    set copy 0
+    foreach value $le {
+        incr copy
+        lappend lines "xblock$copy vbias stage_block le=[format %.9g $value]"
+    }
+    set copy 0
+    foreach value [lrange $le 0 2] {
+        incr copy
+        lappend lines "xbare$copy vbias stage_bare le=[format %.9g $value]"
+    }
+    lappend lines "" ".control" "set numdgt=10" "op" \
+        "let ic_stage = i(v.xblock1.vle)" "print ic_stage" \
+        "ac lin 3 [format %.9g $band_low] [format %.9g $band_high]"
+    for {set k 1} {$k <= [llength $le]} {incr k} {
+        for {set j 0} {$j < 3} {incr j} {
+            lappend lines \
+                "let zb_re_${k}_$j = real(v(xblock$k.rfin)\[$j\])" \
+                "let zb_im_${k}_$j = imag(v(xblock$k.rfin)\[$j\])" \
+                "let vo_re_${k}_$j = real(v(xblock$k.out_pin)\[$j\])" \
+                "let vo_im_${k}_$j = imag(v(xblock$k.out_pin)\[$j\])" \
+                "print zb_re_${k}_$j zb_im_${k}_$j vo_re_${k}_$j vo_im_${k}_$j"
+        }
+        if {$k <= 3} {
+            lappend lines \
+                "let zf_re_$k = real(v(xbare$k.base)\[1\])" \
+                "let zf_im_$k = imag(v(xbare$k.base)\[1\])" \
+                "print zf_re_$k zf_im_$k"
+        }
+    }
+    lappend lines ".endc" "" ".end" ""
+    return [join $lines \n]
+}
+
+# The bias path as the block builds it, in one copy for each PMOS ratio:
+# IREF into the NMOS diode, the PMOS mirror, the reference with Rcomp and
+# Cref left out, RB, Q1 with the DC resistance of its emitter return, and
+# Q2 with Rcas. Each copy has its own supply and ground lead resistance,
+# with IREF drawn from its supply as in the benches. ic is the emitter
+# current of Q1, as the dc bench reads it. The block's GND is the node
+# ground, for the reason that stage_deck gives.
+proc ::sasha::characterise::bias_deck {settings bias} {
+    dict with settings {}
+    dict with bias {}
+    set lines [list \
+        [Header "bias path" $settings] \
+        ".lib cornerMOSlv.lib mos_$mos" \
+        ".lib cornerRES.lib res_$res" \
+        "" \
+        ".subckt bias_path ratio=1" \
+        "vsupply vcc_board 0      [format %.9g $supply]" \
+        "rvcc   vcc_board vcc     [format %.9g $wire_r]" \
+        "rground 0     ground        [format %.9g $wire_r]" \
+        "iref   vcc_board iref_pin dc [format %.9g $iref]" \
+        "riref  iref_pin iref     [format %.9g $wire_r]" \
+        "xmn1   iref   iref  ground ground sg13_lv_nmos w=$mn_w l=$mn_l ng=$mn_ng m=1" \
+        "xmn2   pgate  iref  ground ground sg13_lv_nmos w=$mn_w l=$mn_l ng=$mn_ng m=1" \
+        "xmp1   pgate  pgate vcc vcc sg13_lv_pmos w=$mp_w l=$mp_l ng=$mp_ng m=1" \
+        "xmp2   refc   pgate vcc vcc sg13_lv_pmos w=$mp_w l=$mp_l ng=$mp_ng m={ratio}" \
+        "xrb    refc   base  ground rppd w=$rb_w l=$rb_l" \
+        "xrcomp refc   refb  ground rppd w=$rcomp_w l=$rcomp_l" \
+        [Devices qr $reference_count $reference_emitters "refc refb ground ground"] \
+        [Devices q1 $count $emitters "mid base emit ground"] \
+        "vemit  emit   emit_return 0" \
+        "remit  emit_return 0     [format %.9g $emitter_return]" \
+        [Devices q2 $cascode_count $cascode_emitters "tank cbase mid ground"] \
+        "xrcas  vcc    cbase ground rppd w=$rcas_w l=$rcas_l" \
+        "rtank  vcc    tank       [format %.9g $tank_r]" \
+        ".ends bias_path" \
+        ""]
+    set copy 0
+    foreach ratio $ratios {
+        incr copy
+        lappend lines "xcopy$copy bias_path ratio=$ratio"
+    }
+    lappend lines "" ".control" "set numdgt=10" "op"
+    for {set k 1} {$k <= $copy} {incr k} {
+        lappend lines "let ic_$k = i(v.xcopy$k.vemit)" \
+                      "let supply_$k = -i(v.xcopy$k.vsupply)" \
+                      "print ic_$k supply_$k"
+    }
+    lappend lines ".endc" "" ".end" ""
+    return [join $lines \n]
 }
 
 # ============================================================================
@@ -410,6 +607,87 @@ proc ::sasha::characterise::input_device {settings folder} {
     }
     dict set result op_folder $op_folder
     dict set result ac_folder $ac_folder
+    return $result
+}
+
+# Collector capacitance of Q2 as a whole, from the op run of a record: the
+# intrinsic and extrinsic base-collector charges, the base-collector charge
+# of the parasitic pnp, its collector-substrate charge and the overlap.
+proc ::sasha::characterise::cascode {settings folder} {
+    variable cascode_names
+    set figures [figures $folder $cascode_names]
+    set sum 0.0
+    foreach name $cascode_names {
+        set sum [expr {$sum + [dict get $figures $name]}]
+    }
+    return [expr {[dict get $settings cascode_count] * $sum}]
+}
+
+# Impedance at the base of Q1 in the stage run, for the two emitter
+# inductances of the stage dict. The stage run must hold Q1 at the current
+# of the operating point run, since the two differ only in the supply
+# network and the base network of Q2.
+proc ::sasha::characterise::input_stage {settings stage folder} {
+    run $folder [stage_deck $settings $stage]
+    set count [llength [dict get $stage le]]
+    set names ic_stage
+    for {set k 1} {$k <= $count} {incr k} {
+        for {set j 0} {$j < 3} {incr j} {
+            lappend names zb_re_${k}_$j zb_im_${k}_$j vo_re_${k}_$j vo_im_${k}_$j
+        }
+        if {$k <= 3} {
+            lappend names zf_re_$k zf_im_$k
+        }
+    }
+    set figures [figures $folder $names]
+    set current [dict get $figures ic_stage]
+    set target  [dict get $settings ic]
+    if {abs($current / $target - 1) > 0.02} {
+        error "$folder: the stage run holds Q1 at [format %.4g $current] A, more than 2 percent from the [format %.4g $target] A of the operating point"
+    }
+    set low  [dict get $stage band_low]
+    set high [dict get $stage band_high]
+    set frequencies [list $low [expr {($low + $high)/2.0}] $high]
+    set base {}
+    set load {}
+    for {set j 0} {$j < 3} {incr j} {
+        set zrow {}
+        set vrow {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend zrow [list [dict get $figures zb_re_${k}_$j] [dict get $figures zb_im_${k}_$j]]
+            lappend vrow [list [dict get $figures vo_re_${k}_$j] [dict get $figures vo_im_${k}_$j]]
+        }
+        lappend base $zrow
+        lappend load $vrow
+    }
+    set bare {}
+    for {set k 1} {$k <= min($count, 3)} {incr k} {
+        lappend bare [list [dict get $figures zf_re_$k] [dict get $figures zf_im_$k]]
+    }
+    return [dict create le [dict get $stage le] frequencies $frequencies base $base load $load \
+        bare $bare ic $current folder $folder]
+}
+
+# Emitter current of Q1 and supply current of the bias path for each PMOS
+# ratio of the bias dict, as a dict keyed by ratio.
+proc ::sasha::characterise::bias_path {settings bias folder} {
+    run $folder [bias_deck $settings $bias]
+    set ratios [dict get $bias ratios]
+    set names {}
+    for {set k 1} {$k <= [llength $ratios]} {incr k} {
+        lappend names ic_$k supply_$k
+    }
+    set figures [figures $folder $names]
+    set result [dict create]
+    set k 0
+    foreach ratio $ratios {
+        incr k
+        set ic [dict get $figures ic_$k]
+        if {$ic <= 0} {
+            error "$folder: the bias path of ratio $ratio holds Q1 at [format %.4g $ic] A"
+        }
+        dict set result $ratio [dict create ic $ic supply [dict get $figures supply_$k]]
+    }
     return $result
 }
 

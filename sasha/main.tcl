@@ -11,6 +11,8 @@ namespace eval ::sasha {
 
 source [file join $::sasha::home spec.tcl]
 source [file join $::sasha::home characterise.tcl]
+source [file join $::sasha::home size.tcl]
+source [file join $::sasha::home wiring.tcl]
 
 # ============================================================================
 # Help
@@ -18,7 +20,8 @@ source [file join $::sasha::home characterise.tcl]
 
 proc ::sasha::usage {} {
     return [join {
-        "usage: sasha size SPEC [--build FOLDER]"
+        "usage: sasha size SPEC [--out FOLDER] [--build FOLDER]"
+        "       sasha wiring NETLIST"
         "       sasha help"
     } \n]
 }
@@ -28,57 +31,72 @@ proc ::sasha::help {} {
         [usage] \
         "" \
         "Commands" \
-        "  size SPEC    reads the spec file SPEC, characterises the input device Q1" \
-        "               with ngspice at every corner of the spec, and prints the" \
-        "               device record of each corner with the count of ngspice runs." \
-        "  help         prints this text." \
+        "  size SPEC       reads the spec file SPEC, characterises Q1, its input stage" \
+        "                  and its bias path with ngspice at every corner, solves the" \
+        "                  LNA equations and writes sizes.tcl, lna.sch, lna.sym," \
+        "                  board.spice and predicted.txt." \
+        "  wiring NETLIST  prints the layout allowances of the spec file, summed from" \
+        "                  the wiring capacitors of an extracted netlist." \
+        "  help            prints this text." \
         "" \
         "Options of size" \
-        "  --build FOLDER  puts the run folders under FOLDER/NAME/CORNER, where NAME" \
-        "                  is the spec file name without its extension. The default" \
-        "                  FOLDER is build/sasha in the repository." \
+        "  --out FOLDER    the folder of the five files, design/lna in the repository" \
+        "                  by default." \
+        "  --build FOLDER  puts the run folders under FOLDER/NAME, where NAME is the" \
+        "                  spec file name without its extension. The default FOLDER" \
+        "                  is build/sasha in the repository." \
         "" \
-        "size stops after the characterisation for now. The LNA equations and the" \
-        "writers of sizes.tcl, the schematic and predicted.txt are not built yet, so" \
-        "no design file is written. A spec file that is refused stops SASHA before" \
-        "any run, with the file, line and key on stderr and exit status 1." \
-        "doc/sasha.rst gives the spec keys and the device record."] \n]
+        "A spec file that is refused, or a run that fails, stops SASHA with the" \
+        "reason on stderr and exit status 1, and no design file is written." \
+        "doc/sasha.rst gives the spec keys, the sizing steps and the outputs."] \n]
 }
 
 # ============================================================================
 # size
 # ============================================================================
 
-proc ::sasha::Table {records} {
-    set columns {
-        corner       Corner      %-10s  1
-        temperature  T(C)        %5.0f  1
-        ic           Ic(mA)      %7.4f  1e3
-        vbe          VBE(V)      %7.4f  1
-        vce          VCE(V)      %7.4f  1
-        gm           gm(mS)      %7.2f  1e3
-        cpi          Cpi(fF)     %7.2f  1e15
-        cmu          Cmu(fF)     %7.2f  1e15
-        rb           rb(ohm)     %7.3f  1
-        re           re(ohm)     %7.3f  1
-        beta         beta        %7.1f  1
-        ft           fT(GHz)     %7.2f  1e-9
-        ft_ac        fT_ac(GHz)  %10.2f 1e-9
+# The spec file's name as the files give it: relative to the repository
+# when it lies inside it.
+proc ::sasha::SpecName {path} {
+    variable root
+    set full  [file normalize $path]
+    set inner [file split $root]
+    set parts [file split $full]
+    if {[lrange $parts 0 [expr {[llength $inner] - 1}]] eq $inner} {
+        return [file join {*}[lrange $parts [llength $inner] end]]
     }
-    set head {}
+    return $full
+}
+
+proc ::sasha::Save {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::sasha::Summary {table} {
+    set columns {
+        zin_re       Re(Zin)   %8.2f  1
+        zin_im       Im(Zin)   %8.2f  1
+        s11_max_db   S11(dB)   %8.2f  1
+        s21_db       S21(dB)   %8.2f  1
+        nf_db        NF(dB)    %7.2f  1
+        iip3_dbm     IIP3(dBm) %9.2f  1
+        ic_q1_run    Ic(mA)    %7.3f  1e3
+        supply_run   Idd(mA)   %8.3f  1e3
+        vce_q1       VCE(V)    %7.3f  1
+    }
+    set head [list [format %-10s Corner]]
     foreach {key title format scale} $columns {
-        regexp {(-?)([0-9]+)} $format -> side width
-        lappend head [format "%${side}${width}s" $title]
+        regexp {([0-9]+)} $format -> width
+        lappend head [format "%${width}s" $title]
     }
     set lines [list [join $head "  "]]
-    dict for {corner record} $records {
-        set row {}
+    dict for {corner figures} $table {
+        set row [list [format %-10s $corner]]
         foreach {key title format scale} $columns {
-            set value [dict get $record $key]
-            if {$key ne "corner"} {
-                set value [expr {$value * $scale}]
-            }
-            lappend row [format $format $value]
+            lappend row [format $format [expr {[dict get $figures $key]*$scale}]]
         }
         lappend lines [join $row "  "]
     }
@@ -88,14 +106,15 @@ proc ::sasha::Table {records} {
 proc ::sasha::size {arguments} {
     variable root
     set build [file join $root build sasha]
+    set out   [file join $root design lna]
     set spec_file ""
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        if {$word eq "--build"} {
+        if {$word in {--build --out}} {
             if {[llength $arguments] == 0} {
-                error "--build needs a folder" {} {SASHA USAGE}
+                error "$word needs a folder" {} {SASHA USAGE}
             }
-            set arguments [lassign $arguments build]
+            set arguments [lassign $arguments [string range $word 2 end]]
         } elseif {$spec_file eq "" && ![string match -* $word]} {
             set spec_file $word
         } else {
@@ -110,20 +129,60 @@ proc ::sasha::size {arguments} {
     set name    [file rootname [file tail $spec_file]]
     set folder  [file join $build $name]
     set value   [dict get $spec value]
+    set shown   [SpecName $spec_file]
     puts "sasha: read $spec_file, [dict size $value] keys and [llength [::sasha::spec::corners $spec]] corners"
     puts [format "sasha: Q1 is %d x npn13G2 Nx=%d at %.4g mA under Q2 of %d x npn13G2 Nx=%d" \
         [dict get $value q1_count] [dict get $value q1_emitters] \
         [expr {[dict get $value ic_q1] * 1e3}] \
         [dict get $value q2_count] [dict get $value q2_emitters]]
 
+    # Every text is made and the sizes read back before any file is written.
     set before $::sasha::characterise::runs
-    set records [::sasha::characterise::corners $spec $folder]
+    set sizing [::sasha::size::run $spec $shown $folder]
+    set sizes_text [::sasha::size::sizes_text [dict get $sizing sizes] $shown [dict get $sizing shown]]
+    set check [file join $folder sizes.tcl]
+    Save $check $sizes_text
+    set sizes [::sasha::schematic::read_sizes $check]
+    set texts [list \
+        sizes.tcl     $sizes_text \
+        lna.sch       [::sasha::schematic::schematic_text $sizes sizes.tcl $shown] \
+        lna.sym       [::sasha::schematic::symbol_text sizes.tcl $shown] \
+        board.spice   [::sasha::schematic::board_text $sizes sizes.tcl $shown] \
+        predicted.txt [::sasha::size::predicted_text $shown [dict get $sizing sections]]]
+
+    file mkdir $out
+    foreach {file text} $texts {
+        Save [file join $out $file] $text
+    }
+
     puts ""
-    puts [Table $records]
+    puts [Summary [dict get $sizing table]]
+    puts ""
+    dict for {fault catch} [dict get $sizing catches] {
+        lassign $catch margin corner
+        puts [format "fault %-28s %s, %+.2f dB past the limit at %s" $fault \
+            [expr {$margin > 0 ? "caught" : "missed"}] $margin $corner]
+    }
     puts ""
     puts "ngspice runs: [expr {$::sasha::characterise::runs - $before}] under $folder"
-    puts "sasha: the LNA equations are not built yet, so size stops here and writes no design file"
-    return $records
+    puts "sasha: wrote [join [dict keys $texts] {, }] to $out"
+    return $sizing
+}
+
+# ============================================================================
+# wiring
+# ============================================================================
+
+proc ::sasha::wiring {arguments} {
+    if {[llength $arguments] != 1} {
+        error "wiring takes one extracted netlist" {} {SASHA USAGE}
+    }
+    set path [lindex $arguments 0]
+    set allowances [::sasha::wiring::allowances [::sasha::wiring::read_netlist $path]]
+    puts "# Layout allowances summed from $path by sasha/bin/sasha wiring"
+    dict for {key farads} $allowances {
+        puts [format "%-26s %.1ffF" $key [expr {$farads*1e15}]]
+    }
 }
 
 # ============================================================================
@@ -137,6 +196,9 @@ proc ::sasha::main {arguments} {
         switch -- $command {
             size {
                 size $arguments
+            }
+            wiring {
+                wiring $arguments
             }
             help - --help - -h {
                 puts [help]

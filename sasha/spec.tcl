@@ -31,43 +31,76 @@ namespace eval ::sasha::spec {
     # kind: quantity is a number with its unit, number a plain number, count
     # a whole number. Ranges are in the stored unit and include their ends.
     variable keys {
-        frequency            quantity  Hz    100e6   10e9    {operating frequency}
-        band_low             quantity  Hz    100e6   10e9    {lower edge of the band held by S11}
-        band_high            quantity  Hz    100e6   10e9    {upper edge of the band held by S11}
-        source_resistance    quantity  ohm   1       1e3     {source resistance at RFIN}
-        load_resistance      quantity  ohm   1       1e3     {load resistance at RFOUT}
-        supply               quantity  V     1.0     1.6     {supply voltage VCC}
-        supply_tolerance     quantity  %     0       0.2     {supply error of the supply rows}
-        iref                 quantity  A     1e-6    1e-3    {reference current sunk at IREF}
-        s21_min              quantity  dB    0       40      {least S21 at the operating frequency}
-        nf_max               quantity  dB    0.1     20      {greatest noise figure}
-        s11_max              quantity  dB    -40     0       {greatest S11 over the band}
-        iip3_min             quantity  dBm   -60     20      {least input third-order intercept}
-        supply_current_max   quantity  A     10e-6   100e-3  {greatest DC current into the block}
-        mu_min               number    {}    1       10      {least stability factor mu}
-        stability_low        quantity  Hz    1e6     100e9   {lower end of the range held by mu}
-        stability_high       quantity  Hz    1e6     100e9   {upper end of the range held by mu}
-        bondwire_inductance  quantity  H     0       10e-9   {inductance of one bond wire}
-        bondwire_resistance  quantity  ohm   0       10      {resistance of one bond wire}
-        pin_capacitance      quantity  F     0       2e-12   {package pin capacitance of each lead}
-        pad_capacitance      quantity  F     0       2e-12   {pad capacitance of each lead}
-        gnde_wires           count     {}    1       8       {bond wires on GNDE}
-        lb_q                 number    {}    5       1000    {quality factor of the board inductor Lb}
-        lb_srf               quantity  Hz    100e6   100e9   {self-resonant frequency of Lb}
-        q1_count             count     {}    1       64      {npn13G2 instances of Q1}
-        q1_emitters          count     {}    1       10      {emitters of each Q1 instance}
-        reference_count      count     {}    1       64      {npn13G2 instances of the bias reference}
-        reference_emitters   count     {}    1       10      {emitters of each reference instance}
-        q2_count             count     {}    1       64      {npn13G2 instances of the cascode Q2}
-        q2_emitters          count     {}    1       10      {emitters of each Q2 instance}
-        ic_q1                quantity  A     10e-6   10e-3   {collector current of Q1}
-        cex                  quantity  F     0       2e-12   {MIM capacitor from base to emitter of Q1}
-        ld_width             quantity  m     2e-6    30e-6   {trace width of the load spiral Ld}
-        ld_spacing           quantity  m     2.1e-6  30e-6   {trace spacing of Ld}
-        ld_diameter          quantity  m     10e-6   500e-6  {inner diameter of Ld}
-        ld_turns             count     {}    1       10      {turns of Ld}
-        mismatch_margin      number    {}    0       6       {sigmas between the mean supply current and its limit}
-        area_sigma           quantity  %     0       0.5     {area sigma of one npn13G2 instance}
+        frequency                quantity  Hz    100e6   10e9    {operating frequency}
+        band_low                 quantity  Hz    100e6   10e9    {lower edge of the band held by S11}
+        band_high                quantity  Hz    100e6   10e9    {upper edge of the band held by S11}
+        source_resistance        quantity  ohm   1       1e3     {source resistance at RFIN}
+        load_resistance          quantity  ohm   1       1e3     {load resistance at RFOUT}
+        supply                   quantity  V     1.0     1.6     {supply voltage VCC}
+        supply_tolerance         quantity  %     0       0.2     {supply error of the supply rows}
+        iref                     quantity  A     1e-6    1e-3    {reference current sunk at IREF}
+        s21_min                  quantity  dB    0       40      {least S21 at the operating frequency}
+        nf_max                   quantity  dB    0.1     20      {greatest noise figure}
+        s11_max                  quantity  dB    -40     0       {greatest S11 over the band}
+        s11_margin               quantity  dB    0       20      {design margin of the predicted worst S11 below s11_max}
+        iip3_min                 quantity  dBm   -60     20      {least input third-order intercept}
+        supply_current_max       quantity  A     10e-6   100e-3  {greatest DC current into the block}
+        mu_min                   number    {}    1       10      {least stability factor mu}
+        stability_low            quantity  Hz    1e6     100e9   {lower end of the range held by mu}
+        stability_high           quantity  Hz    1e6     100e9   {upper end of the range held by mu}
+        bondwire_inductance      quantity  H     0       10e-9   {inductance of one bond wire}
+        bondwire_resistance      quantity  ohm   0       10      {resistance of one bond wire}
+        pin_capacitance          quantity  F     0       2e-12   {package pin capacitance of each lead}
+        pad_capacitance          quantity  F     0       2e-12   {pad capacitance of each lead}
+        gnde_wires               count     {}    1       8       {bond wires on GNDE}
+        lb_q                     number    {}    5       1000    {quality factor of the board inductor Lb}
+        lb_srf                   quantity  Hz    100e6   100e9   {self-resonant frequency of Lb}
+        q1_count                 count     {}    1       64      {npn13G2 instances of Q1}
+        q1_emitters              count     {}    1       10      {emitters of each Q1 instance}
+        reference_count          count     {}    1       64      {npn13G2 instances of the bias reference}
+        reference_emitters       count     {}    1       10      {emitters of each reference instance}
+        q2_count                 count     {}    1       64      {npn13G2 instances of the cascode Q2}
+        q2_emitters              count     {}    1       10      {emitters of each Q2 instance}
+        ic_q1                    quantity  A     10e-6   10e-3   {collector current of Q1}
+        cex                      quantity  F     0       2e-12   {MIM capacitor from base to emitter of Q1}
+        ld_width                 quantity  m     2e-6    30e-6   {trace width of the load spiral Ld}
+        ld_spacing               quantity  m     2.1e-6  30e-6   {trace spacing of Ld}
+        ld_diameter              quantity  m     10e-6   500e-6  {inner diameter of Ld}
+        ld_turns                 count     {}    1       10      {turns of Ld}
+        mismatch_margin          number    {}    0       6       {sigmas between the mean supply current and its limit}
+        area_sigma               quantity  %     0       0.5     {area sigma of one npn13G2 instance}
+        le_width                 quantity  m     2e-6    30e-6   {trace width of the emitter spiral Le}
+        le_spacing               quantity  m     2.1e-6  30e-6   {trace spacing of Le}
+        le_turns                 count     {}    1       10      {turns of Le}
+        cin                      quantity  F     10e-15  8e-12   {series MIM capacitor Cin from RFIN to the base}
+        bias_resistor            quantity  ohm   100     1e6     {RB, reference collector to the base of Q1}
+        bias_resistor_width      quantity  m     0.5e-6  20e-6   {width of the rppd RB}
+        compensation_width       quantity  m     0.5e-6  20e-6   {width of the rppd Rcomp, N times RB}
+        reference_capacitor      quantity  F     10e-15  8e-12   {Cref, reference collector to GND}
+        output_resistor          quantity  ohm   100     1e6     {Rout, RFOUT to GND}
+        output_resistor_width    quantity  m     0.5e-6  20e-6   {width of the rppd Rout}
+        cascode_resistor         quantity  ohm   100     1e6     {Rcas, VCC to the base of Q2}
+        cascode_resistor_width   quantity  m     0.5e-6  20e-6   {width of the rppd Rcas}
+        cascode_capacitor        quantity  F     10e-15  8e-12   {Ccas, base of Q2 to its damping resistor}
+        cascode_damping          quantity  ohm   10      1e5     {Rcasd, Ccas to GND}
+        cascode_damping_width    quantity  m     0.5e-6  20e-6   {width of the rppd Rcasd}
+        decoupling_capacitor     quantity  F     10e-15  8e-12   {Cdec, VCC to its damping resistor}
+        decoupling_damping       quantity  ohm   10      1e5     {Rdec, Cdec to GND}
+        decoupling_damping_width quantity  m     0.5e-6  20e-6   {width of the rppd Rdec}
+        nmos_width               quantity  m     0.15e-6 100e-6  {width of each NMOS of the IREF mirror}
+        nmos_length              quantity  m     0.13e-6 10e-6   {length of the NMOS mirror}
+        nmos_fingers             count     {}    1       64      {fingers of each NMOS}
+        pmos_width               quantity  m     0.15e-6 100e-6  {width of the PMOS mirror unit}
+        pmos_length              quantity  m     0.13e-6 10e-6   {length of the PMOS mirror}
+        pmos_fingers             count     {}    1       64      {fingers of the PMOS unit}
+        wiring_rfin              quantity  F     0       1e-12   {layout allowance, RFIN to GND}
+        wiring_base              quantity  F     0       1e-12   {layout allowance, base of Q1 to GND}
+        wiring_base_emitter      quantity  F     0       1e-12   {layout allowance, base to emitter of Q1}
+        wiring_emitter           quantity  F     0       1e-12   {layout allowance, emitter of Q1 to GND}
+        wiring_emitter_mid       quantity  F     0       1e-12   {layout allowance, emitter of Q1 to its collector}
+        wiring_mid               quantity  F     0       1e-12   {layout allowance, collector of Q1 to GND}
+        wiring_tank              quantity  F     0       1e-12   {layout allowance, tank to GND}
+        wiring_rfout             quantity  F     0       1e-12   {layout allowance, RFOUT to GND}
     }
 
     # Each corner line gives these fields. The temperature range is that of
@@ -446,7 +479,7 @@ proc ::sasha::spec::Relation {spec key holds text} {
 
 proc ::sasha::spec::Relations {spec} {
     foreach key {frequency band_low band_high stability_low stability_high lb_srf
-                 ld_width ld_spacing ld_diameter ld_turns} {
+                 ld_width ld_spacing ld_diameter ld_turns le_width le_spacing le_turns} {
         set $key [get $spec $key]
     }
     Relation $spec band_high [expr {$band_high > $band_low}] \
@@ -462,6 +495,9 @@ proc ::sasha::spec::Relations {spec} {
     set least [::spiral::dmin $ld_width $ld_spacing $ld_turns]
     Relation $spec ld_diameter [expr {$ld_diameter >= 0.999 * $least}] \
         "lies below [Shown $least m], the least inner diameter of the inductor2 cell for this width, spacing and turns"
+    set least [::spiral::dmin $le_width $le_spacing $le_turns]
+    Relation $spec le_turns [expr {$least <= 500e-6}] \
+        "leave no inner diameter up to 500um for the inductor2 cell, whose least is [Shown $least m] at this width and spacing"
 }
 
 # ============================================================================

@@ -788,24 +788,17 @@ proc within {label value expected fraction} {
 }
 
 # The model files of the [spice] table of signoff/lna.toml.
-set block_models {models/inductors.lib models/package.lib design/lna/board.spice}
+# The figures of sections 11 and 12 belong to the hand-sized first cut,
+# whose schematic netlist and board parameters tests/cases keeps, since
+# SASHA writes the committed design since then. doc/lna_sizing.rst,
+# section 4, quotes them.
+set block_models {models/inductors.lib models/package.lib tests/cases/lna_first_cut_board.spice}
 
-# Netlists the committed schematic as `make netlist` does, once for the
-# suite, into build/tests/benches/schematic, and returns the netlist's path.
-# A failed netlist is an error of the test.
+# The first cut's schematic netlist, netlisted from its lna.sch by
+# sasha/bin/netlist_schematic as `make netlist` does.
 proc schematic_netlist {} {
-    global root schematic_path
-    if {[info exists schematic_path]} {
-        return $schematic_path
-    }
-    set path [file join $root build tests benches schematic lna.spice]
-    file delete -force [file dirname $path]
-    file mkdir [file dirname $path]
-    exec sh [file join $root sasha bin netlist_schematic] [file join $root design lna lna.sch] $path
-    if {![file exists $path]} {
-        error "no schematic netlist at $path"
-    }
-    set schematic_path $path
+    global root
+    return [file join $root tests cases lna_first_cut.spice]
 }
 
 # Writes a copy of the schematic netlist with each {pattern replacement

@@ -350,22 +350,28 @@ test sasha_characterise-5.1 {the operating point deck takes the corner's library
         [regexp -line {^iset\s+0\s+servo\s+dc 0.0014$} $deck]
 } -result {1 1 8 2 1 1}
 
-test sasha_characterise-5.2 {sasha size characterises every corner in two runs each} -body {
+test sasha_characterise-5.2 {sasha size characterises every corner and names its runs} -body {
     set build  [file join $scratch size]
+    set out    [file join $scratch size_out]
     set status 0
     try {
         set output [exec [info nameofexecutable] [file join $root sasha bin sasha] \
-            size [file join $root spec lna.spec] --build $build 2>@1]
+            size [file join $root spec lna.spec] --out $out --build $build 2>@1]
     } trap CHILDSTATUS {output} {
         set status 1
     }
     set rows {}
     foreach corner {typical slow_cold slow_hot fast_cold fast_hot} {
-        lappend rows [regexp -line "^$corner\\s+-?\\d+\\s+1\\.4000\\s" $output]
+        lappend rows [regexp -line "^$corner\\s+-?\\d" $output] \
+            [file exists [file join $build lna design $corner op deck.sp]] \
+            [file exists [file join $build lna design $corner ac deck.sp]]
     }
-    list $status $rows [regexp -line {^ngspice runs: 10 under } $output] \
-        [llength [glob -nocomplain -directory [file join $build lna] */*/deck.sp]]
-} -result {0 {1 1 1 1 1} 1 10}
+    regexp -line {^ngspice runs: (\d+) under } $output -> runs
+    list $status $rows $runs \
+        [llength [glob -nocomplain -directory [file join $build lna design] */*/deck.sp]] \
+        [llength [glob -nocomplain -directory [file join $build lna design] cd_*/*/stage/deck.sp]] \
+        [llength [glob -nocomplain -directory [file join $build lna faults] */*/*/deck.sp]]
+} -result {0 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} 55 15 20 20}
 
 test sasha_characterise-5.3 {the manual gives every key of the record} -body {
     set text [read_text [file join $root doc sasha.rst]]

@@ -115,7 +115,7 @@ proc sasha {args} {
 test sasha_spec-1.1 {the project's spec file reads with every key and five corners} -body {
     set spec [::sasha::spec::read [file join $root spec lna.spec]]
     list [dict size [dict get $spec value]] [::sasha::spec::corners $spec]
-} -result {37 {typical slow_cold slow_hot fast_cold fast_hot}}
+} -result {70 {typical slow_cold slow_hot fast_cold fast_hot}}
 
 test sasha_spec-1.2 {the project's spec holds the design point of design/lna/sizes.tcl} -body {
     set spec  [::sasha::spec::read [file join $root spec lna.spec]]
@@ -342,6 +342,7 @@ variable limits {
     s21_min              0dB      -0.1dB    40dB     40.1dB
     nf_max               0.1dB    0.09dB    20dB     20.1dB
     s11_max              -40dB    -40.1dB   0dB      0.1dB
+    s11_margin           0dB      -0.1dB    20dB     20.1dB
     iip3_min             -60dBm   -60.1dBm  20dBm    20.1dBm
     supply_current_max   10uA     9.9uA     100mA    101mA
     mu_min               1        0.99      10       10.1
@@ -368,13 +369,45 @@ variable limits {
     ld_turns             1        0         10       11
     mismatch_margin      0        -0.1      6        6.1
     area_sigma           0%       -0.1%     50%      50.1%
+    le_width                 2um      1.99um    30um     30.1um
+    le_spacing               2.1um    2.09um    30um     30.1um
+    le_turns                 1        0         10       11
+    cin                      10fF     9.9fF     8pF      8.01pF
+    bias_resistor            100ohm   99ohm     1Mohm    1.01Mohm
+    bias_resistor_width      0.5um    0.49um    20um     20.1um
+    compensation_width       0.5um    0.49um    20um     20.1um
+    reference_capacitor      10fF     9.9fF     8pF      8.01pF
+    output_resistor          100ohm   99ohm     1Mohm    1.01Mohm
+    output_resistor_width    0.5um    0.49um    20um     20.1um
+    cascode_resistor         100ohm   99ohm     1Mohm    1.01Mohm
+    cascode_resistor_width   0.5um    0.49um    20um     20.1um
+    cascode_capacitor        10fF     9.9fF     8pF      8.01pF
+    cascode_damping          10ohm    9.9ohm    100kohm  101kohm
+    cascode_damping_width    0.5um    0.49um    20um     20.1um
+    decoupling_capacitor     10fF     9.9fF     8pF      8.01pF
+    decoupling_damping       10ohm    9.9ohm    100kohm  101kohm
+    decoupling_damping_width 0.5um    0.49um    20um     20.1um
+    nmos_width               0.15um   0.149um   100um    100.1um
+    nmos_length              0.13um   0.129um   10um     10.1um
+    nmos_fingers             1        0         64       65
+    pmos_width               0.15um   0.149um   100um    100.1um
+    pmos_length              0.13um   0.129um   10um     10.1um
+    pmos_fingers             1        0         64       65
+    wiring_rfin              0F       -1fF      1pF      1.01pF
+    wiring_base              0F       -1fF      1pF      1.01pF
+    wiring_base_emitter      0F       -1fF      1pF      1.01pF
+    wiring_emitter           0F       -1fF      1pF      1.01pF
+    wiring_emitter_mid       0F       -1fF      1pF      1.01pF
+    wiring_mid               0F       -1fF      1pF      1.01pF
+    wiring_tank              0F       -1fF      1pF      1.01pF
+    wiring_rfout             0F       -1fF      1pF      1.01pF
 }
 
 # Keys whose limit values break a relation to another key when the rest of
 # the base spec stays, so that their inside values are read alone.
 variable related {
     frequency band_low band_high stability_low stability_high lb_srf
-    ld_width ld_spacing ld_diameter ld_turns
+    ld_width ld_spacing ld_diameter ld_turns le_width le_spacing le_turns
 }
 
 test sasha_spec-4.1 {the table of limits names every key once} -body {
@@ -478,6 +511,14 @@ test sasha_spec-5.5 {Ld below the least diameter of the inductor2 cell is refuse
         [refusal [variant ld_below {ld_diameter {ld_diameter 176um}}]]
 } -match glob -result {read *ld_below.spec:60: ld_diameter: lies below 176.26*um, the least inner diameter*}
 
+# The least inner diameter of a spiral of 30 um width and spacing and ten
+# turns is over 2 mm, so no diameter up to 500 um holds it, while two turns
+# of 12 um read.
+test sasha_spec-5.6 {an emitter spiral that no diameter up to 500 um holds is refused} -body {
+    list [refusal [variant le_fits {le_turns {le_turns 2}}]] \
+        [refusal [variant le_wide {le_width {le_width 30um} le_spacing {le_spacing 30um} le_turns {le_turns 10}}]]
+} -match glob -result {read *le_wide.spec:*: le_turns: leave no inner diameter up to 500um*}
+
 # ============================================================================
 # 6  Entry
 # ============================================================================
@@ -495,9 +536,9 @@ test sasha_spec-6.2 {sasha size refuses a spec with a value out of range} -body 
     list $status [string match "*out_of_range.spec:3: ic_q1: *" $output] [file exists $build]
 } -result {1 1 0}
 
-test sasha_spec-6.3 {sasha help says that size stops after the characterisation} -body {
+test sasha_spec-6.3 {sasha help names the files that size writes} -body {
     lassign [sasha help] status output
-    list $status [string match "*size stops after the characterisation*not built yet*" $output]
+    list $status [string match "*writes sizes.tcl, lna.sch, lna.sym,*board.spice and predicted.txt*" $output]
 } -result {0 1}
 
 test sasha_spec-6.4 {sasha without a command or with an unknown one exits with status 2} -body {
@@ -533,7 +574,7 @@ test sasha_spec-7.1 {the manual gives every key with the unit and range of the r
     }
     set manual [manual_keys]
     list [llength $manual] [expr {$manual eq $rows}]
-} -result {37 1}
+} -result {70 1}
 
 cleanupTests
 }

@@ -46,19 +46,19 @@ every run.
 
 The folders follow the plan.
 
-| Path        | Content                                             |
-|-------------|-----------------------------------------------------|
-| `sasha/`    | the Tcl program and its schematic writer            |
-| `spec/`     | spec files read by `sasha/bin/sasha size`           |
-| `design/`   | sizes, schematics, symbols and board parameters     |
-| `layout/`   | Magic Tcl and KLayout Python layout scripts         |
-| `models/`   | spiral, board and package models                    |
-| `benches/`  | ngspice decks and their post scripts                |
-| `rules/`    | own layout checks                                   |
-| `signoff/`  | sign-off configuration, the locked limits and pending |
-| `tests/`    | tcltest suites, own cases and fault patches         |
-| `perf/`     | benchmarks, which judge nothing                     |
-| `doc/`      | sizing notes, the design review table and the SASHA manual |
+| Path       | Content                                                                                         |
+|------------|-------------------------------------------------------------------------------------------------|
+| `sasha/`   | the Tcl program and its schematic writer                                                        |
+| `spec/`    | spec files read by `sasha/bin/sasha size`                                                       |
+| `design/`  | sizes, schematics, symbols, board parameters and predictions, written by `sasha/bin/sasha size` |
+| `layout/`  | Magic Tcl and KLayout Python layout scripts                                                     |
+| `models/`  | spiral, board and package models                                                                |
+| `benches/` | ngspice decks and their post scripts                                                            |
+| `rules/`   | own layout checks                                                                               |
+| `signoff/` | sign-off configuration, the locked limits and pending                                           |
+| `tests/`   | tcltest suites, own cases and fault patches                                                     |
+| `perf/`    | benchmarks, which judge nothing                                                                 |
+| `doc/`     | sizing notes, the design review table and the SASHA manual                                      |
 
 ## 4 Known messages
 
