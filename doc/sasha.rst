@@ -34,8 +34,10 @@ Command                                Action
 ``size`` prints a table of the predicted figures of each corner, the
 predicted catch of each fault, the count of ngspice runs and the files
 written. The run folders go to ``build/sasha/NAME`` in the repository, where
-NAME is the spec file name without its extension, with ``design/CORNER`` for
-the design and ``faults/area_halved/CORNER`` for the fault of section 6.7.
+NAME is the spec file name without its extension: ``design/CORNER/op``,
+``ac`` and ``bias`` for the design, ``design/cd_K/CORNER/stage`` for the
+stage runs of the tank grid, and ``faults/area_halved/CORNER`` for the
+fault of section 6.7.
 
 A refused spec file or a failed run prints one line on stderr that starts
 with ``sasha:``. No design file is written then, since every file is made in
@@ -257,15 +259,16 @@ ac     Q1 alone at the VBE and VCE of the op run. The collector sits on a
        voltage source, an AC short. The base takes an AC current through a
        sense source, and a 1 H choke feeds its bias. The run writes abs(ic/ib)
        from 100 MHz to 1 THz at 20 points a decade to ``gain.txt``.
-stage  the input stage as the block builds it, in four copies with an ideal
-       emitter inductance of 1, 1.5, 2 and 4 nH to the board's ground, each
-       in two kinds. The block kind has the supply and GND through their bond
-       wires and the damped decoupling, the bare kind an ideal supply and
-       ground. Each copy holds Q1 at the VBE of the op run with Cex, Q2 with
-       Rcas, Ccas and Rcasd, Ld, Cd, Cout, Rout, the RFOUT lead into the load
-       and the layout allowances. An AC current into the base gives the
-       impedance at the base and the load voltage at the band edges and the
-       centre of the band (section 6.4).
+stage  the input stage as the block builds it, in copies with an ideal
+       emitter inductance to the board's ground. Four block copies, of 1,
+       1.5, 2 and 4 nH, have the supply and GND through their bond wires, the
+       damped decoupling, Cin, RB and Cref, and take an AC current into the
+       RFIN pin. Three bare copies, of 1, 1.5 and 2 nH, have an ideal supply
+       and ground and take the current into the base. Each copy holds Q1 at
+       the VBE of the op run with Cex, Q2 with Rcas, Ccas and Rcasd, Ld, Cd,
+       Cout, Rout, the RFOUT lead into the load and the layout allowances.
+       The run prints the impedance and the load voltage at the band edges
+       and the centre of the band (section 6.4).
 bias   the bias path as the block builds it, in one copy for each of five
        PMOS ratios: IREF into the NMOS diode, the PMOS mirror, the reference
        with Rcomp, RB, Q1 with the DC resistance of Le and the GNDE wires, and
@@ -578,9 +581,10 @@ comparison of issue 4, beside gm/Ct as ``wt``. At the drawn Le and Lb the
 equations with the fitted device give Zin of 45.1 + j1.5 ohm at typical,
 where the stage ladder gives 37.7 + j0.1 ohm.
 
-The stage run holds Q1 at the VBE of the op run, at ic_q1. The bias run
-puts it a few percent lower, so the predicted S21 of the design of this
-commit lies 0.2 to 0.4 dB above the sign-off figures (section 7.3).
+The stage run holds Q1 at the VBE of the op run, at ic_q1, where the bias
+run puts it 0.7 percent lower at typical (``typical.ic_q1_run``). The
+predicted S21 of the design of this commit lies 0.1 to 0.5 dB above the
+sign-off figures (section 7.3), a gap that this work leaves open.
 
 6.5 Layout allowances
 ---------------------
@@ -740,9 +744,9 @@ fast_cold  38.7 - j17.5    40.6 - j18.0    -11.02 / -11.29  19.50 / 19.15    0.8
 fast_hot   35.2 - j5.3     36.7 - j6.4     -13.51 / -13.83  17.23 / 17.09    1.41 / 1.55
 =========  ==============  ==============  ===============  ===============  ============
 
-The prediction puts S11 0.3 to 0.9 dB above the sign-off figure and S21
-0.1 to 0.5 dB above it, and NF 0.1 to 0.25 dB below it, since the noise
-equations leave out Q2, the mirror and the GND wire. The faults were
+The prediction puts S11 0.3 to 0.9 dB above the sign-off figure, S21 0.1
+to 0.5 dB above it and NF 0.1 to 0.25 dB below it. The noise equations
+leave out Q2, the mirror and the GND wire. The faults were
 predicted and run as below, each margin being the distance past the limit
 at the corner named, positive where the row fails.
 
