@@ -632,8 +632,10 @@ Over the corners the imaginary part of Zin spreads by about 30 ohm, from
 the HBT corner, the temperature and the MIM corner. The worst S11 over the
 band and the corners therefore lies near -11 dB for any Le that keeps the
 gain, and each tenth of a nH of Le buys a little S11 for S21. The spec
-states the margin as s11_margin, 1 dB, for the spread of the mismatch
-samples and the error of the prediction. ``predicted.txt`` gives the Le
+states the margin as s11_margin, 2 dB, for the spread of the mismatch
+samples and the error of the prediction. At 1 dB the sign-off run of the
+side-by-side floorplan left the worst mismatch sample at slow_hot 0.1 dB
+inside the limit, and S21 kept 2.5 dB of margin. ``predicted.txt`` gives the Le
 and the least S21 of each Cd of the tank grid as ``tank_grid_*``.
 
 6.7 Faults
