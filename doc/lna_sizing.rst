@@ -341,6 +341,18 @@ S11 from -12.36 to -12.24 dB at fast_cold and from -12.22 to -12.37 dB at
 slow_hot. The tank line alone moved S21 by less than 0.02 dB. That copy is
 not kept.
 
+``make wiring`` (README, section 4) measures the same routes from the GDS
+and adds them to the extracted netlist. It takes a route from the middle of
+a lead or pin to the edge of a plate or strap, shares the paths along the
+rows of Q1 and Q2 among their devices, and adds the climb between metals.
+Its lengths therefore differ from those of the table. The tank line comes
+to 305.4 um there, 16.8 um of it the climb from the collectors on Metal1 up
+to TopMetal2 and down to the lead on TopMetal1, with 0.279 nH and 0.92 ohm.
+With all seven routes it moved S21 down by 0.07 to 0.12 dB and NF up by at
+most 0.004 dB, and left mu unchanged. The worst S11 of the mismatch samples
+moved from -10.10 to -10.37 dB at slow_hot and from -10.26 to -10.14 dB at
+fast_cold.
+
 The block draws NoMetFiller over the whole strip and 20 um above the lower
 edges of the spirals, and the inductor2 PCell draws the nofill purposes of
 Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 over each marker.

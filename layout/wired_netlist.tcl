@@ -7,6 +7,9 @@
 # Each route of WIRES becomes a series inductor, and a series resistor where
 # the extraction holds its net as one node, between the element that its cut
 # names and the rest of its net. Magic's wire resistance stays where it is.
+# Routes that cut one net at different elements each take their own, as the
+# tank line takes the collectors of Q2 off the tank node and the tank route
+# takes Cout, while Ld and Cd stay on it.
 
 namespace eval wired {}
 

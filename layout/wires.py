@@ -61,17 +61,21 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # Each route runs on the metals named, on the net that bears its label, from
 # its start to its end. A terminal is a label of the top cell, the lead of
 # the one spiral on the net, the plate of the one capacitor on the net (whose
-# other plate is on the net of a second label where one is named), or a pin
-# of every npn13G2 on the net, which share the current equally. The cut
-# tells layout/wired_netlist.tcl where the wire goes into the netlist.
+# other plate is on the net of a second label where one is named), a pin of
+# every npn13G2 on the net, which share the current equally, or a strap. A
+# strap is the island of one metal of the net that holds another terminal,
+# and it ends where it lies under the net's next metal up and is cut to it.
+# The cut tells layout/wired_netlist.tcl where the wire goes into the netlist.
+CDEC_STRAP = ("strap", "TopMetal1", ("capacitor", None))
 ROUTES = [
     #  route        label    start               end                       metals         cut
     ("gnde",      "GNDE",  ("label", "GNDE"),  ("spiral",),              STACK[6:],     "inductor2"),
-    ("vcc",       "VCC",   ("spiral",),        ("capacitor", None),      STACK[6:],     "cap_cmim"),
-    ("tank",      "tank",  ("label", "tank"),  ("capacitor", "RFOUT"),   STACK[5:6],    "cap_cmim/RFOUT"),
-    ("rfin",      "RFIN",  ("label", "RFIN"),  ("capacitor", None),      STACK[5:6],    "cap_cmim"),
     ("emitter",   "emit",  ("npn", "E"),       ("spiral",),              STACK[1:],     "inductor2"),
-    ("collector", "tank",  ("npn", "C"),       ("label", "tank"),        STACK[:6],     "npn13G2/collector"),
+    ("vcc",       "VCC",   ("spiral",),        CDEC_STRAP,               STACK[6:],     "inductor2"),
+    ("strap",     "VCC",   CDEC_STRAP,         ("capacitor", None),      STACK[5:6],    "cap_cmim"),
+    ("tank",      "tank",  ("spiral",),        ("capacitor", "RFOUT"),   STACK[5:],     "cap_cmim/RFOUT"),
+    ("rfin",      "RFIN",  ("label", "RFIN"),  ("capacitor", None),      STACK[5:6],    "cap_cmim"),
+    ("tank_line", "tank",  ("npn", "C"),       ("spiral",),              STACK,         "npn13G2/collector"),
 ]
 
 GRID_UM = 0.25     # raster of the route search
@@ -99,12 +103,22 @@ def middle(metal):
     return METALS[metal][1] + METALS[metal][2] / 2
 
 
-def rise(start, end, low, high):
-    """Heights passed from start to end by way of the band low..high, as (height, height) steps."""
-    if max(low, min(start, end)) <= min(high, max(start, end)):
-        return [(start, end)]
-    turn = low if max(start, end) < low else high
-    return [(start, turn), (turn, end)]
+def rise(start, end, bottom, top):
+    """Heights passed from start to end, reaching down to bottom and up to top, as (height, height) steps."""
+    low = min(start, end, bottom)
+    high = max(start, end, top)
+    if low < min(start, end) and high > max(start, end):
+        down_first = (start - low) + (high - low) + abs(high - end)
+        up_first = (high - start) + (high - low) + abs(end - low)
+        turns = [low, high] if down_first <= up_first else [high, low]
+    elif high > max(start, end):
+        turns = [high]
+    elif low < min(start, end):
+        turns = [low]
+    else:
+        turns = []
+    heights = [start] + turns + [end]
+    return [(a, b) for a, b in zip(heights, heights[1:]) if a != b] or [(start, end)]
 
 
 def levels_crossed(steps):
@@ -329,6 +343,8 @@ def terminals(block, net, kind, route_metals, what):
             where = "" if kind[1] is None else " with its other plate on %s" % kind[1]
             raise WireError("%s has %d capacitors on its net%s, where it needs one" % (what, len(found), where))
         return found
+    if kind[0] == "strap":
+        return [strap(block, net, kind[1], kind[2], what)]
     if kind[0] == "npn":
         found = [Terminal(metal, point=box.center(), name="npn13G2 %s" % name)
                  for name, box, metal in block.npn_pins
@@ -337,6 +353,28 @@ def terminals(block, net, kind, route_metals, what):
             raise WireError("%s has no npn13G2 with its %s on the net" % (what, kind[1]))
         return found
     raise WireError("unknown terminal %s" % (kind,))
+
+
+def strap(block, net, metal, anchor_kind, what):
+    """Where the island of metal that holds the anchor lies under the next metal up and is cut to it."""
+    anchors = terminals(block, net, anchor_kind, [metal], what)
+    if len(anchors) != 1:
+        raise WireError("%s has %d terminals to hold its strap, where it needs one" % (what, len(anchors)))
+    anchor = anchors[0]
+    if anchor.metal != metal:
+        raise WireError("the %s of %s lies on %s, not on its %s strap" % (anchor.name, what, anchor.metal, metal))
+    probe = db.Region()
+    for box in anchor.area if anchor.area is not None else [db.DBox(anchor.point, anchor.point)]:
+        probe.insert(box.enlarged(0.01, 0.01).to_itype(block.dbu))
+    island = block.net_shapes(net, block.metals[metal]).merged().interacting(probe)
+    upper = STACK[STACK.index(metal) + 1]
+    cuts = block.net_shapes(net, block.cuts[metal])
+    joints = (island & block.net_shapes(net, block.metals[upper])).merged().interacting(cuts)
+    if joints.count() != 1:
+        raise WireError("the %s strap of the %s is cut to %s in %d places, where it needs one" % (
+            metal, anchor.name, upper, joints.count()))
+    box = joints.bbox().to_dtype(block.dbu)
+    return Terminal(metal, point=box.center(), area=[box], name="strap")
 
 
 # ----------------------------------------------------------------------------
@@ -553,9 +591,14 @@ def measure(block, route):
     path = list(passing)
     start = starts[0]
 
-    # Rise between the metals of the two ends, by way of the route's metals.
-    heights = [middle(metal) for metal in route_metals]
-    steps = rise(middle(start.metal), middle(end.metal), min(heights), max(heights))
+    # Rise between the metals of the two ends. On every cell of its path the
+    # route lies on one of the cell's metals, so it climbs at least to the
+    # highest of the cells' lowest metals and comes down at least to the
+    # lowest of their highest ones. A line on TopMetal2 between two ends on
+    # TopMetal1 thus climbs up to it and back.
+    stacks = [[middle(metal) for metal in raster.cover[cell]] for cell in set(path) | {toward[c] for c in path}]
+    steps = rise(middle(start.metal), middle(end.metal), min(max(stack) for stack in stacks),
+                 max(min(stack) for stack in stacks))
     climb = sum(abs(b - a) for a, b in steps)
     corridor = db.Region()
     margin = width_sum / plan / 2 + 1.0

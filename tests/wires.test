@@ -113,19 +113,63 @@ test wires-1.7 {the emitter route climbs 10.485 um from Metal2 to the TopMetal2 
     near [column $near_table emitter rise_um] 10.485 0.001
 } -result near
 
-# Ld's TopMetal2 lead, down TopMetal2 onto the TopMetal1 plate of Cdec:
-# 12.730 - 7.430 = 5.300 um.
-test wires-1.8 {the VCC route runs 65 um down an 8 um bar and climbs down to the plate of Cdec} -body {
-    list [near [column $near_table vcc plan_um] 65 0.01] [near [column $near_table vcc width_um] 8 0.01] \
+# Ld's TopMetal2 lead 20 um down TopMetal2 to the top edge of the strap,
+# and down to its TopMetal1: 12.730 - 7.430 = 5.300 um.
+test wires-1.8 {the VCC route runs 20 um down an 8 um bar and climbs down 5.3 um to the strap} -body {
+    list [near [column $near_table vcc plan_um] 20 0.01] [near [column $near_table vcc width_um] 8 0.01] \
         [near [column $near_table vcc rise_um] 5.3 0.001]
 } -result {near near near}
 
-# The tank turns twice, 50 + 30 + 49.96 um to the plate of Cout along the
-# middle of its 6 um TopMetal1. Where it turns, the runs along both arms are
-# long, and only the diagonal run keeps the width near 6 um.
+# The tank turns twice, 50 + 30 + 49.96 um from lead B to the plate of Cout
+# along the middle of its 6 um TopMetal1, and climbs down 5.3 um from the
+# TopMetal2 lead. Where it turns, the runs along both arms are long, and
+# only the diagonal run keeps the width near 6 um.
 test wires-1.9 {the tank route with two bends is 130 um long and 6 um wide} -body {
-    list [near [column $near_table tank length_um] 129.96 0.02] [near [column $near_table tank width_um] 6 0.05]
+    list [near [column $near_table tank plan_um] 129.96 0.02] [near [column $near_table tank width_um] 6 0.05] \
+        [near [column $near_table tank rise_um] 5.3 0.001]
+} -result {near near near}
+
+# From the middle of the joint at x = 394.95 to the plate's edge at 330.04:
+# 64.91 um of 10 um TopMetal1, 6.491 squares at 0.018 ohm = 0.1168 ohm.
+test wires-1.10 {the strap runs 64.91 um of 10 um TopMetal1 from the bar to Cdec, with 0.117 ohm} -body {
+    list [near [column $near_table strap plan_um] 64.91 0.01] [near [column $near_table strap width_um] 10 0.01] \
+        [column $near_table strap rise_um] [near [column $near_table strap r_ohm] 0.1168 0.02]
+} -result {near near 0.00 near}
+
+# The collectors sit 294.95 and 304.95 um along the line from lead B. Half
+# the current runs the last 10 um alone: 10 * (1/2)^2 + 294.95 = 297.45 um.
+test wires-1.11 {collectors 295 and 305 um away, the near one drawn first, give 297.45 um} -body {
+    list $near_status [near [column $near_table tank_line plan_um] 297.45 0.01]
+} -result {0 near}
+
+test wires-1.12 {collectors 295 and 305 um away, the far one drawn first, give 297.45 um} -body {
+    list $far_status [near [column $far_table tank_line plan_um] 297.45 0.01]
+} -result {0 near}
+
+# Metal1 lies from 1.040 to 1.460 um: 12.730 - 1.250 = 11.480 um up to the
+# TopMetal2 line and lead. l = 297.45 + 11.48 = 308.93 um, w + t = 0.009 mm
+# 2l/(w+t) = 0.61786/0.009 = 68.65, ln 68.65 = 4.2290
+# 0.2235 (w+t)/l = 0.2235 * 0.009/0.30893 = 0.00651
+# L = 0.2 * 0.30893 * (4.2290 + 0.5 + 0.00651) = 0.061786 * 4.7355 = 0.29259 nH
+test wires-1.13 {the tank line climbs 11.48 um from the collectors and has 0.293 nH} -body {
+    list [near [column $near_table tank_line rise_um] 11.48 0.001] [near [column $near_table tank_line l_nh] 0.29259 0.01]
 } -result {near near}
+
+# Metal1 at 1.25 um, TopMetal1 at 7.43 um and TopMetal2 at 12.73 um: a route
+# that must reach TopMetal2 climbs 11.48 um and comes down 5.30 um.
+test wires-1.14 {a route from Metal1 to TopMetal1 over a TopMetal2 line climbs 16.78 um} -body {
+    set value [exec $python -c "import sys; sys.path.insert(0, 'layout'); import wires; \
+        m = wires.middle; print(sum(abs(b - a) for a, b in wires.rise(m('Metal1'), m('TopMetal1'), m('TopMetal2'), m('TopMetal2'))))"]
+    near $value 16.78 0.001
+} -result near
+
+# From 5 to 6 um by way of 2 and 12 um: down first 3 + 10 + 6 = 19 um, up
+# first 7 + 10 + 4 = 21 um. From 6 to 5 um the orders swap.
+test wires-1.15 {a route that must reach two heights takes the shorter order, both ways} -body {
+    exec $python -c {import sys; sys.path.insert(0, 'layout'); import wires
+for steps in (wires.rise(5, 6, 2, 12), wires.rise(6, 5, 2, 12)):
+    print(steps, sum(abs(b - a) for a, b in steps))}
+} -result "\[(5, 2), (2, 12), (12, 6)\] 19\n\[(6, 12), (12, 2), (2, 5)\] 19"
 
 # ----------------------------------------------------------------------------
 # Failures
@@ -176,6 +220,22 @@ test wires-2.7 {a layout without the top cell fails} -body {
     set status [catch {exec $python layout/wires.py $near_first --top lna 2>@1} output]
     list $status [string match "*no cell lna*" $output]
 } -result {1 1}
+
+test wires-2.8 {a strap without its cuts to the VCC bar fails} -body {
+    lassign [measure [draw no_strap_cuts -rd omit=strap_cuts] no_strap_cuts] status output table
+    list $status [string match "*route vcc: *0 capacitors on its net*" $output] [file exists $table]
+} -result {1 1 0}
+
+test wires-2.9 {a strap cut to TopMetal2 in two places fails} -body {
+    lassign [measure [draw second_joint -rd extra=second_joint] second_joint] status output table
+    list $status [string match "*route vcc: *strap of the capacitor plate is cut to TopMetal2 in 2 places*" $output] \
+        [file exists $table]
+} -result {1 1 0}
+
+test wires-2.10 {collectors without their cuts up to the tank line fail} -body {
+    lassign [measure [draw no_collector_cuts -rd omit=collector_cuts] no_collector_cuts] status output table
+    list $status [string match "*route tank_line: *no npn13G2 with its C on the net*" $output] [file exists $table]
+} -result {1 1 0}
 
 # ----------------------------------------------------------------------------
 # Wire resistance in the extraction

@@ -64,7 +64,7 @@ set written_elements [expr {$written_status == 0 ? [elements $written] : {}}]
 
 test wiring-1.1 {the writer runs on the case} -body {
     list $written_status $written_output
-} -result {0 3}
+} -result {0 5}
 
 # 0.2 * 0.160 * (ln(0.320/0.011) + 0.5 + 0.2235 * 0.011/0.160) = 0.12435 nH
 test wiring-1.2 {GNDE gets 0.12435 nH between Le's terminal and the wire to its pin} -body {
@@ -84,11 +84,11 @@ test wiring-1.5 {the tank, which has no wire resistor, gets the inductor and the
         [lrange [dict get $written_elements X6] 0 1] [lrange [dict get $written_elements X7] 0 1]
 } -result {{route_tank route_tank_r 0.075n} {route_tank_r tank 0.3} {route_tank RFOUT} {tank GND}}
 
-test wiring-1.6 {both collectors on the tank move behind one wire, the spiral stays} -body {
+test wiring-1.6 {both collectors on the tank move behind the tank line, Ld and Cd stay on the tank} -body {
     list [lindex [dict get $written_elements X3] 0] [lindex [dict get $written_elements X4] 0] \
         [lindex [dict get $written_elements X1] 0] [lrange [dict get $written_elements Xld_0] 0 1] \
-        [dict get $written_elements Rroute_collector]
-} -result {route_collector route_collector mid {VCC.t2 tank} {route_collector_r tank 0.5}}
+        [dict get $written_elements Lroute_tank_line] [dict get $written_elements Rroute_tank_line]
+} -result {route_tank_line route_tank_line mid {route_vcc tank} {route_tank_line route_tank_line_r 0.29214n} {route_tank_line_r tank 0.544}}
 
 test wiring-1.7 {a cut that names nothing on its net fails} -body {
     lassign [wire no_cut [table no_cut {^tank +tank +cap_cmim/RFOUT} "tank       tank   cap_cmim/GNDE"]] status output out
@@ -109,6 +109,17 @@ test wiring-1.10 {a missing table fails} -body {
     lassign [wire missing [file join $folder absent.txt]] status output out
     list $status [string match "*cannot read*absent.txt*" $output] [file exists $out]
 } -result {1 1 0}
+
+# VCC has wire resistors, so each of its two routes is an inductor alone.
+test wiring-1.11 {VCC gets the vcc route at Ld and the strap at Cdec, without resistors} -body {
+    list [dict get $written_elements Lroute_vcc] [dict get $written_elements Lroute_strap] \
+        [lrange [dict get $written_elements Xld_0] 0 1] [lrange [dict get $written_elements X8] 0 1] \
+        [dict exists $written_elements Rroute_vcc] [dict exists $written_elements Rroute_strap]
+} -result {{route_vcc VCC.t2 0.01074n} {route_strap VCC.t1 0.03801n} {route_vcc tank} {route_strap ddamp} 0 0}
+
+test wiring-1.12 {the oxide capacitor of Ld's VCC terminal moves with it, that of the tank stays} -body {
+    list [dict get $written_elements Coxide_ld_0_p] [dict get $written_elements Coxide_ld_0_m]
+} -result {{route_vcc ld_0_p_oxide 1.6e-13} {tank ld_0_m_oxide 1.6e-13}}
 
 # ----------------------------------------------------------------------------
 # Rows

@@ -9,15 +9,18 @@
 #   gnde       TopMetal2 bar, 160 by 8, from the label GNDE to lead A of Le
 #   emitter    Metal2 strip, 8 wide, from two npn13G2 emitters 20 and 50 um
 #              below lead B of Le, up a stack of every metal to the lead
-#   vcc        TopMetal2 bar, 8 wide, from lead A of Ld down onto Cdec
-#   tank       TopMetal1, 6 wide, from the label tank 50 um right, 30 um down
-#              and 50 um right to Cout, whose Metal5 plate is RFOUT
-#   collector  an npn13G2 collector 5 um from the label tank, stacked up to
-#              the TopMetal1 of the tank
+#   vcc        TopMetal2 bar, 8 wide, from lead A of Ld 20 um down to a strap
+#   strap      TopMetal1, 10 wide, cut to the bar and run left onto Cdec
+#   tank       TopMetal1, 6 wide, from lead B of Ld 50 um down, 30 um right
+#              and 50 um down to Cout, whose Metal5 plate is RFOUT
+#   tank_line  TopMetal2, 6 wide, from lead B of Ld right to two npn13G2
+#              collectors 295 and 305 um away, each stacked up to the line
 #   rfin       TopMetal1 bar, 80 by 4, from the label RFIN to Cin
-# order=far_first places the far emitter before the near one. omit leaves
-# out labels by name, and rfin_bar or gnde_bar cuts that bar to a 20 um stub
-# under its label.
+# order=far_first places the far emitter and the far collector before the
+# near ones. omit leaves out labels by name, and rfin_bar or gnde_bar cuts
+# that bar to a 20 um stub under its label; strap_cuts leaves out the cuts of
+# the strap to the bar and collector_cuts those of the collectors. extra adds
+# shapes by name: second_joint, a TopMetal2 square cut onto the strap.
 
 import sys
 import pya
@@ -32,6 +35,7 @@ if not out_path:
     sys.exit(2)
 order   = globals().get("order") or "near_first"
 omitted = (globals().get("omit") or "").split()
+extras  = (globals().get("extra") or "").split()
 if order not in ("near_first", "far_first"):
     sys.stderr.write("wire_layouts.py: order is near_first or far_first, not %s\n" % order)
     sys.exit(2)
@@ -74,6 +78,12 @@ def rect(layer, x0, y0, x1, y1, name=None):
     top.shapes(layout.layer(layer, 0)).insert(pya.DBox(x0, y0, x1, y1))
 
 
+def square(layer, x, y, size, name=None):
+    """A square of size centred at (x, y), left out where its name is omitted."""
+    if name not in omitted:
+        rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def label(layer, text, x, y, pin=None):
     """A label, and a pin shape under it for a port of the block."""
     if text in omitted:
@@ -83,7 +93,9 @@ def label(layer, text, x, y, pin=None):
         top.shapes(layout.layer(layer, 2)).insert(pya.DBox(*pin))
 
 
-def cuts(layer, x0, y0, x1, y1, size, pitch):
+def cuts(layer, x0, y0, x1, y1, size, pitch, name=None):
+    if name in omitted:
+        return
     y = y0
     while y + size <= y1 + 1e-9:
         x = x0
@@ -123,36 +135,58 @@ for x, y in emitters:
     place(bipolar, x, y + 0.0075)
 
 # ----------------------------------------------------------------------------
-# VCC from Ld down onto Cdec
+# VCC from Ld down to the strap, and the strap onto Cdec
 # ----------------------------------------------------------------------------
 
-# Lead A of Ld has its pin centre at (394.95, 0). Cdec's plate spans 390 to 400.
+# Lead A of Ld has its pin centre at (394.95, 0), lead B at (405.05, 0).
+# The strap lies under the bar from -30 to -20, and the TopMetal1 plate of
+# Cdec spans 319.96 to 330.04.
 place(spiral, 400, 0)
 rect(TOPMETAL2, 390.95, -70, 398.95, 4)
-cuts(TOPVIA2, 391.5, -69.5, 398.5, -66, 0.9, 1.96)
-label(TOPMETAL2, "VCC", 394.95, -30, (390.95, -31, 398.95, -29))
-place(capacitor, 390, -75)
+label(TOPMETAL2, "VCC", 394.95, -69.5, (390.95, -70, 398.95, -69))
+rect(TOPMETAL1, 328, -30, 398.95, -20)
+cuts(TOPVIA2, 391.5, -29.5, 398.5, -20.5, 0.9, 1.96, "strap_cuts")
+place(capacitor, 320, -30)
+if "second_joint" in extras:
+    rect(TOPMETAL2, 340, -30, 348, -20)
+    cuts(TOPVIA2, 340.5, -29.5, 347.5, -20.5, 0.9, 1.96)
 
 # ----------------------------------------------------------------------------
-# Tank, collector and RFOUT
+# Tank, Cout, RFOUT and the tank line
 # ----------------------------------------------------------------------------
 
-rect(TOPMETAL1, -1, -153, 53, -147)
-rect(TOPMETAL1, 47, -183, 53, -147)
-rect(TOPMETAL1, 47, -183, 101, -177)
-label(TOPMETAL1, "tank", 0, -150)
-place(capacitor, 100, -185)
-rect(METAL5, 110.6, -181, 130, -179)
-label(METAL5, "RFOUT", 129, -180, (128.5, -181, 130, -179))
+# Both top metals under lead B, cut together.
+rect(TOPMETAL2, 401.05, -4, 409.05, 1)
+rect(TOPMETAL1, 401.05, -4, 409.05, 1)
+cuts(TOPVIA2, 401.5, -3.5, 408.5, 0.5, 0.9, 1.96)
 
-# Collector pin centre at (5, -150), stacked to the tank.
-place(bipolar, 5, -151.13)
-rect(VIA1, 4.905, -150.095, 5.095, -149.905)
-for layer in (METAL2, METAL3, METAL4, METAL5):
-    rect(layer, 4.5, -150.2, 5.5, -149.2)
-for layer in (VIA2, VIA3, VIA4):
-    rect(layer, 4.905, -150.095, 5.095, -149.905)
-rect(TOPVIA1, 4.79, -150.21, 5.21, -149.79)
+# The tank turns twice on its way down to the TopMetal1 plate of Cout, whose
+# top edge lies at -99.96.
+rect(TOPMETAL1, 402.05, -53, 408.05, -4)
+rect(TOPMETAL1, 402.05, -53, 438.05, -47)
+rect(TOPMETAL1, 432.05, -101, 438.05, -47)
+place(capacitor, 430, -110)
+rect(METAL5, 440.5, -106, 460, -104)
+label(METAL5, "RFOUT", 459, -105, (458.5, -106, 460, -104))
+
+# The tank line from lead B to the collectors of Q2, whose pin centres lie
+# on its middle at x = 700 and 710.
+rect(TOPMETAL2, 401.05, -3, 725, 3)
+label(TOPMETAL2, "tank", 560, 0)
+collectors = [700.0, 710.0]
+if order == "far_first":
+    collectors.reverse()
+for x in collectors:
+    # The collector pin of the kit's npn13G2 has its centre 1.13 um above the cell's origin.
+    place(bipolar, x, -1.13)
+    square(VIA1, x, 0, 0.19, "collector_cuts")
+    for layer in (METAL2, METAL3, METAL4, METAL5):
+        rect(layer, x - 0.5, -0.2, x + 0.5, 0.8)
+    for layer in (VIA2, VIA3, VIA4):
+        square(layer, x, 0, 0.19, "collector_cuts")
+    square(TOPVIA1, x, 0, 0.42, "collector_cuts")
+    rect(TOPMETAL1, x - 1, -1, x + 1, 1)
+    square(TOPVIA2, x, 0, 0.9, "collector_cuts")
 
 # ----------------------------------------------------------------------------
 # RFIN onto Cin, and the substrate tie

@@ -1,5 +1,6 @@
 * wiring_netlist.spice    small extracted netlist for tests/wiring.test, written by hand
-* GNDE has a wire resistor from its pin to the spiral, tank has none.
+* GNDE and VCC have wire resistors, the tank has none. Ld, Cout, Cd and the
+* collectors of Q2 share the one node tank, as in the side-by-side floor plan.
 
 .subckt lna RFIN RFOUT VCC GNDE GND IREF
 X1 mid base emit GND npn13G2 Nx=2 le=0.9u we=70n
@@ -16,6 +17,10 @@ Coxide_le_0_m GNDE.t0 le_0_m_oxide 6.5e-14
 Rsubstrate_le_0_p le_0_p_oxide GND 3400
 Rsubstrate_le_0_m le_0_m_oxide GND 3400
 Xld_0 VCC.t2 tank GND inductor2 w=12u s=2.1u d=220u nr_r=4 shunt=0
+Coxide_ld_0_p VCC.t2 ld_0_p_oxide 1.6e-13
+Coxide_ld_0_m tank ld_0_m_oxide 1.6e-13
+Rsubstrate_ld_0_p ld_0_p_oxide GND 1550
+Rsubstrate_ld_0_m ld_0_m_oxide GND 1550
 Rwire0 GNDE.t0 GNDE 0.35
 Rwire1 RFIN RFIN.t0 0.4
 Rwire2 VCC VCC.t1 0.2

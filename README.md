@@ -76,10 +76,28 @@ fails. It takes the steps below.
 | 2    | `layout/wired_netlist.tcl` | a copy of the extracted netlist with each route as a series inductor, and as a series resistor where the extraction has none, in `build/wiring/lna_wired.spice` |
 | 3    | `benches/wiring.tcl`       | the sp bench at typical, slow_hot and fast_cold and on the 20 mismatch samples at slow_hot and fast_cold, with and without the wires |
 
-The routes are GNDE from Le to its pin, VCC from the cold end of Ld to Cdec,
-the tank to Cout, RFIN to Cin, and the stacks from the emitters of Q1 down to
-Le and from the collectors of Q2 up to the tank. Each route's inductance is
-that of a straight bar of its length, width and thickness. `signoff sim`
+`layout/wires.py` finds each route by the label of its net and by the
+devices at its ends, as the table gives. A strap is the island of TopMetal1
+that holds the plate of Cdec, and it ends where it is cut to the VCC bar on
+TopMetal2. The cut names the element that `layout/wired_netlist.tcl` moves
+behind the route's inductor.
+
+| Route       | Net  | From                   | To                     | Cut                 |
+|-------------|------|------------------------|------------------------|---------------------|
+| `gnde`      | GNDE | GNDE pin               | Le                     | Le                  |
+| `emitter`   | emit | emitters of Q1         | Le                     | Le                  |
+| `vcc`       | VCC  | Ld                     | strap                  | Ld                  |
+| `strap`     | VCC  | strap                  | Cdec                   | Cdec                |
+| `tank`      | tank | Ld                     | Cout                   | Cout                |
+| `rfin`      | RFIN | RFIN pin               | Cin                    | Cin                 |
+| `tank_line` | tank | collectors of Q2       | Ld                     | collectors of Q2    |
+
+Each route's inductance is that of a straight bar of its length, width and
+thickness, where the length takes in the climb between the metals of its
+ends and any higher or lower metal that it must pass. The extraction holds
+the collectors of Q2, Ld, Cout and Cd on one tank node. The tank line and
+the tank route split it, so that Ld and Cd stay at the node and the
+collectors of Q2 and Cout each sit behind their own wire. `signoff sim`
 writes each run's deck and netlist. The check runs each deck again on a copy
 with the wired netlist, holds S21, NF, S11 and mu to the rows of
 `signoff/lna.limits.toml` and `signoff/lna.toml`, and prints the figures with
