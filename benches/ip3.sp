@@ -24,11 +24,13 @@ SASHA LNA ip3 bench
 * All four frequencies are multiples of 5 MHz, so one common period is
 * 200 ns. The common period starts after one period of the 10 MHz tone
 * spacing, in which the bias network settles. The maximum step is 1/20000
-* of the common period, and the record holds the simulator's own points
-* from two steps before the common period to two steps after it. The post
-* script resamples them onto an even grid and takes the DFT over exactly
-* one common period. On the extracted netlist at the typical corner,
-* halving the maximum step moved the IIP3 by 0.03 dB. A hand-built copy of
+* of the common period, 10 ps, and the record holds the simulator's own
+* points from two steps before the common period to two steps after it.
+* The post script resamples them onto an even grid and takes the DFT over
+* exactly one common period. On the extracted netlist at the typical
+* corner, halving the maximum step moved the IIP3 by 0.03 dB. With twice
+* the step the upper product's slope came out 2.68 at the slow_cold corner
+* and the run failed. A hand-built copy of
 * this deck run with reltol=1e-6 in place of the default 1e-3 gave each
 * level an intercept 0.13 to 0.16 dB higher, so the default errs low.
 

@@ -28,9 +28,11 @@ SASHA LNA p1db bench
 *
 * The figures are taken over 20 periods of 2.44 GHz that start after 61
 * periods, 25 ns, in which the tank and the bias settle. The maximum step
-* is 1/820 of the 20 periods, and the record holds the simulator's own
-* points from two steps before them to two steps after them. The post
-* script resamples them onto an even grid for the DFT.
+* is 1/820 of the 20 periods, 10 ps, and the record holds the simulator's
+* own points from two steps before them to two steps after them. The post
+* script resamples them onto an even grid for the DFT. On the extracted
+* netlist at the typical corner, halving the maximum step moved the point
+* by 0.05 dB, and doubling it by 0.16 dB.
 
 .include board_network.inc
 

@@ -597,7 +597,9 @@ test ip3-5.5 {a missing run folder fails} -body {
 #   small-signal gain    y = 10 x = 5 A, 4 * 25 = 100, 20 dB
 # Two tones compress each fundamental by 9/4 |a3/a1| X^2 as a ratio, 0.2 dB
 # at -30 dBm, which lowers the mean intercept of the three levels by about
-# 0.05 dB.
+# 0.05 dB. With the default reltol of 1e-3 the simulator left the products
+# at -40 and -35 dBm about 0.2 dB low, raising the intercept by about as
+# much, and with reltol=1e-6 within 0.01 dB of 3/4 a3 X^3.
 set cubic tests/cases/bench_cubic.spice
 
 proc stand_in {name deck cell script} {
