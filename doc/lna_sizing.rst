@@ -1,18 +1,20 @@
-=================================
-LNA sizing, first cut
-=================================
+==========
+LNA sizing
+==========
 
 1 Scope
 =======
 
-This note gives the hand calculation behind the first cut of
-``design/lna/sizes.tcl`` and the figures that sign-off returned for it. The
-topology is the one of the plan, section 3. Device data come from ngspice
-operating points on the kit's npn13G2 model. The spirals follow the
-project's stated model in ``models/inductors.lib``. Every value of the first
-cut was first set by hand and then adjusted on simulations of the schematic
-and of the extracted layout, as section 7 states. SASHA now writes the sizes
-file, and section 11 gives its figures.
+This note gives the sizing of the LNA and the figures that sign-off
+returned for it. The topology is the one of the plan, section 3. Sections 2
+to 7 give the hand calculation of the first cut, which set the bias point,
+the device counts, Ld and the fixed parts. SASHA now writes
+``design/lna/sizes.tcl`` from ``spec/lna.spec``, and section 12 compares
+its sizes with those of the first cut. Sections 8, 9 and 11 give the
+figures of the sizes that SASHA writes on the floor plan of section 11.
+Device data come from ngspice operating points on the kit's npn13G2 model,
+and the spirals follow the project's stated model in
+``models/inductors.lib``.
 
 2 Bias and current budget
 =========================
@@ -200,50 +202,50 @@ each other. It costs about 0.1 dB of S21 at slow_hot.
 =========================
 
 The table gives the figures of ``signoff run signoff/lna.toml`` on the
-extracted netlist, run through ``make all`` on commit 19172d6, with the
-floor plan of section 11. Its verdict was SIGNOFF OPEN, with the iip3 row
-open because its bench is not built yet.
+extracted netlist, from ``.ci/run`` on a clean clone of commit dc0a93d, with
+the sizes that SASHA wrote and the floor plan of section 11. Its verdict was
+SIGNOFF OPEN. The iip3 row was open because its bench was not merged yet,
+and the fault emitter_area_halved_nf stood on the pending list as design
+review fault 1.12 expects. Zin is the post script's figure of the same run,
+from ``build/signoff/lna/spec/sp/CORNER/post.log``.
 
 =========  ========  =======  ========  =====  ==========  ===========
 Corner     S21 (dB)  NF (dB)  S11 (dB)  mu     Zin (ohm)   Supply (mA)
 =========  ========  =======  ========  =====  ==========  ===========
-typical    18.33     1.46     -20.27    1.102  46.3+j1.4   1.601
-slow_cold  18.61     1.23     -18.70    1.094  50.4+j4.9   1.544
-slow_hot   16.44     2.01     -12.22    1.094  44.3+j16.3  1.586
-fast_cold  19.86     1.04     -12.36    1.111  47.5-j17.4  1.604
-fast_hot   17.86     1.62     -17.06    1.111  43.1-j4.8   1.652
+typical    18.14     1.45     -18.82    1.100  43.5+j0.9   1.610
+slow_cold  18.98     1.22     -17.69    1.092  46.7+j5.0   1.552
+slow_hot   16.73     2.00     -11.64    1.092  41.2+j15.9  1.601
+fast_cold  19.02     1.03     -12.07    1.109  45.6-j17.8  1.606
+fast_hot   17.03     1.62     -16.07    1.109  41.1-j5.4   1.659
 =========  ========  =======  ========  =====  ==========  ===========
 
 The limits are at least 15 dB of S21, at most 3.5 dB of NF, at most -10 dB of
 S11 over 2.4 to 2.4835 GHz, mu of at least 1 from 0.1 to 10 GHz and at most
-2.0 mA of supply current. S21 at slow_hot binds with 1.4 dB of margin, and
-S11 at slow_hot and fast_cold follows with 2.2 dB. Zin comes from
-``signoff sim signoff/lna.toml sp --corner CORNER`` on the same commit,
-since the sign-off report keeps only the rows.
+2.0 mA of supply current. S21 at slow_hot binds with 1.7 dB of margin, and
+S11 at slow_hot follows with 1.6 dB.
 
-The dc bench, run as ``signoff sim signoff/lna.toml dc --corner CORNER`` on
-the same commit, gave the operating point of Q1 below. ic_q1 is
+The dc bench of the same run gave the operating point of Q1 below. ic_q1 is
 the current of the GNDE return, which is the emitter current of Q1 and
 exceeds its collector current by under 0.4 percent.
 
 =============  ===========  ==========  ==========
 Corner         ic_q1 (mA)   vbe_q1 (V)  vce_q1 (V)
 =============  ===========  ==========  ==========
-typical        1.368        0.786       0.359
-slow_cold      1.319        0.856       0.296
-slow_hot       1.360        0.737       0.391
-fast_cold      1.365        0.845       0.314
-fast_hot       1.411        0.720       0.420
+typical        1.377        0.786       0.359
+slow_cold      1.327        0.857       0.296
+slow_hot       1.375        0.737       0.391
+fast_cold      1.367        0.845       0.314
+fast_hot       1.418        0.720       0.419
 =============  ===========  ==========  ==========
 
 VCE of Q1 lies below the 0.4 V at which the npn13G2 model card's valid range
 starts, at every corner but fast_hot. The figures there rest on the VBIC
 model outside its measured range, as the plan states in section 3.3.
 
-The stretch rows of the sign-off run gave 16.26 dB of S21 and 2.06 dB of NF
-at slow_hot with a supply of 1.14 V, both met. The area is 311542 um2, which
+The stretch rows of the same run gave 16.54 dB of S21 and 2.05 dB of NF at
+slow_hot with a supply of 1.14 V, both met. The area is 289096 um2, which
 misses the 150000 um2 stretch goal, since the two spirals side by side span
-741 um. The p1db stretch row is not measured yet.
+over 700 um.
 
 9 Mismatch
 ==========
@@ -255,28 +257,27 @@ are below.
 ================================  ==========  ==================  ===========
 Row                               Worst       Where               Limit
 ================================  ==========  ==================  ===========
-s21_mismatch                      15.91 dB    slow_hot sample 20  at least 15
-nf_mismatch                       2.04 dB     slow_hot sample 11  at most 3.5
-s11_mismatch                      -11.34 dB   slow_hot sample 20  at most -10
-supply_current_mismatch           1.793 mA    typical sample 15   at most 2.0
-supply_current_mismatch_corners   1.859 mA    fast_hot sample 15  at most 2.0
+s21_mismatch                      16.43 dB    slow_hot sample 6   at least 15
+nf_mismatch                       2.03 dB     slow_hot sample 11  at most 3.5
+s11_mismatch                      -10.74 dB   fast_cold sample 3  at most -10
+supply_current_mismatch           1.813 mA    typical sample 3    at most 2.0
+supply_current_mismatch_corners   1.874 mA    fast_hot sample 19  at most 2.0
 ================================  ==========  ==================  ===========
 
-S21 of the worst sample keeps 0.9 dB of margin and S11 1.3 dB, where the
-worst sample at fast_cold reaches -11.39 dB. The dc bench with 20 samples on
-the schematic, run as
-``signoff sim signoff/lna.toml dc --schematic --samples 20 --corner CORNER``
-on commit bdbb227 and again on commit 19172d6 with the same figures, gave
-the supply current statistics below. Sigma is the sample standard deviation.
+S11 of the worst sample keeps 0.74 dB of margin, the least of any row. The
+dc bench with 20 samples on the schematic of the same commit, run as
+``signoff sim signoff/lna.toml dc --schematic --samples 20 --corner CORNER``,
+gave the supply current statistics below. Sigma is the sample standard
+deviation of the 20 samples in ``spec/values.csv`` of each run.
 
 =============  ==========  ===========  =========  ===================
 Corner         Mean (mA)   Sigma (mA)   Max (mA)   Mean + 2.6 sigma
 =============  ==========  ===========  =========  ===================
-typical        1.633       0.077        1.820      1.832
-slow_cold      1.573       0.074        1.768      1.767
-slow_hot       1.609       0.062        1.762      1.769
-fast_cold      1.643       0.088        1.861      1.872
-fast_hot       1.688       0.084        1.879      1.906
+typical        1.648       0.078        1.837      1.849
+slow_cold      1.588       0.075        1.785      1.784
+slow_hot       1.627       0.062        1.782      1.789
+fast_cold      1.654       0.089        1.875      1.886
+fast_hot       1.701       0.085        1.894      1.922
 =============  ==========  ===========  =========  ===================
 
 The sigma of the supply current is 5.6 percent of the collector current at
@@ -286,112 +287,144 @@ not vary with the area of the HBTs.
 10 Limitations
 ==============
 
-The extracted netlist carries no inductance of the wiring, and section 11
-gives the drawn routes that add to it in silicon. Nets at npn13G2 terminals
-carry no wire resistance in the project's extraction, because Magic's
-resistance extraction cannot place those terminals. GND is such a net, so
-the GND pin stands under the ground drop of the reference, where the bias
-current of the reference leaves the block without flowing along the rail.
-No extraction carries the mutual inductance of the two spirals either. The
-spiral model has no field solver behind it, and its series resistance takes
-the skin effect on one face of the trace, which is the pessimistic of the
-two common forms.
+The extracted netlist that sign-off judges carries no inductance of the
+wiring. ``make wiring`` stands in for it, as section 11 and the README
+state, at three corners and not at slow_cold and fast_hot. Nets at npn13G2
+terminals carry no wire resistance in the project's extraction, because
+Magic's resistance extraction cannot place those terminals. GND is such a
+net, so the GND pin stands under the ground drop of the reference, where
+the bias current of the reference leaves the block without flowing along
+the rail. No extraction carries the mutual inductance of the two spirals
+either. The spiral model has no field solver behind it, and its series
+resistance takes the skin effect on one face of the trace, which is the
+pessimistic of the two common forms.
 
-11 Floor plan and fill
-======================
+11 Floor plan, wiring and fill
+==============================
+
+11.1 Floor plan
+---------------
 
 The spirals stand side by side with their leads down, Ld on the left and Le
 on the right, and the rest of the block lies in a strip 31.8 um deep under
 their lower edges. Every pin ends on the bottom edge. The markers stand
-70 um apart, so that the centres of the spirals are 409 um apart, about
-the distance they had when Ld stood above Le, since no extraction carries
-their coupling.
+70 um apart to keep their coupling small, since no extraction carries it.
 
 Le's emitter lead comes straight down onto the right end of the row of Q1,
 where every metal from Metal3 to TopMetal2 is stacked over the emitter
-line, and its other lead runs straight down to the GNDE pin. Q2 stands
-above the left end of Q1 in the same guard ring. Its collectors feed a
-TopMetal2 tank line to the tank lead of Ld, where Cout and Cd hang, so that
-the current that circulates between Ld and the capacitors stays at the
-lead and the line carries the collector current of Q2 alone. Cex, Cin and
-RFIN lie beyond the GNDE bar. The cascode base network, RB, the reference in
-its own ring and the mirrors lie between the core and the output, over
-the GND and VCC rails. Cdec stands in the corner under the chamfer of Ld,
-beside the VCC bar.
+line, and its other lead runs straight down to the GNDE pin. The drawn
+GNDE route is 30.8 um of TopMetal2, 12 um wide, against 188 to 200 um on the
+first floor plan. Q2 stands above the left end of Q1 in the same guard ring.
+Its collectors feed a TopMetal2 tank line to the tank lead of Ld, where
+Cout and Cd hang, so that the current that circulates between Ld and the
+capacitors stays at the lead and the line carries the collector current of
+Q2 alone. Cex, Cin and RFIN lie beyond the GNDE bar. The cascode base
+network, RB, the reference in its own ring and the mirrors lie between the
+core and the output, over the GND and VCC rails. Cdec stands in the corner
+under the chamfer of Ld, beside the VCC bar.
 
-The table gives the drawn routes and their inductance by the bar formula
+11.2 Wiring
+-----------
+
+``make wiring`` measures each route from the GDS, adds it to a copy of the
+extracted netlist as a series inductor, and as a series resistor where the
+extraction has none, and runs the sp bench on it. It takes a route from the
+middle of a lead or pin to the edge of a plate or strap, shares the paths
+along the rows of Q1 and Q2 among their devices, and adds the climb
+between metals. The inductance is that of a straight bar,
 L = 0.2 l [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l] nH, with l, w and t in mm.
+The table gives ``build/wiring/wires.txt`` of the run of section 8.
 
-========================  ================  ===========  ==========  ===========
-Route                     Metal             Length (um)  Width (um)  L (nH)
-========================  ================  ===========  ==========  ===========
-GNDE, Le to its pin       TopMetal2         30.8         12          0.013
-Emitter, Le to Q1         both top metals   16.2         12          0.005
-VCC, Ld to the strap      TopMetal2         12.6         12          0.003
-VCC strap to Cdec         TopMetal1         61.0         10          0.035
-Tank, Ld to Cout          both top metals   about 10     6 to 12     0.003
-RFIN, pin to Cin          TopMetal1         1.5          8           below 0.001
-Collectors of Q2 to Ld    TopMetal2         310.8        6           0.29
-========================  ================  ===========  ==========  ===========
+==========  ================================  ===========  ==========  ========  ========
+Route       From and to                       Length (um)  Width (um)  L (nH)    R (ohm)
+==========  ================================  ===========  ==========  ========  ========
+gnde        Le to the GNDE pin                36.6         12.0        0.0159    0.120
+emitter     Le to the emitters of Q1          37.3         9.1         0.0149    0.088
+vcc         Ld to the strap                   19.1         12.0        0.0062    0.060
+strap       strap to Cdec                     67.3         10.1        0.0397    0.121
+tank        tank lead of Ld to Cout           21.7         12.4        0.0066    0.018
+rfin        RFIN pin to Cin                   1.3          9.7         0.0003    0.003
+tank_line   collectors of Q2 to Ld            326.1        6.9         0.3027    0.959
+==========  ================================  ===========  ==========  ========  ========
 
-A scratch copy of the nominal sp runs of section 8, with the tank line, the
-emitter route, GNDE and the Cdec strap of the table added as inductors,
-moved S21 by 0.02 to 0.04 dB down, left mu unchanged, and moved the worst
-S11 from -12.36 to -12.24 dB at fast_cold and from -12.22 to -12.37 dB at
-slow_hot. The tank line alone moved S21 by less than 0.02 dB. That copy is
-not kept.
+The lengths count the climb between metals, 5.3 um on GNDE and 16.8 um on
+the tank line. The tank line carries the collector current of Q2, so its
+0.30 nH sits in series with a current source and moves S21 little.
 
-``make wiring`` (README, section 4) measures the same routes from the GDS
-and adds them to the extracted netlist. It takes a route from the middle of
-a lead or pin to the edge of a plate or strap, shares the paths along the
-rows of Q1 and Q2 among their devices, and adds the climb between metals.
-Its lengths therefore differ from those of the table. The tank line comes
-to 305.4 um there, 16.8 um of it the climb from the collectors on Metal1 up
-to TopMetal2 and down to the lead on TopMetal1, with 0.279 nH and 0.92 ohm.
-With all seven routes it moved S21 down by 0.07 to 0.12 dB and NF up by at
-most 0.004 dB, and left mu unchanged. The worst S11 of the mismatch samples
-moved from -10.10 to -10.37 dB at slow_hot and from -10.26 to -10.14 dB at
-fast_cold.
+The next table gives the figures of ``make wiring`` with and without the
+wires, from one run each. The first floor plan, with Ld above Le, ran on
+commit a9f1b4f, where the sizes were still the hand sizes of the first
+cut. The floor plan of section 11.1 ran in ``.ci/run`` on commit dc0a93d,
+with the sizes that SASHA writes. Over the 20 samples each figure is the
+worst sample. Each cell gives the figure without the wires first.
+
+=======================  =================  ===============  =================  ===============
+Run                      S21 (dB)           NF (dB)          S11 (dB)           mu
+=======================  =================  ===============  =================  ===============
+first floor plan
+typical                  17.84 / 17.28      1.453 / 1.471    -16.98 / -19.61    1.102 / 1.102
+slow_hot                 15.98 / 15.49      2.005 / 2.028    -11.51 / -12.84    1.094 / 1.094
+slow_hot, 20 samples     15.69 / 15.21      2.040 / 2.063    -10.69 / -11.87    1.088 / 1.088
+fast_cold                19.39 / 18.76      1.014 / 1.028    -12.22 / -11.63    1.111 / 1.111
+fast_cold, 20 samples    19.12 / 18.51      1.027 / 1.041    -11.27 / -10.72    1.105 / 1.105
+spirals side by side
+typical                  18.14 / 18.06      1.451 / 1.454    -18.81 / -19.39    1.100 / 1.100
+slow_hot                 16.73 / 16.67      2.000 / 2.003    -11.64 / -11.89    1.092 / 1.092
+slow_hot, 20 samples     16.43 / 16.37      2.035 / 2.038    -10.92 / -11.15    1.089 / 1.089
+fast_cold                19.02 / 18.93      1.028 / 1.030    -12.07 / -11.89    1.109 / 1.109
+fast_cold, 20 samples    18.71 / 18.62      1.040 / 1.042    -10.74 / -10.58    1.106 / 1.106
+=======================  =================  ===============  =================  ===============
+
+On the first floor plan the wires took 0.48 to 0.63 dB of S21 and moved the
+worst S11 of the fast_cold samples by 0.55 dB towards the limit. On the
+floor plan of section 11.1 they take 0.06 to 0.09 dB of S21 and move that
+S11 by 0.16 dB, to -10.58 dB, 0.42 dB inside the limit. Every locked row
+holds with the wires at the three corners and the mismatch samples.
+
+11.3 Fill
+---------
 
 The block draws NoMetFiller over the whole strip and 20 um above the lower
 edges of the spirals, and the inductor2 PCell draws the nofill purposes of
 Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 over each marker.
 The kit's fill macros take NoMetFiller out of the fill area of every metal
 from Metal1 to TopMetal2, so no metal fill lands beside the HBTs, Cin, Cex,
-RFIN, the tank line or the spirals. 223163 of the block's 311542 um2 take no
-metal fill; the rest lies in the corners and in the notch between the
-spirals, at least 20 um from the tank line and from every other RF wire of
-the strip. Activ and GatPoly fill is not blocked in the strip. The kit's
-fill keeps Activ fill 1.0 um from TRANS and 0.42 um from Activ, and GatPoly
-fill 1.1 um from TRANS, Activ, pSD, GatPoly and Cont, so neither fits inside
-the guard rings and both keep at least 0.42 um from the transistors and
-resistors. They may sit under the capacitors and wires, and by the
-coefficients of the kit's Magic rules a floating poly square under Metal2
-adds about 9 percent to the area capacitance above it. The block does not
-draw the nofill purposes itself, because the project's Magic extraction
-reads them as obstruction types. A trial with the kit's NoFillerStack cell,
-Activ and GatPoly nofill alone, over the core added 14.5 fF to the base net,
-which silicon does not have, and a trial with the metal obstruction types
-painted in Magic left the substrate on a net apart from GND, so that the
-extraction stopped. The rules M1Fil.h to M5Fil.h ask 25 percent of metal and
-fill in every 800 um by 800 um window, so the fill around the block must
-make up for the area that it blocks.
+RFIN, the tank line or the spirals. The rest of the block lies in the
+corners and in the notch between the spirals, at least 20 um from the tank
+line and from every other RF wire of the strip. Activ and GatPoly fill is
+not blocked in the strip. The kit's fill keeps Activ fill 1.0 um from TRANS
+and 0.42 um from Activ, and GatPoly fill 1.1 um from TRANS, Activ, pSD,
+GatPoly and Cont, so neither fits inside the guard rings and both keep at
+least 0.42 um from the transistors and resistors. They may sit under the
+capacitors and wires, and by the coefficients of the kit's Magic rules a
+floating poly square under Metal2 adds about 9 percent to the area
+capacitance above it. The block does not draw the nofill purposes itself,
+because the project's Magic extraction reads them as obstruction types. A
+trial with the kit's NoFillerStack cell, Activ and GatPoly nofill alone,
+over the core added 14.5 fF to the base net, which silicon does not have,
+and a trial with the metal obstruction types painted in Magic left the
+substrate on a net apart from GND, so that the extraction stopped. The
+rules M1Fil.h to M5Fil.h ask 25 percent of metal and fill in every 800 um
+by 800 um window, so the fill around the block must make up for the area
+that it blocks. Block DRC stays clean, since signoff runs the density rules
+only on cells marked for them.
 
 12 Sizes written by SASHA
 =========================
 
-``sasha/bin/sasha size spec/lna.spec`` now writes ``design/lna/sizes.tcl``,
-the schematic, the symbol, ``board.spice`` and ``predicted.txt``, and the
-hand sizes of the sections above are replaced. ``doc/sasha.rst``, section
-6, gives the steps. The spec keeps the first cut's fixed parts, its bias
-point and its Ld. The table compares the parts that SASHA solves with
-those of the first cut.
+``sasha/bin/sasha size spec/lna.spec`` writes ``design/lna/sizes.tcl``, the
+schematic, the symbol, ``board.spice`` and ``predicted.txt``, and the hand
+sizes of the sections above are replaced. ``doc/sasha.rst``, section 6,
+gives the steps. The spec keeps the first cut's fixed parts, its bias point
+and its Ld, and takes the wiring capacitance of the floor plan of section
+11 as stated allowances. The table compares the parts that SASHA solves
+with those of the first cut.
 
 =====================  =================  ==================
 Part                   First cut          SASHA
 =====================  =================  ==================
-Le, inner diameter     170 um, 1.50 nH    150.85 um, 1.31 nH
-Lb                     8.55 nH            8.37 nH
+Le, inner diameter     170 um, 1.50 nH    158.27 um, 1.38 nH
+Lb                     8.55 nH            8.78 nH
 Cd                     3 um, 14 fF        2.4 um, 9.0 fF
 Cout                   17 um, 0.44 pF     15.84 um, 0.38 pF
 RB                     9.62 um            9.77 um, 5.10 kohm
@@ -400,27 +433,18 @@ PMOS ratio             10                 10
 =====================  =================  ==================
 
 The table gives SASHA's predicted figures from ``design/lna/predicted.txt``
-beside those of ``signoff run signoff/lna.toml`` on the extracted netlist of
-the same sizes, from ``make all`` in this work, at the typical corner.
+beside those of the sign-off run of section 8, at three corners. Each pair
+gives SASHA's figure first and sign-off's second, Zin in ohm and the rest
+in dB.
 
-==================  ==============  ============
-Figure              SASHA           Sign-off
-==================  ==============  ============
-Zin (ohm)           37.7 + j0.1     38.9 - j0.4
-S11 worst (dB)      -15.52          -16.46
-S21 (dB)            18.56           18.25
-NF (dB)             1.22            1.39
-ic_q1 (mA)          1.390           1.387
-Supply (mA)         1.623           1.620
-VCE of Q1 (V)       0.368           0.360
-==================  ==============  ============
+=========  ==============  ==============  ===============  ==============  =============
+Corner     Zin SASHA       Zin sign-off    S11              S21             NF
+=========  ==============  ==============  ===============  ==============  =============
+typical    44.4 + j0.6     43.5 + j0.9     -19.69 / -18.82  18.23 / 18.14   1.25 / 1.45
+slow_hot   42.2 + j15.5    41.2 + j15.9    -12.01 / -11.64  16.88 / 16.73   1.71 / 2.00
+fast_cold  46.5 - j18.4    45.6 - j17.8    -12.01 / -12.07  19.10 / 19.02   0.88 / 1.03
+=========  ==============  ==============  ===============  ==============  =============
 
-The worst corners of the same run are below. Each pair gives SASHA's
-figure first and sign-off's second, Zin in ohm and the rest in dB.
-
-=========  ==============  ==============  ===============  ==============
-Corner     Zin SASHA       Zin sign-off    S11              S21
-=========  ==============  ==============  ===============  ==============
-slow_hot   36.3 + j14.0    37.1 + j13.7    -11.01 / -11.30  17.15 / 16.85
-fast_cold  38.7 - j17.5    40.6 - j18.0    -11.02 / -11.29  19.50 / 19.15
-=========  ==============  ==============  ===============  ==============
+SASHA predicts the supply current at typical as 1.619 mA from its bias run,
+where sign-off gave 1.610 mA, and VCE of Q1 as 0.367 V, where the dc bench
+gave 0.359 V.

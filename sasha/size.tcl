@@ -49,7 +49,7 @@ namespace eval ::sasha::size {
     # Ideal emitter inductances of the copies in the stage run. They
     # bracket the emitter inductances of the design and of the fault that
     # doubles it. The device is fitted to the first three, so they stay
-    # near the design's 1.2 to 1.5 nH, where the fit holds within 4 ohm. From
+    # near the design's 1.2 to 1.7 nH, where the fit holds within 4 ohm. From
     # 1 nH the real part of the stage bends away from the equations' form,
     # and the fit missed the run at 1 nH by 5.1 ohm at slow_cold.
     variable le_probe       {1.2e-9 1.6e-9 2e-9 4e-9}
