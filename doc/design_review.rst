@@ -62,8 +62,10 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
      - The noise factor is written term by term for the matched stage, with
        Cex in Ct, the losses of Lb, Cin and the bond wire, and the noise of
        RB.
-     - Noise term comparison is not built yet (SASHA comparison). sp bench,
-       row nf.
+     - ``tests/sasha_lna.test`` cases lna-noise-1.1 to 1.5 hold the
+       collector and base shot terms at an input Q of 1 and the other terms
+       by hand. The noise term comparison against ngspice is not built yet
+       (SASHA comparison). sp bench, row nf.
    * - 1.4 Base current of Q1 dropped across RB
      - high
      - The beta at 1.5 mA runs from 301 (hbt_wcs, 85 C) to 2695 (hbt_bcs,
@@ -73,8 +75,12 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
      - A resistor Rcomp of N times RB from collector to base of the
        reference equalises the two drops. With a fixed 375 uA reference the
        collector current of Q1 held 1.479 to 1.509 mA over the five corners.
-     - Rcomp in ``design/lna/sizes.tcl``, sized in ``doc/lna_sizing.rst``.
-       dc bench, ic_q1 and supply_ma. sp bench, row nf at slow_hot.
+     - Rcomp in ``design/lna/sizes.tcl``, written by SASHA. dc bench,
+       ic_q1 and supply_ma. sp bench, row nf at slow_hot. Case lna-bias-1.1
+       of ``tests/sasha_lna.test`` holds the compensated current at both
+       ends of beta by hand, and lna-bias-1.3 the drop without Rcomp. Case
+       lna-bias-1.2 is a listed miss, since the ideal mirror gives 1.4755 mA
+       at a beta of 301, 0.24 percent under the review's window.
    * - 1.5 RFIN coupled to the source at DC
      - medium
      - Lb and the bond wire are DC shorts and the 50 ohm port holds the node
@@ -103,8 +109,11 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
        at 85 C, and with 0.35 pF it was missed at every corner.
      - The fault doubles the whole emitter inductance, spiral and GNDE wires
        together. SASHA predicts S11 under the fault at every corner.
-     - emitter_inductance_doubled is not built yet (SASHA core and
-       comparison). It is on the pending list.
+     - The [[fault]] entry emitter_inductance_doubled of
+       ``signoff/lna.toml`` doubles the spiral and halves the GNDE wires.
+       SASHA predicts S11 under it at every corner in
+       ``design/lna/predicted.txt``, and sign-off catches it on the s11 row
+       at fast_cold.
    * - 1.8 Transient noise figure does not repeat
      - medium
      - trnoise does not repeat between runs. A 10 us record gives about 10
@@ -120,9 +129,10 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
        -2.4 dB. The whole ladder gives 0.81 nH and 7.8 nH with S11 of
        -16.7 dB or better.
      - SASHA solves the whole input ladder from the board side of the pin.
-     - Hand sizing of the ladder in ``doc/lna_sizing.rst``. sp bench, row
-       s11. The ladder solver and its test are not built yet (SASHA core,
-       issue 3).
+     - Hand ladder in ``doc/lna_sizing.rst``. sp bench, row s11. Case
+       lna-ladder-1.6 of ``tests/sasha_lna.test`` solves the review's ladder
+       and holds 0.81 nH and 7.8 nH within 10 percent. SASHA sizes Le and Lb
+       from the whole ladder with its stage run inside the pin.
    * - 1.10 Supply current failed over mismatch
      - high
      - With a 10 percent area sigma per instance and single instances at
@@ -143,9 +153,11 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
      - Gm and the third-order term come from the ladder with re, Rp from the
        spiral model, and linearity from a Volterra series. The trade is set
        around S21 at slow_hot.
-     - sp bench, row s21. The S21 and IIP3 comparison rows are not built yet
-       (SASHA comparison). The ip3 bench at slow_cold is not built yet
-       (two-tone bench).
+     - sp bench, row s21. ip3 bench, row iip3, at every corner. Cases
+       lna-gain-1.2 and lna-linearity-1.1 and 1.2 of
+       ``tests/sasha_lna.test`` hold Gm, S21 and the Volterra IIP3 by hand.
+       The S21 and IIP3 comparison rows are not built yet (SASHA
+       comparison).
    * - 1.12 NF fault cannot be caught
      - medium
      - Halving the emitter count of Q1 moved NF by 0.36 to 0.61 dB at the
@@ -153,11 +165,11 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
        15 dB, so the gain entry catches the same change.
      - None. The design is never weakened to catch a fault. The entry stays
        as an expected miss, with its computed shift in its pending row.
-     - emitter_area_halved_nf and emitter_area_halved_gain are not built yet
-       (SASHA core and comparison). Both are on the pending list. The row of
-       emitter_area_halved_nf carries the shift of 0.36 to 0.61 dB that the
-       plan's review computed. No shift of this repository's design is
-       computed yet.
+     - The [[fault]] entries emitter_area_halved_gain and
+       emitter_area_halved_nf of ``signoff/lna.toml``. Sign-off catches the
+       first on the s21 row at fast_hot and misses the second, which stands
+       on the pending list with the worst NF under the fault, 1.87 dB in
+       sign-off and 1.74 dB in SASHA's prediction, both at slow_hot.
 
 3 Observations without a fault
 ==============================
