@@ -247,6 +247,30 @@ slow_hot with a supply of 1.14 V, both met. The area is 289096 um2, which
 misses the 150000 um2 stretch goal, since the two spirals side by side span
 over 700 um.
 
+The ip3 and p1db benches ran in ``.ci/run`` on commit e0a4e5b, whose sizes
+and layout equal those of commit dc0a93d. The table gives their figures on
+the extracted netlist. IIP3 is the lesser of the intercepts of the two
+third-order products, each taken against the tone beside it, and it refers
+to the available power per tone of the 50 ohm source. The slopes are those
+of the fundamental and of the lower product over the three input levels.
+The peak VCE of Q2 is taken at the largest step of the p1db bench, -14 dBm.
+
+=========  ===========  ==========  ==========  ===========  ===============
+Corner     IIP3 (dBm)   Fund slope  IM3 slope   P1dB (dBm)   VCE of Q2 (V)
+=========  ===========  ==========  ==========  ===========  ===============
+typical    -11.89       0.977       2.894       -19.28       1.674
+slow_cold  -12.78       0.965       2.948       -20.09       1.643
+slow_hot   -12.18       0.971       2.908       -19.35       1.502
+fast_cold  -11.51       0.979       2.911       -19.95       1.840
+fast_hot   -10.76       0.988       2.913       -18.36       1.704
+=========  ===========  ==========  ==========  ===========  ===============
+
+IIP3 meets its limit of at least -18 dBm at every corner with 5.2 dB of
+margin, and P1dB its stretch goal of -28 dBm. The peak VCE of Q2 passes the
+model card's 1.6 V at slow_hot alone. Plan section 3.3 asks that it stay
+below 1.6 V at the largest input of the p1db bench, so the project row
+vce_q2_peak of ``signoff/lna.toml`` fails and stands on the pending list.
+
 9 Mismatch
 ==========
 
