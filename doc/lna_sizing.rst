@@ -252,7 +252,8 @@ and layout equal those of commit dc0a93d. The table gives their figures on
 the extracted netlist. IIP3 is the lesser of the intercepts of the two
 third-order products, each taken against the tone beside it, and it refers
 to the available power per tone of the 50 ohm source. The slopes are those
-of the fundamental and of the lower product over the three input levels.
+of the tone and of the product on the side that gives the lesser intercept,
+over the three input levels.
 The peak VCE of Q2 is taken at the largest step of the p1db bench, -14 dBm.
 
 =========  ===========  ==========  ==========  ===========  ===============
