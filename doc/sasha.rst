@@ -7,9 +7,10 @@ SASHA user manual
 
 SASHA sizes the 2.44 GHz cascode LNA of the front end from a spec file. This
 manual describes the command, the spec file, the characterisation runs, the
-sizing of the LNA with the equations of ``sasha/lna.tcl`` and the five files
-that SASHA writes. The mixer and the comparison of predicted and simulated
-figures follow in later work.
+sizing of the LNA with the equations of ``sasha/lna.tcl``, the five files
+that SASHA writes, the comparison of its predictions with the simulated
+design and the CACE datasheet. ``doc/sasha_comparison.rst`` gives the
+comparison in full. The mixer follows in later work.
 
 2 Commands
 ==========
@@ -28,6 +29,15 @@ Command                                Action
 ``sasha size SPEC --build DIR``        the same with the run folders under DIR
 ``sasha wiring NETLIST``               prints the layout allowances of section
                                        6.5 from an extracted netlist
+``sasha compare SPEC``                 runs the characterisation and the dc,
+                                       zin_base, sp and noise benches on the
+                                       schematic netlist at the typical corner
+                                       and prints each predicted figure beside
+                                       the simulated one (section 10)
+``sasha compare SPEC --netlist X``     the same on the netlist X, schematic or
+                                       extracted
+``sasha datasheet LIMITS``             writes the CACE datasheet of the limits
+                                       file to ``cace`` (section 11)
 ``sasha help``                         prints the usage
 =====================================  ========================================
 
@@ -48,7 +58,8 @@ the first one is written. The exit status is one of the following.
 Status  Meaning
 ======  ==========================================================
 0       the command ran to its end
-1       the spec file was refused, or a run or a step failed
+1       the spec file was refused, or a run or a step failed, or the
+        comparison failed
 2       the command line is wrong, and the usage is printed
 ======  ==========================================================
 
@@ -789,3 +800,56 @@ the read-back of ``sizes.tcl``, a ``sasha size`` that writes the committed
 files exactly, and the fault patches. ``make test`` runs them with the
 other suites.
 
+10 Comparison
+=============
+
+``sasha compare`` reads ``design/lna/predicted.txt`` and compares each
+figure of the typical corner with the one that ngspice gives on the sized
+design: fT of Q1 with the unity current gain frequency of the
+characterisation, gm/Ct with the real part at the base over the emitter
+inductance, Zin, each term of the noise equation with ngspice's output
+noise of the devices that make it, NF, S21, S11, S22 and mu with the sp
+bench, and the supply current, the current, VBE and VCE of Q1 with the dc
+bench. Gains compare as power ratios, noise terms and factors as ratios of
+F - 1 and of the term, Im Zin as a difference over 50 ohm, and the rest as
+ratios. A ratio below 1.19 agrees, one from 1.19 to 1.68 is a small
+mismatch and one of 1.68 or more is gross. A gross mismatch that
+``sasha/known_mismatches.tcl`` does not list, or a figure that one side
+lacks, ends the command with status 1. ``doc/sasha_comparison.rst`` gives
+the runs, the rows, the placing of the noise sources, the table of the
+present design and the causes of its listed misses.
+
+The procedures of ``sasha/compare.tcl`` are below.
+
+=====================================================  ================================================
+Procedure                                              Result
+=====================================================  ================================================
+``::sasha::compare::measure CLASS P S``                the measure of a pair in its class
+``::sasha::compare::verdict CLASS M``                  agrees, small or gross
+``::sasha::compare::read_predicted FILE``              the NAME = VALUE lines of ``predicted.txt``
+``::sasha::compare::read_known FILE``                  the listed misses as row, netlists and cause
+``::sasha::compare::judge P S FAILED C KNOWN KIND``    the rows with their verdicts
+``::sasha::compare::table JUDGED LEFT``                the lines of the table and the failure count
+``::sasha::compare::simulate SPEC P NETLIST CFG DIR``  the simulated figures and the failed runs
+``::sasha::compare::netlist_parts FILE``               model and nets of each instance of lna
+``::sasha::compare::noise_vectors DIR FREQUENCY``      the onoise vectors of a noise run
+``::sasha::compare::noise_terms VECTORS PARTS``        output noise power by term and left-out group
+``::sasha::compare::noise_figures SUMS CELSIUS``       the terms, the groups and F
+``::sasha::compare::run DIR DECK INIT``                runs DECK with the init lines in the .spiceinit
+``::sasha::compare::bench_deck FILE SETTINGS``         a bench deck with the corner and the netlist
+=====================================================  ================================================
+
+11 CACE datasheet
+=================
+
+``sasha datasheet signoff/lna.limits.toml`` writes ``cace/lna.yaml`` for
+CACE 2.13 with the rows and corners of the locked limits, a corner file of
+kit libraries and temperature for each corner and its mismatch sample in
+``cace/corners``, an xschem testbench for each bench in ``cace/templates``
+that holds the bench deck in one code block, and ``cace/spiceinit``, the
+kit's with ``set no_auto_gnd``. The figures of the sp bench come from
+``benches/sp_post.tcl`` through ``cace/scripts/sp_figures.py``. The rows
+whose bench is not written yet, iip3 and p1db, and core_area, the layout
+area that signoff measures, are named in a comment at the end of the
+datasheet. README section 6 gives the run of CACE and what it could not
+do.

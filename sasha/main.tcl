@@ -13,6 +13,11 @@ source [file join $::sasha::home spec.tcl]
 source [file join $::sasha::home characterise.tcl]
 source [file join $::sasha::home size.tcl]
 source [file join $::sasha::home wiring.tcl]
+source [file join $::sasha::home toml.tcl]
+# The bench script sets up its namespace relative to where it is read.
+namespace eval :: [list source [file join $::sasha::root benches sparam.tcl]]
+source [file join $::sasha::home compare.tcl]
+source [file join $::sasha::home datasheet.tcl]
 
 # ============================================================================
 # Help
@@ -22,6 +27,9 @@ proc ::sasha::usage {} {
     return [join {
         "usage: sasha size SPEC [--out FOLDER] [--build FOLDER]"
         "       sasha wiring NETLIST"
+        "       sasha compare SPEC [--netlist schematic|extracted] [--design FOLDER]"
+        "                          [--build FOLDER] [--known FILE] [--config FILE]"
+        "       sasha datasheet LIMITS [--config FILE] [--out FOLDER]"
         "       sasha help"
     } \n]
 }
@@ -37,6 +45,14 @@ proc ::sasha::help {} {
         "                  board.spice and predicted.txt." \
         "  wiring NETLIST  prints the layout allowances of the spec file, summed from" \
         "                  the wiring capacitors of an extracted netlist." \
+        "  compare SPEC    runs the characterisation and the dc, zin_base, sp and noise" \
+        "                  benches on the sized LNA at the typical corner and prints" \
+        "                  each predicted figure beside the simulated one. A gross" \
+        "                  mismatch that the known misses do not list, or a figure" \
+        "                  that either side lacks, ends it with exit status 1." \
+        "  datasheet LIMITS writes the CACE datasheet lna.yaml with the rows and corners" \
+        "                  of the locked limits file LIMITS, its templates and its" \
+        "                  corner files to cace/ or the folder of --out." \
         "  help            prints this text." \
         "" \
         "Options of size" \
@@ -45,6 +61,15 @@ proc ::sasha::help {} {
         "  --build FOLDER  puts the run folders under FOLDER/NAME, where NAME is the" \
         "                  spec file name without its extension. The default FOLDER" \
         "                  is build/sasha in the repository." \
+        "" \
+        "Options of compare" \
+        "  --netlist KIND  schematic, the default, or extracted, the netlists that the" \
+        "                  \[\[cell\]\] lna of the configuration names." \
+        "  --design FOLDER the folder of predicted.txt, design/lna by default." \
+        "  --build FOLDER  puts the runs under FOLDER/NAME/compare/KIND, build/sasha" \
+        "                  by default." \
+        "  --known FILE    the known gross mismatches, sasha/known_mismatches.tcl." \
+        "  --config FILE   the sign-off configuration, signoff/lna.toml." \
         "" \
         "A spec file that is refused, or a run that fails, stops SASHA with the" \
         "reason on stderr and exit status 1, and no design file is written." \
@@ -186,6 +211,101 @@ proc ::sasha::wiring {arguments} {
 }
 
 # ============================================================================
+# compare
+# ============================================================================
+
+proc ::sasha::compare {arguments} {
+    variable root
+    set options [dict create \
+        netlist schematic \
+        design  [file join $root design lna] \
+        build   [file join $root build sasha] \
+        known   [file join $root sasha known_mismatches.tcl] \
+        config  [file join $root signoff lna.toml]]
+    set spec_file ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word in {--netlist --design --build --known --config}} {
+            if {[llength $arguments] == 0} {
+                error "$word needs a value" {} {SASHA USAGE}
+            }
+            set arguments [lassign $arguments value]
+            dict set options [string range $word 2 end] $value
+        } elseif {$spec_file eq "" && ![string match -* $word]} {
+            set spec_file $word
+        } else {
+            error "compare does not take '$word'" {} {SASHA USAGE}
+        }
+    }
+    if {$spec_file eq ""} {
+        error "compare needs a spec file" {} {SASHA USAGE}
+    }
+    set kind [dict get $options netlist]
+    if {$kind ni {schematic extracted}} {
+        error "--netlist takes schematic or extracted, not '$kind'" {} {SASHA USAGE}
+    }
+
+    set spec      [::sasha::spec::read $spec_file]
+    set predicted [::sasha::compare::read_predicted [file join [dict get $options design] predicted.txt]]
+    set known     [::sasha::compare::read_known [dict get $options known]]
+    set config    [::sasha::compare::config [dict get $options config]]
+    set netlist   [dict get $config $kind]
+    if {![file isfile $netlist]} {
+        error "the $kind netlist $netlist does not exist, make [expr {$kind eq "schematic" ? "netlist" : "extract"}] writes it"
+    }
+    set name   [file rootname [file tail $spec_file]]
+    set folder [file join [dict get $options build] $name compare $kind]
+    puts "sasha: [SpecName [file join [dict get $options design] predicted.txt]] against the $kind netlist\
+          [SpecName $netlist] at the typical corner"
+    puts "sasha: runs under [SpecName $folder]"
+    puts ""
+
+    set result [::sasha::compare::simulate $spec $predicted $netlist $config $folder]
+    set judged [::sasha::compare::judge $predicted [dict get $result simulated] \
+                    [dict get $result failed] typical $known $kind]
+    set table  [::sasha::compare::table $judged [dict get $result left]]
+    puts [join [dict get $table lines] \n]
+    set failures [dict get $table failures]
+    if {$failures > 0} {
+        error "the comparison on the $kind netlist failed with $failures row(s) or entries\
+               past its limits, see the table above"
+    }
+    return $judged
+}
+
+# ============================================================================
+# datasheet
+# ============================================================================
+
+proc ::sasha::datasheet {arguments} {
+    variable root
+    set options [dict create config [file join $root signoff lna.toml] out [file join $root cace]]
+    set limits ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word in {--config --out}} {
+            if {[llength $arguments] == 0} {
+                error "$word needs a value" {} {SASHA USAGE}
+            }
+            set arguments [lassign $arguments value]
+            dict set options [string range $word 2 end] $value
+        } elseif {$limits eq "" && ![string match -* $word]} {
+            set limits $word
+        } else {
+            error "datasheet does not take '$word'" {} {SASHA USAGE}
+        }
+    }
+    if {$limits eq ""} {
+        error "datasheet needs a limits file" {} {SASHA USAGE}
+    }
+    set result [::sasha::datasheet::write $limits [dict get $options config] [dict get $options out]]
+    foreach {name reason} [dict get $result left] {
+        puts "sasha: the datasheet leaves out the row $name, since $reason"
+    }
+    puts "sasha: wrote [join [lsort [dict keys [dict get $result files]]] {, }] to [dict get $options out]"
+}
+
+# ============================================================================
 # Entry
 # ============================================================================
 
@@ -199,6 +319,12 @@ proc ::sasha::main {arguments} {
             }
             wiring {
                 wiring $arguments
+            }
+            compare {
+                compare $arguments
+            }
+            datasheet {
+                datasheet $arguments
             }
             help - --help - -h {
                 puts [help]

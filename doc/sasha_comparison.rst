@@ -1,0 +1,309 @@
+===========================================
+SASHA predictions against the simulated LNA
+===========================================
+
+1 Scope
+=======
+
+SASHA prints every figure that it predicts for the LNA beside the figure
+that ngspice gives on the sized design at the typical corner, as the plan
+asks in section 4.7. It holds the terms of its equations as well as their
+totals, so that a wrong term shows on its own row whatever its weight in
+the total. This document gives the command, the rows and their classes,
+the table of the present design on both netlists, its small mismatches and
+the causes of its listed misses.
+
+2 Command
+=========
+
+``tclsh sasha/bin/sasha compare SPEC`` reads ``design/lna/predicted.txt``,
+runs the characterisation and four benches on one netlist of the block at
+the typical corner of SPEC and prints one table. Each run has a folder of
+its own under ``build/sasha/NAME/compare/KIND``, where NAME is the spec
+file name without its extension and KIND the netlist, with its deck
+``deck.sp``, the kit's ``.spiceinit`` with the ``init`` lines of
+``signoff/lna.toml`` (``set no_auto_gnd``, since the block has a pin named
+GND) and the output ``ngspice.out``. ngspice runs on one thread with
+``PDK=ihp-sg13g2``.
+
+==================  ===============================================================
+Option              Effect
+==================  ===============================================================
+``--netlist KIND``  schematic, the default, or extracted, the netlists that the
+                    ``[[cell]]`` lna of the configuration names
+``--design DIR``    the folder of ``predicted.txt``, ``design/lna`` by default
+``--build DIR``     the root of the run folders, ``build/sasha`` by default
+``--known FILE``    the known gross mismatches, ``sasha/known_mismatches.tcl``
+``--config FILE``   the sign-off configuration, ``signoff/lna.toml``
+==================  ===============================================================
+
+The runs are the following. Each bench deck gets the corner's kit
+libraries, its temperature, ``.param vdd``, the model files of the
+configuration and the netlist after its title line, as signoff supplies
+them.
+
+=============  ==============================  ===============================================
+Run            Deck                            Simulated figures
+=============  ==============================  ===============================================
+characterise   op and ac decks of              ft_ac, the unity current gain frequency of Q1
+               ``sasha/characterise.tcl``
+dc             ``benches/dc.sp``               supply current, ic_q1, vbe_q1, vce_q1
+zin_base       ``benches/zin_base.sp``         wT of the stage from the impedance at the base
+sp             ``benches/sp.sp``               S21, NF, S11, S22, Zin, mu at 2.44 GHz
+noise          ``benches/noise.sp``            each noise term and F
+=============  ==============================  ===============================================
+
+The last line is ``COMPARE PASS`` or ``COMPARE FAIL``. The exit status is
+0 when the table passes, 1 when a row is a gross mismatch that the known
+misses do not list, a figure is missing on either side, a run fails, or the
+list of known misses names a row that is not gross, and 2 for a wrong
+command line.
+
+3 Rows and classes
+==================
+
+3.1 Classes
+-----------
+
+Each row compares in the class of its figure. A gross mismatch fails the
+comparison. A small mismatch is printed and listed in section 6.
+
+===========  =================================================  ==========  ===============  ===========
+Class        Measure                                            Agrees      Small mismatch   Gross
+===========  =================================================  ==========  ===============  ===========
+ratio        the larger figure over the smaller                 below 1.19  1.19 to 1.68     1.68 or more
+power        gains and reflections in dB, as a ratio of powers  below 1.19  1.19 to 1.68     1.68 or more
+F-1          noise figures and factors, as a ratio of F - 1     below 1.19  1.19 to 1.68     1.68 or more
+/50ohm       the difference over 50 ohm                         below 0.19  0.19 to 0.5      0.5 or more
+===========  =================================================  ==========  ===============  ===========
+
+A factor of 2 in any figure of the ratio classes, and a factor of 2 in a
+voltage or a power gain, is gross. The plan gives the gross limit of Im Zin
+only, 0.5 of 50 ohm. Its small limit of 0.19 of 50 ohm is this work's
+reading, at the same place as the ratio's.
+
+3.2 Rows
+--------
+
+The table below names each row with its predicted figure, the name in
+``predicted.txt`` after ``typical.``, and its simulated figure.
+
+========================  ======================  ==================================================================
+Row                       Predicted               Simulated
+========================  ======================  ==================================================================
+fT of Q1                  device_ft               ft_ac of the characterisation's ac run
+wT of the input stage     wt, gm/Ct               real part at the base of Q1 with RB taken off in parallel and
+                                                  device_rb, device_re and emitter_r taken off in series, over
+                                                  emitter_l
+Re Zin, Im Zin            zin_re, zin_im          Zin at the board side of Lb at 2.44 GHz, sp bench
+Re Zin, Im Zin,           zin_equation_re,        the same
+equations                 zin_equation_im
+noise, TERM               noise_TERM              the share of the term in the noise run, section 4
+F, .noise                 noise_factor            F of the noise run, the load's noise left out
+NF                        nf_db                   sp bench, referred to 290 K
+S21, S21 equations        s21_db, gain_s21_db     sp bench at 2.44 GHz
+S11, worst in the band    s11_max_db              sp bench, worst from 2.4 to 2.4835 GHz
+S22                       s22_db                  sp bench at 2.44 GHz
+mu at the frequency       mu                      Edwards-Sinsky mu of the sp bench at 2.44 GHz
+supply current            supply_run              dc bench
+Ic of Q1, bias run and    ic_q1_run,              dc bench, the GNDE return
+bias equation             ic_q1_equation
+VBE and VCE of Q1         device_vbe, vce_q1      dc bench
+========================  ======================  ==================================================================
+
+The IIP3 row of the plan waits for the ip3 bench, which is not part of this
+work. A noise term that only one side names is an error, and so is any
+other figure that one side lacks.
+
+4 Noise terms
+=============
+
+``benches/noise.sp`` drives the board side of Lb from 50 ohm and loads RFOUT
+with 50 ohm. ``noise ... lin 1 2.44G 2.44G 1`` makes ngspice-45 give the
+output noise of each device as ``onoise_DEVICE`` and of each of its noise
+generators as ``onoise_DEVICE_GENERATOR``, in V/sqrt(Hz). DEVICE is the
+type letter, the instance path and the device, such as
+``q.xlna.xq1_1.qnpn13g2`` or ``n.xlna.xrb.nr1``. The VBIC generators are
+rb, rbi, rbp, re, rc, rci, rs, ib, ibep, ic, iccp and the 1/f ones. The
+reading holds each device's power to the sum of its generators' and the
+sum of all devices to ``onoise_spectrum`` within 1e-4, so that no
+contribution goes unread.
+
+Each device of the block is placed by its model and its nets in the
+netlist, which works on the extracted netlist with its renumbered
+instances as on the schematic. A term is the device's power over that of
+the 50 ohm source taken to 290 K.
+
+===================  ============================================================
+Term                 Devices
+===================  ============================================================
+lb_loss              the series resistance of the board part Lb
+wire_loss            the RFIN bond wire
+cin_loss             the series resistance of the Cin MIM
+bias_resistor        the rppd from refc to the base, RB
+base_resistance      the rb and rbi generators of Q1
+emitter_resistance   the re generator of Q1
+base_shot            the ib generator of Q1
+collector_shot       the ic generator of Q1
+le_spiral_loss       the metal and skin resistors of the Le spiral
+gnde_wire_loss       the GNDE bond wires
+tank                 every resistor of the Ld spiral, substrate included
+output_resistor      the rppd from RFOUT to GND, Rout
+===================  ============================================================
+
+The equations leave out the other noise of the block, and the table
+prints it below itself by group as a share of the source's noise. Q1's
+other generators and substrate, the Le substrate, Q2, the bias reference,
+Rcomp, Rcas, Rcasd, Rdec, the other MIM losses, the mirror, the on-chip
+wiring of the extraction and the other leads make 0.065 on the schematic
+and 0.072 on the extracted netlist, of which Rcasd is 0.034 and 0.036. A
+device that fits none of these stops the reading.
+
+5 Results at the typical corner
+===============================
+
+The table gives the comparison of this work, run with
+``sasha compare spec/lna.spec --netlist schematic`` and
+``--netlist extracted`` on the design and predictions of commit f731e7b,
+with the netlists of ``make netlist`` and ``make extract``. M is the
+measure of the class. Both runs ended with ``COMPARE PASS``.
+
+=========================  ============  ============  =====  ============  =====  ==========
+Row                        Predicted     Schematic     M      Extracted     M      Verdicts
+=========================  ============  ============  =====  ============  =====  ==========
+fT of Q1                   90.10 GHz     95.94 GHz     1.065  95.94 GHz     1.065  agree
+wT of the input stage      225.1 Grad/s  118.4 Grad/s  1.902  79.87 Grad/s  2.819  listed
+Re Zin                     36.84 ohm     44.10 ohm     1.197  36.14 ohm     1.020  small, agree
+Im Zin                     -1.61 ohm     -14.09 ohm    0.250  -1.63 ohm     0.000  small, agree
+Re Zin, equations          43.24 ohm     44.10 ohm     1.020  36.14 ohm     1.197  agree, small
+Im Zin, equations          -1.24 ohm     -14.09 ohm    0.257  -1.63 ohm     0.008  small, agree
+noise, Lb loss             0.07813       0.07813       1.000  0.07813       1.000  agree
+noise, RFIN bond wire      0.01237       0.01237       1.000  0.01237       1.000  agree
+noise, Cin loss            0.000328      0.000337      1.028  0.000327      1.005  agree
+noise, RB                  0.08486       0.08442       1.005  0.08614       1.015  agree
+noise, rb of Q1            0.01980       0.01907       1.038  0.02009       1.014  agree
+noise, re of Q1            0.005544      0.005518      1.005  0.006069      1.095  agree
+noise, base shot noise     0.01634       0.01668       1.021  0.01649       1.009  agree
+noise, collector shot      0.06670       0.03689       1.808  0.04681       1.425  listed, small
+noise, Le spiral loss      0.008742      0.01124       1.286  0.009753      1.116  small, agree
+noise, GNDE bond wires     0.001030      0.001343      1.303  0.001167      1.132  small, agree
+noise, tank Ld             0.009873      0.007997      1.235  0.008825      1.119  small, agree
+noise, Rout                0.000582      0.000746      1.282  0.000245      2.379  small, listed
+F, .noise                  1.304         1.340         1.116  1.358         1.177  agree
+NF                         1.154 dB      1.270 dB      1.116  1.330 dB      1.177  agree
+S21                        19.46 dB      18.88 dB      1.141  19.45 dB      1.002  agree
+S21, equations             19.94 dB      18.88 dB      1.277  19.45 dB      1.122  small, agree
+S11, worst in the band     -15.32 dB     -13.17 dB     1.638  -14.89 dB     1.104  small, agree
+S22                        -16.87 dB     -6.41 dB      11.12  -9.12 dB      5.963  listed
+mu at the frequency        6.978         1.878         3.716  2.133         3.271  listed
+supply current             1.642 mA      1.642 mA      1.000  1.633 mA      1.006  agree
+Ic of Q1, bias run         1.409 mA      1.409 mA      1.000  1.400 mA      1.006  agree
+Ic of Q1, bias equation    1.444 mA      1.409 mA      1.025  1.400 mA      1.031  agree
+VBE of Q1                  786.8 mV      786.9 mV      1.000  786.7 mV      1.000  agree
+VCE of Q1                  368.1 mV      360.1 mV      1.022  358.9 mV      1.026  agree
+=========================  ============  ============  =====  ============  =====  ==========
+
+F of the noise run and the NF of the sp bench agree within 2e-6 on both
+netlists, 1.35823 against 10^(1.3297/10) on the extracted one, which holds
+the noise reading against ngspice's own two-port noise figure. The schematic has no layout wiring,
+where the predictions carry the allowances of the spec, so its Zin and S11
+lie further from them than the extracted netlist's.
+
+6 Small mismatches
+==================
+
+Every small mismatch below first showed on the design and predictions of
+commit f731e7b, the first commit that this comparison ran on.
+
+==========================  =========  =====  ===========================================================
+Row                         Netlist    M      Cause
+==========================  =========  =====  ===========================================================
+zin_re, zin_im,             schematic  1.197  the schematic lacks the wiring capacitance that the spec's
+zin_equation_im, s11                   0.250  layout allowances put into the predictions
+                                       0.257
+                                       1.638
+zin_equation_re             extracted  1.197  the equations' own ladder with the fitted device, which
+                                              the sizing does not take for the match (doc/sasha.rst,
+                                              section 6.4)
+s21_equation                schematic  1.277  the equations' gain with the tuned tank, against a
+                                              schematic without the wiring of the tank
+noise_le_spiral_loss,       schematic  1.286  both sit in the emitter branch, whose noise reaches the
+noise_gnde_wire_loss                   1.303  output 1.3 times as strongly as the equations have it on
+                                              the schematic, and within 1.14 on the extracted netlist
+noise_tank,                 schematic  1.235  the output network of the equations, as for the listed
+noise_output_resistor                  1.282  miss of Rout in section 7
+noise_collector_shot        extracted  1.425  the fitted Ct of section 7
+==========================  =========  =====  ===========================================================
+
+7 Listed misses
+===============
+
+``sasha/known_mismatches.tcl`` lists each gross mismatch of the present
+design by row and netlist with its cause. The table prints such a row
+every run as a listed miss and the comparison does not fail on it. It fails
+on a listed row that agrees or is only small on that netlist, so an entry
+goes once its cause is mended.
+
+==========================  ====================  =====  =====
+Row                         Netlists              M sch  M ext
+==========================  ====================  =====  =====
+wt                          schematic, extracted  1.902  2.819
+noise_collector_shot        schematic             1.808
+noise_output_resistor       extracted                    2.379
+s22                         schematic, extracted  11.12  5.963
+mu                          schematic, extracted  3.716  3.271
+==========================  ====================  =====  =====
+
+The causes are these.
+
+- wt. gm/Ct of the record leaves out the Miller multiplication of Cmu,
+  since the emitter of Q2 is no AC ground, and on the extracted netlist the
+  base wiring of the layout as well. The real part at the base therefore
+  rises by far less per henry of emitter inductance than gm/Ct, and the
+  sizing takes the match from the stage run (doc/sasha.rst, section 6.4).
+  The stage run's own slope, 112 Grad/s, lies within 1.06 of the schematic's
+  figure.
+- noise_collector_shot. The noise equation takes the device fitted to the
+  stage run, whose Ct of 324 fF holds the Miller part of Cmu, and the
+  collector term grows with Ct squared. With the record's Ct of 227 fF the
+  term would be about half as large, 0.033.
+- noise_output_resistor. The equations refer the noise of Rout to the tank
+  through Cout with the tank tuned and the load alone at RFOUT, where the
+  block has the RFOUT lead with its pad and pin. The impedance at the RFOUT
+  pad was 20.7 - j8.0 ohm on the extracted netlist against 24.6 - j13.1 ohm
+  on the schematic, on which the term is a small mismatch. The term is
+  0.2 percent of F - 1.
+- s22. ``predicted_sparameters`` takes the tank as tuned at the design
+  frequency and leaves out the RFOUT lead with its pad and pin and the GND
+  wire, which the output network of the sizing holds.
+- mu. The equations carry no reverse path, S12 = 0, so the predicted mu is
+  1/abs(S22) and follows the predicted S22.
+
+8 The fault sasha_ft_factor_two
+===============================
+
+``tests/faults/sasha_ft_factor_two.patch`` drops the factor of 2 from
+fT = gm/(2 pi (Cpi + Cmu)) in the record of ``sasha/characterise.tcl``.
+The ``[[fault]]`` entry of ``signoff/lna.toml`` plants it in a copy, runs
+``sasha size`` again and runs the comparison on the extracted netlist,
+which must print ``gross mismatch``. In a copy patched by hand, ``sasha
+size`` changed only the five ``device_ft`` lines of ``predicted.txt``. In
+``signoff run signoff/lna.toml --only faults`` the clean copy ended with
+``COMPARE PASS`` and the planted one with the fT row at 180.2 GHz against
+95.94 GHz, a ratio of 1.878, and ``COMPARE FAIL ... 1 gross mismatch not
+listed``, so the fault was caught. Every other row kept its verdict, as the
+design review's fault 1.2 foresaw: fT enters no other figure.
+
+9 Tests
+=======
+
+``tests/sasha_compare.test`` holds each class just past each limit in both
+orders and with the reciprocal ratios, unequal sides in both orders, a
+figure missing on either side, a failed run, garbled predictions, known
+misses and noise outputs, fT doubled and halved from the stored record of
+``tests/cases/characterise``, the fault patch on that record, the noise
+terms of a resistive stand-in worked by hand with 4kTR, the placing of the
+devices of an extracted netlist, and the whole command on the schematic,
+with a garbled dc output, a missing figure and a netlist that ngspice
+cannot run. ``tests/sasha_datasheet.test`` holds the CACE datasheet of
+``sasha datasheet``, whose run README section 6 describes.

@@ -1,0 +1,47 @@
+# ============================================================================
+# known_mismatches.tcl    gross mismatches of the LNA that SASHA lists
+# ============================================================================
+#
+# Read by sasha/compare.tcl in a safe interpreter in which miss is the only
+# command: miss ROW NETLISTS CAUSE. A listed row is printed every run and
+# does not fail the comparison while it is a gross mismatch on a netlist
+# named here. The comparison fails on a listed row that agrees or is only a
+# small mismatch, so an entry goes once its cause is mended.
+# doc/sasha_comparison.rst gives the figures of each.
+
+miss wt {schematic extracted} {
+    gm/Ct of the record leaves out the Miller multiplication of Cmu, since
+    the emitter of Q2 is no AC ground, and on the extracted netlist the
+    base wiring of the layout as well, so the real part at the base rises
+    by far less per henry of emitter inductance than gm/Ct. The sizing
+    takes the match from the stage run for that reason (doc/sasha.rst,
+    section 6.4).
+}
+
+miss noise_collector_shot {schematic} {
+    The noise equation takes the device fitted to the stage run, whose Ct
+    of 324 fF holds the Miller part of Cmu, and the collector term grows
+    with Ct squared. With the record's Ct of 227 fF the term would be about
+    half as large.
+}
+
+miss noise_output_resistor {extracted} {
+    The equations refer the noise of Rout to the tank through Cout with the
+    tank tuned and the load alone at RFOUT, where the block has the RFOUT
+    lead with its pad and pin. The impedance at the RFOUT pad was
+    20.7 - j8.0 ohm on the extracted netlist against 24.6 - j13.1 ohm on
+    the schematic, on which the term is a small mismatch.
+}
+
+miss s22 {schematic extracted} {
+    predicted_sparameters takes the tank as tuned at the design frequency
+    and leaves out the RFOUT lead with its pad and pin and the GND wire,
+    which the output network of the sizing holds, so the predicted output
+    match is far better than the block's.
+}
+
+miss mu {schematic extracted} {
+    The equations carry no reverse path, S12 = 0, so the predicted mu is
+    1/|S22| and follows the predicted S22, which is a listed miss of its
+    own.
+}

@@ -103,3 +103,33 @@ stepping. `tests/models.test` holds these findings on
 `tests/cases/nan_mirror.sp`. The four figures of the dc bench that gmin
 stepping reaches agree within 1e-4 with those of a run started from a guess
 on the IREF pin, as case benches-12.1 of `tests/benches.test` holds.
+
+## 6 SASHA comparison and CACE
+
+`tclsh sasha/bin/sasha compare spec/lna.spec --netlist extracted` prints
+every figure that SASHA predicts in `design/lna/predicted.txt` beside the
+one that ngspice gives on the extracted netlist at the typical corner.
+`doc/sasha_comparison.rst` gives the table, the classes and the listed
+misses. CI runs it after `make all`. A gross mismatch that
+`sasha/known_mismatches.tcl` does not list, or a figure that either side
+lacks, fails CI.
+
+`tclsh sasha/bin/sasha datasheet signoff/lna.limits.toml` writes the CACE
+datasheet `cace/lna.yaml` with its templates and corner files. CI makes a
+virtual environment in `build/venv`, installs CACE 2.13.0 from PyPI and runs
+the datasheet on the schematic. The comparison does not rest on CACE but on
+ngspice runs driven from Tcl, for the reasons below, each seen on this
+machine with CACE 2.13.0.
+
+| Command | What was seen |
+|---------|---------------|
+| `cace cace/lna.yaml -s rcx -p s21 supply_current` with the extracted netlist copied to `build/cace/netlist/rcx/lna.spice` | `ERROR No (compressed) GDS layout found.`, `ERROR Failed to regenerate project netlist, aborting.` CACE takes an extracted netlist only from its own extraction of a layout, and cannot run the project's RC extraction with its spiral models. The datasheet therefore runs on the schematic. |
+| `cace cace/lna.yaml -s schematic --no-progress-bar -j 2` | The parameters ran in parallel, and the log lines of one nested inside those of another (`[00:56:07] INFO [00:56:07] INFO Parameter ...`) while a `script` ran. After the dc rows the process stayed at 99 percent CPU for minutes with no ngspice running and was stopped by hand. An earlier run with `--sequential` stopped the same way at `supply_current_mismatch` with 3.5 GB in use. With `--parallel-parameters 1` the whole datasheet ran in 31 s. |
+| `cace cace/lna.yaml -s schematic -p supply_current` with `unit: 'mA'` on the row | CACE read the bench's 1.695 as amperes, scaled the limit of 2.0 mA to 0.002 and failed the row, printing `1695.… mA`. SASHA writes rows in mA without a unit, with the unit in the description. |
+| `cace lna.yaml -s schematic -p supply_current` on a copy of the datasheet whose row takes `benches/dc.sp` as the template `dc.spice` | `ERROR TODO: Implement substitution for spice templates!` and the row ends in `Error`. SASHA wraps each bench deck in an xschem testbench with one code block. |
+
+CACE exits with the status of the last parameter that did not pass, so an
+error in one row can stand behind a spec failure of a later one. CI
+therefore also fails on any `ERROR` line of its log. On the schematic the
+s11 row misses at fast_cold, -8.93 dB, since the schematic has no layout
+wiring, and signoff holds that row on the extracted netlist.
