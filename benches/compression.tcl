@@ -30,8 +30,7 @@ proc compression::step {record} {
     variable grid_count
     variable source_resistance
     variable load_resistance
-    set path [dict get $record path]
-    if {[catch {
+    spectrum::on_record $record {
         lassign [spectrum::resample $record {v(source_emf) v(rfout_board)} \
                      $record_period $grid_count] source output
         set source [spectrum::amplitude $source $tone $record_period]
@@ -44,13 +43,8 @@ proc compression::step {record} {
         set mid  [spectrum::column $record v(xlna.mid)]
         dict set record columns vce [lmap high $tank low $mid {expr {$high - $low}}]
         set peak [spectrum::peak $record vce $record_period $grid_count]
-    } message]} {
-        if {[string match "$path:*" $message]} {
-            error $message
-        }
-        error "$path: $message"
     }
-    dict create path $path input $input gain $gain vce_peak $peak
+    dict create path [dict get $record path] input $input gain $gain vce_peak $peak
 }
 
 # Figures of the step records, as a list of names and values in the order

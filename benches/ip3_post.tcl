@@ -9,26 +9,4 @@
 
 source [file join [file dirname [file normalize [info script]]] twotone.tcl]
 
-proc fail {message} {
-    puts stderr "ip3_post.tcl: $message"
-    exit 1
-}
-
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-
-if {[catch {
-    set records {}
-    for {set level 1} {$level <= $twotone::level_count} {incr level} {
-        lappend records [spectrum::read_record \
-            [file join $env(SIGNOFF_DIR) ip3_level_$level.data] $twotone::columns]
-    }
-    twotone::figures $records
-} figures]} {
-    fail $figures
-}
-
-foreach {name value} $figures {
-    puts [format "%-13s = %.8g" $name $value]
-}
+spectrum::post ip3_post.tcl ip3_level $twotone::level_count $twotone::columns twotone::figures

@@ -9,26 +9,4 @@
 
 source [file join [file dirname [file normalize [info script]]] compression.tcl]
 
-proc fail {message} {
-    puts stderr "p1db_post.tcl: $message"
-    exit 1
-}
-
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-
-if {[catch {
-    set records {}
-    for {set step 1} {$step <= $compression::step_count} {incr step} {
-        lappend records [spectrum::read_record \
-            [file join $env(SIGNOFF_DIR) p1db_step_$step.data] $compression::columns]
-    }
-    compression::figures $records
-} figures]} {
-    fail $figures
-}
-
-foreach {name value} $figures {
-    puts [format "%-11s = %.8g" $name $value]
-}
+spectrum::post p1db_post.tcl p1db_step $compression::step_count $compression::columns compression::figures

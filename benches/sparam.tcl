@@ -136,14 +136,9 @@ proc sparam::standard_noise_figure {nf_circuit_db celsius} {
 # Sweep files
 # ----------------------------------------------------------------------------
 
-# Returns rows of {frequency s11 s21 s12 s22 nf_db place}, where place is
-# the file and line of the row. Anything but the header of the sp bench and
-# rows of plain finite numbers under it is an error naming file and line.
-proc sparam::read_sweep {path} {
-    variable columns
-    variable number
-    variable largest
-    variable nf_imaginary_limit
+# Lines of a file that wrdata writes, the header first. A missing, unreadable
+# or blank file is an error naming the file.
+proc sparam::read_lines {path} {
     if {![file exists $path]} {
         error "$path: no such file"
     }
@@ -160,7 +155,18 @@ proc sparam::read_sweep {path} {
     if {[string trim $text] eq ""} {
         error "$path: line 1 is empty, the file holds no header"
     }
-    set lines [split [string trimright $text "\n"] "\n"]
+    split [string trimright $text "\n"] "\n"
+}
+
+# Returns rows of {frequency s11 s21 s12 s22 nf_db place}, where place is
+# the file and line of the row. Anything but the header of the sp bench and
+# rows of plain finite numbers under it is an error naming file and line.
+proc sparam::read_sweep {path} {
+    variable columns
+    variable number
+    variable largest
+    variable nf_imaginary_limit
+    set lines [read_lines $path]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$header ne $columns} {
         error "$path: line 1 holds the columns '$header', not the sp bench's '$columns'"

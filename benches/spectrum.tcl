@@ -5,6 +5,8 @@
 # A record is a dict with the keys path, time and columns. columns maps each
 # written vector to its list of values, one for each time point.
 
+source [file join [file dirname [file normalize [info script]]] sparam.tcl]
+
 namespace eval spectrum {
     variable pi 3.14159265358979323846
 
@@ -29,23 +31,7 @@ namespace eval spectrum {
 proc spectrum::read_record {path columns} {
     variable field
     variable largest
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read, $channel"
-    }
-    try {
-        set text [read $channel]
-    } on error message {
-        error "$path: cannot be read, $message"
-    } finally {
-        close $channel
-    }
-    if {[string trim $text] eq ""} {
-        error "$path: line 1 is empty, the file holds no header"
-    }
-    set lines  [split [string trimright $text "\n"] "\n"]
+    set lines  [sparam::read_lines $path]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set wanted [list time {*}$columns]
     if {$header ne $wanted} {
@@ -103,6 +89,18 @@ proc spectrum::refuse_line {path line_number line count} {
         }
     }
     error "$path: line $line_number cannot be read"
+}
+
+# Runs a script in the caller. An error is named by the record's file unless
+# it already names it.
+proc spectrum::on_record {record script} {
+    set path [dict get $record path]
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match "$path:*" $message]} {
+            error $message
+        }
+        error "$path: $message"
+    }
 }
 
 proc spectrum::column {record name} {
@@ -260,4 +258,34 @@ proc spectrum::slope {xs ys} {
         error "a slope is undefined where every x is the same"
     }
     expr {$numerator / $denominator}
+}
+
+# ----------------------------------------------------------------------------
+# Post scripts
+# ----------------------------------------------------------------------------
+
+# Reads the records stem_1.data to stem_count.data of the run folder that
+# signoff names in SIGNOFF_DIR, passes them to the figures command and prints
+# the names and values that it returns. Any error is printed after the name
+# of the script, and the run exits with status 1 before printing a figure.
+proc spectrum::post {script stem count columns figures} {
+    global env
+    if {[catch {
+        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+            error "SIGNOFF_DIR is not set"
+        }
+        set records {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend records [read_record \
+                [file join $env(SIGNOFF_DIR) ${stem}_$index.data] $columns]
+        }
+        {*}$figures $records
+    } result]} {
+        puts stderr "$script: $result"
+        exit 1
+    }
+    set width [tcl::mathfunc::max {*}[lmap {name value} $result {string length $name}]]
+    foreach {name value} $result {
+        puts [format "%-*s = %.8g" $width $name $value]
+    }
 }

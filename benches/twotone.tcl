@@ -38,8 +38,7 @@ proc twotone::levels {record} {
     variable common_period
     variable grid_count
     variable source_resistance
-    set path [dict get $record path]
-    if {[catch {
+    spectrum::on_record $record {
         lassign [spectrum::resample $record {v(source_emf) v(rfout_board)} \
                      $common_period $grid_count] source output
         set input_low  [spectrum::available_dbm \
@@ -51,11 +50,6 @@ proc twotone::levels {record} {
             dict set result $name [spectrum::decibel \
                 [spectrum::amplitude $output [set $name] $common_period]]
         }
-    } message]} {
-        if {[string match "$path:*" $message]} {
-            error $message
-        }
-        error "$path: $message"
     }
     return $result
 }
