@@ -742,33 +742,36 @@ the corner of that largest margin and whether the prediction catches it.
 7.3 Predictions against sign-off
 --------------------------------
 
-The table gives the figures of ``design/lna/predicted.txt`` of this commit
-beside those of ``signoff run signoff/lna.toml`` on the extracted netlist of
-the same sizes, from ``make all``. Zin is in ohm and the rest in dB. Each
-pair gives SASHA's figure first and sign-off's second.
+The table gives the figures of ``design/lna/predicted.txt`` beside those of
+``signoff run signoff/lna.toml`` on the extracted netlist of the same sizes,
+from ``.ci/run`` on commit dc0a93d (``doc/lna_sizing.rst``, section 8). Zin
+is in ohm and the rest in dB. Each pair gives SASHA's figure first and
+sign-off's second.
 
 =========  ==============  ==============  ===============  ===============  ============
 Corner     Zin SASHA       Zin sign-off    S11              S21              NF
 =========  ==============  ==============  ===============  ===============  ============
-typical    37.7 + j0.1     38.9 - j0.4     -15.52 / -16.46  18.56 / 18.25    1.22 / 1.39
-slow_cold  40.9 + j3.2     41.9 + j3.7     -16.33 / -16.68  19.61 / 19.16    0.97 / 1.17
-slow_hot   36.3 + j14.0    37.1 + j13.7    -11.01 / -11.30  17.15 / 16.85    1.67 / 1.92
-fast_cold  38.7 - j17.5    40.6 - j18.0    -11.02 / -11.29  19.50 / 19.15    0.85 / 0.97
-fast_hot   35.2 - j5.3     36.7 - j6.4     -13.51 / -13.83  17.23 / 17.09    1.41 / 1.55
+typical    44.4 + j0.6     43.5 + j0.9     -19.69 / -18.82  18.23 / 18.14    1.25 / 1.45
+slow_cold  48.1 + j3.3     46.7 + j5.0     -19.29 / -17.69  19.24 / 18.98    1.00 / 1.22
+slow_hot   42.2 + j15.5    41.2 + j15.9    -12.01 / -11.64  16.88 / 16.73    1.71 / 2.00
+fast_cold  46.5 - j18.4    45.6 - j17.8    -12.01 / -12.07  19.10 / 19.02    0.88 / 1.03
+fast_hot   41.5 - j4.8     41.1 - j5.4     -16.56 / -16.07  16.96 / 17.03    1.44 / 1.62
 =========  ==============  ==============  ===============  ===============  ============
 
-The prediction puts S11 0.3 to 0.9 dB above the sign-off figure, S21 0.1
-to 0.5 dB above it and NF 0.1 to 0.25 dB below it. The noise equations
-leave out Q2, the mirror and the GND wire. The faults were
-predicted and run as below, each margin being the distance past the limit
-at the corner named, positive where the row fails.
+The prediction puts S11 up to 1.6 dB below the sign-off figure and within
+0.1 dB of it at fast_cold, S21 up to 0.26 dB above it and NF 0.15 to 0.29 dB
+below it. The noise equations leave out Q2, the mirror, Rcasd and the GND
+wire, as ``sasha compare`` lists them. The faults were predicted and run as
+below, each margin being the distance past the limit at the corner named,
+positive where the row fails. The sign-off figures come from ``.ci/run`` on
+commit e0a4e5b, with the same sizes.
 
 ==========================  =========  ==================  ==================
 Fault                       Row        SASHA               Sign-off
 ==========================  =========  ==================  ==================
-emitter_inductance_doubled  s11        +3.50 at fast_cold  +2.75 at fast_cold
-emitter_area_halved_gain    s21        +0.09 at fast_hot   +0.19 at fast_hot
-emitter_area_halved_nf      nf         -1.78 at slow_hot   -1.66 at slow_hot
+emitter_inductance_doubled  s11        +3.58 at fast_cold  +3.23 at fast_cold
+emitter_area_halved_gain    s21        +0.23 at fast_hot   +0.13 at fast_hot
+emitter_area_halved_nf      nf         -1.76 at slow_hot   -1.63 at slow_hot
 ==========================  =========  ==================  ==================
 
 8 Time of a run
