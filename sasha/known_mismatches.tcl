@@ -45,3 +45,12 @@ miss mu {schematic extracted} {
     1/|S22| and follows the predicted S22, which is a listed miss of its
     own.
 }
+
+miss s11 {schematic} {
+    SASHA sizes Le and Lb with the wiring capacitance of the extracted
+    layout, which the spec states as layout allowances and the schematic
+    lacks, so the schematic's match sits off the centre that the sizing
+    chose. Both figures lie far inside the -10 dB limit, where a small
+    shift of the match moves the reflected power by a large ratio. On the
+    extracted netlist the row is a small mismatch of 1.22.
+}

@@ -306,7 +306,7 @@ test sasha_compare-2.3 {the committed known misses are read with their netlists}
     lmap entry [::sasha::compare::read_known [file join $root sasha known_mismatches.tcl]] {
         lrange $entry 0 1
     }
-} -result {{wt {schematic extracted}} {noise_collector_shot schematic} {noise_output_resistor extracted} {s22 {schematic extracted}} {mu {schematic extracted}}}
+} -result {{wt {schematic extracted}} {noise_collector_shot schematic} {noise_output_resistor extracted} {s22 {schematic extracted}} {mu {schematic extracted}} {s11 schematic}}
 
 test sasha_compare-2.4 {a list of known misses runs no code and refuses a garbled entry} -body {
     set result {}
@@ -643,7 +643,7 @@ test sasha_compare-6.1 {the comparison of the schematic passes with its listed m
             set name
         }]] \
         [string match "*COMPARE PASS*" $output] [string match "*gross mismatch*" $output]
-} -result {0 30 1 {agrees agrees agrees agrees agrees agrees agrees} {mu noise_collector_shot s22 wt} 1 0}
+} -result {0 30 1 {agrees agrees agrees agrees agrees agrees agrees} {mu noise_collector_shot s11 s22 wt} 1 0}
 
 test sasha_compare-6.2 {fT doubled and halved in the predictions, with the stored characterisation, fails on the fT row} -setup {
     stored_characterisation
