@@ -30,10 +30,11 @@ Command                                Action
 ``sasha wiring NETLIST``               prints the layout allowances of section
                                        6.5 from an extracted netlist
 ``sasha compare SPEC``                 runs the characterisation and the dc,
-                                       zin_base, sp and noise benches on the
-                                       schematic netlist at the typical corner
-                                       and prints each predicted figure beside
-                                       the simulated one (section 10)
+                                       zin_base, sp, noise, ip3 and p1db
+                                       benches on the schematic netlist at the
+                                       typical corner and prints each predicted
+                                       figure beside the simulated one
+                                       (section 10)
 ``sasha compare SPEC --netlist X``     the same on the netlist X, schematic or
                                        extracted
 ``sasha datasheet LIMITS``             writes the CACE datasheet of the limits
@@ -725,6 +726,8 @@ zin_equation_re, zin_equation_im,   Zin and the gain terms of the equations with
 gain_*
 iip3_dbm, cubic_part,               IIP3 of ``linearity`` and its three parts
 difference_part, sum_part
+p1db_dbm                            P1dB taken from iip3_dbm by the cubic relation below, not
+                                    from a compression run
 s22_db, mu                          of ``predicted_sparameters`` and ``stability``
 vbe_q2, vce_q1, margin_low          ``headroom``, with the margin to the 0.4 V of the model card
 ic_q1_equation, ic_q1_run,          the collector current of the bias equation and of the bias run,
@@ -734,6 +737,15 @@ s21_margin_db, nf_margin_db,        the margin of each row, positive where it is
 s11_margin_db, iip3_margin_db,
 supply_margin
 ==================================  ==============================================================
+
+SASHA runs no compression analysis. p1db_dbm assumes that the stage
+compresses through the same third-order term as its intercept. For
+y = a1 x + a3 x^3, one tone of amplitude X loses 1 dB of gain where
+3/4 abs(a3/a1) X^2 = 1 - 10^(-1/20) = 0.108749, against X^2 =
+4/3 abs(a1/a3) at the intercept. P1dB therefore lies 10 log10(0.108749) =
+-9.64 dB from IIP3, both as available power of the 50 ohm source. On the
+present design the p1db bench put P1dB 7.4 dB below the ip3 bench's IIP3
+(``doc/sasha_comparison.rst``, section 5).
 
 Each fault then gives its change, s11_max_db, s21_db and nf_db at every
 corner, the margin of its catch at each corner and the largest of them,
@@ -811,10 +823,11 @@ design: fT of Q1 with the unity current gain frequency of the
 characterisation, gm/Ct with the real part at the base over the emitter
 inductance, Zin, each term of the noise equation with ngspice's output
 noise of the devices that make it, NF, S21, S11, S22 and mu with the sp
-bench, and the supply current, the current, VBE and VCE of Q1 with the dc
-bench. Gains compare as power ratios, noise terms and factors as ratios of
-F - 1 and of the term, Im Zin as a difference over 50 ohm, and the rest as
-ratios. A ratio below 1.19 agrees, one from 1.19 to 1.68 is a small
+bench, the supply current, the current, VBE and VCE of Q1 with the dc
+bench, and IIP3 and P1dB with the ip3 and p1db benches and their post
+scripts. Gains compare as power ratios, IIP3 and P1dB as ratios of their
+powers in mW, noise terms and factors as ratios of F - 1 and of the term,
+Im Zin as a difference over 50 ohm, and the rest as ratios. A ratio below 1.19 agrees, one from 1.19 to 1.68 is a small
 mismatch and one of 1.68 or more is gross. A gross mismatch that
 ``sasha/known_mismatches.tcl`` does not list, or a figure that one side
 lacks, ends the command with status 1. ``doc/sasha_comparison.rst`` gives
@@ -839,6 +852,8 @@ Procedure                                              Result
 ``::sasha::compare::noise_figures SUMS CELSIUS``       the terms, the groups and F
 ``::sasha::compare::run DIR DECK INIT``                runs DECK with the init lines in the .spiceinit
 ``::sasha::compare::bench_deck FILE SETTINGS``         a bench deck with the corner and the netlist
+``::sasha::compare::post DIR SCRIPT``                  runs a post script on a run folder, as signoff
+``::sasha::compare::post_figures FILE NAMES``          the named figures of a post script's output
 =====================================================  ================================================
 
 11 CACE datasheet

@@ -17,7 +17,7 @@ the causes of its listed misses.
 =========
 
 ``tclsh sasha/bin/sasha compare SPEC`` reads ``design/lna/predicted.txt``,
-runs the characterisation and four benches on one netlist of the block at
+runs the characterisation and six benches on one netlist of the block at
 the typical corner of SPEC and prints one table. Each run has a folder of
 its own under ``build/sasha/NAME/compare/KIND``, where NAME is the spec
 file name without its extension and KIND the netlist, with its deck
@@ -51,7 +51,17 @@ dc             ``benches/dc.sp``               supply current, ic_q1, vbe_q1, vc
 zin_base       ``benches/zin_base.sp``         wT of the stage from the impedance at the base
 sp             ``benches/sp.sp``               S21, NF, S11, S22, Zin, mu at 2.44 GHz
 noise          ``benches/noise.sp``            each noise term and F
+ip3            ``benches/ip3.sp``              iip3_dbm of ``benches/ip3_post.tcl``
+p1db           ``benches/p1db.sp``             p1db_dbm of ``benches/p1db_post.tcl``
 =============  ==============================  ===============================================
+
+The post scripts of ip3 and p1db run in tclsh with ``SIGNOFF_DIR`` set to
+the run folder, as signoff runs them. Their output goes to ``post.out``
+and their error to ``post.err`` in the folder. A post script that exits
+with a status other than 0, or an output line that is no NAME = VALUE with
+a plain number, fails the run and makes its row an error. The two runs take
+about 106 s on the schematic and 197 s on the extracted netlist, against
+a few seconds for the other benches together, on this machine shared with other work.
 
 The last line is ``COMPARE PASS`` or ``COMPARE FAIL``. The exit status is
 0 when the table passes, 1 when a row is a gross mismatch that the known
@@ -72,7 +82,8 @@ comparison. A small mismatch is printed and listed in section 6.
 Class        Measure                                            Agrees      Small mismatch   Gross
 ===========  =================================================  ==========  ===============  ===========
 ratio        the larger figure over the smaller                 below 1.19  1.19 to 1.68     1.68 or more
-power        gains and reflections in dB, as a ratio of powers  below 1.19  1.19 to 1.68     1.68 or more
+power        gains, reflections and IIP3 and P1dB, as a ratio   below 1.19  1.19 to 1.68     1.68 or more
+             of powers
 F-1          noise figures and factors, as a ratio of F - 1     below 1.19  1.19 to 1.68     1.68 or more
 /50ohm       the difference over 50 ohm                         below 0.19  0.19 to 0.5      0.5 or more
 ===========  =================================================  ==========  ===============  ===========
@@ -109,11 +120,16 @@ supply current            supply_run              dc bench
 Ic of Q1, bias run and    ic_q1_run,              dc bench, the GNDE return
 bias equation             ic_q1_equation
 VBE and VCE of Q1         device_vbe, vce_q1      dc bench
+IIP3                      iip3_dbm                ip3 bench, the lesser intercept of the two third-order products
+P1dB, from IIP3           p1db_dbm, iip3_dbm      p1db bench
+                          less 9.64 dB
 ========================  ======================  ==================================================================
 
-The IIP3 row of the plan waits for the ip3 bench, which is not part of this
-work. A noise term that only one side names is an error, and so is any
-other figure that one side lacks.
+A noise term that only one side names is an error, and so is any other
+figure that one side lacks. The predicted P1dB is no figure of its own.
+It holds the relation of a stage that compresses through the third-order
+term of its intercept, ``doc/sasha.rst`` section 7.2, so its row shows
+how far the block departs from that relation.
 
 4 Noise terms
 =============
@@ -209,6 +225,24 @@ the noise reading against ngspice's own two-port noise figure. The schematic has
 where the predictions carry the allowances of the spec, so its Zin and S11
 lie further from them than the extracted netlist's.
 
+The rows IIP3 and P1dB were added later. They were run with the same two
+commands on the design and predictions of the commit that added them,
+whose other rows differ from the table above. Both IIP3 figures refer to
+the available power per tone of the 50 ohm source.
+
+=================  ==========  ==========  =====  ==========  =====  ============
+Row                Predicted   Schematic   M      Extracted   M      Verdicts
+=================  ==========  ==========  =====  ==========  =====  ============
+IIP3               -11.40 dBm  -11.14 dBm  1.063  -11.89 dBm  1.119  agree
+P1dB, from IIP3    -21.03 dBm  -18.55 dBm  1.772  -19.28 dBm  1.499  listed, small
+=================  ==========  ==========  =====  ==========  =====  ============
+
+The p1db bench put P1dB 7.41 dB below the simulated IIP3 on the schematic
+and 7.39 dB below it on the extracted netlist, not 9.64 dB. On the same
+commit the S11 row was a gross mismatch on the schematic, -19.69 dB
+predicted against -14.69 dB, which ended that run with ``COMPARE FAIL``.
+The extracted run ended with ``COMPARE PASS``.
+
 6 Small mismatches
 ==================
 
@@ -252,6 +286,7 @@ noise_collector_shot        schematic             1.808
 noise_output_resistor       extracted                    2.379
 s22                         schematic, extracted  11.12  5.963
 mu                          schematic, extracted  3.716  3.271
+p1db                        schematic             1.772
 ==========================  ====================  =====  =====
 
 The causes are these.
@@ -278,6 +313,12 @@ The causes are these.
   wire, which the output network of the sizing holds.
 - mu. The equations carry no reverse path, S12 = 0, so the predicted mu is
   1/abs(S22) and follows the predicted S22.
+- p1db. P1dB is predicted 9.64 dB below the predicted IIP3, as for a stage
+  that compresses through its third-order term alone, but the p1db bench
+  put the point 7.4 dB below the ip3 bench's IIP3 on both netlists. On the
+  schematic, whose IIP3 is 0.26 dB above the predicted one, P1dB comes out
+  2.5 dB above the prediction, and on the extracted netlist 1.75 dB above
+  it, a small mismatch.
 
 8 The fault sasha_ft_factor_two
 ===============================
@@ -305,5 +346,11 @@ misses and noise outputs, fT doubled and halved from the stored record of
 terms of a resistive stand-in worked by hand with 4kTR, the placing of the
 devices of an extracted netlist, and the whole command on the schematic,
 with a garbled dc output, a missing figure and a netlist that ngspice
-cannot run. ``tests/sasha_datasheet.test`` holds the CACE datasheet of
+cannot run. It holds the 9.64 dB between the predicted IIP3 and P1dB by
+hand at every corner, the IIP3 and P1dB rows just past each limit with the
+simulated figure above and below the predicted one, and garbled, missing
+and failed outputs of the ip3 and p1db post scripts, read from the stored
+outputs of ``tests/cases/compare``. Apart from the first run of the whole
+command, which runs both benches, the command's tests put the stored
+outputs in place of the ip3 and p1db runs. ``tests/sasha_datasheet.test`` holds the CACE datasheet of
 ``sasha datasheet``, whose run README section 6 describes.

@@ -6,7 +6,8 @@ package require Tcl 8.6
 
 namespace eval ::sasha::compare {
     namespace export measure verdict read_predicted read_known judge table \
-        netlist_parts noise_vectors noise_terms noise_figures run bench_deck simulate config
+        netlist_parts noise_vectors noise_terms noise_figures run bench_deck post post_figures \
+        simulate config
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -25,7 +26,8 @@ namespace eval ::sasha::compare {
 
     # The class of each kind of figure and the words the table gives it.
     #   ratio       positive figures, the larger over the smaller
-    #   power_db    gains and reflections in dB, as a ratio of powers
+    #   power_db    gains, reflections and intercepts in dB or dBm, as a
+    #               ratio of powers
     #   noise_db    noise figures in dB, as a ratio of F - 1
     #   factor      noise factors, as a ratio of F - 1
     #   difference  reactances, the difference over reference_ohm
@@ -67,6 +69,14 @@ namespace eval ::sasha::compare {
         ic_q1_equation  {Ic of Q1, bias equation}  ratio      A      ic_q1_equation     dc.ic_q1
         vbe_q1          {VBE of Q1}                ratio      V      device_vbe         dc.vbe_q1
         vce_q1          {VCE of Q1}                ratio      V      vce_q1             dc.vce_q1
+        iip3            {IIP3}                     power_db   dBm    iip3_dbm           ip3.iip3_dbm
+        p1db            {P1dB, from IIP3}          power_db   dBm    p1db_dbm           p1db.p1db_dbm
+    }
+
+    # The benches whose post scripts give figures, with the figures read.
+    variable post_benches {
+        ip3   iip3_dbm
+        p1db  p1db_dbm
     }
 
     # The terms of ::sasha::lna::noise in the order of the table.
@@ -405,7 +415,7 @@ proc ::sasha::compare::Engineering {value unit} {
     if {$value eq "" || ![string is double -strict $value]} {
         return $value
     }
-    if {$unit in {dB {}}} {
+    if {$unit in {dB dBm {}}} {
         return [string trim [format "%.4g %s" $value $unit]]
     }
     if {$value == 0} {
@@ -962,6 +972,73 @@ proc ::sasha::compare::bench_deck {path settings} {
     return "[lindex $lines 0]\n[Header $settings]\n[join $body \n]"
 }
 
+# Runs a bench's post script in tclsh with SIGNOFF_DIR set to the run
+# folder, as signoff runs it, and returns the path of what it printed.
+proc ::sasha::compare::post {folder script} {
+    if {![file isfile $script]} {
+        error "$folder: the post script $script does not exist"
+    }
+    set output [file join $folder post.out]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file normalize $folder]
+    set here [pwd]
+    try {
+        cd $folder
+        exec [info nameofexecutable] $script > post.out 2> post.err
+    } trap CHILDSTATUS {- options} {
+        set channel [open post.err r]
+        set message [string trim [read $channel]]
+        close $channel
+        error "$folder: [file tail $script] exited with status\
+            [lindex [dict get $options -errorcode] 2]: $message"
+    } trap POSIX {message} {
+        error "$folder: [file tail $script] did not run: $message"
+    } finally {
+        cd $here
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+    return $output
+}
+
+# The figures that a post script printed as name = value, each of the names
+# required once. Any other line, a figure given twice or a value that is
+# not a number fails the reading.
+proc ::sasha::compare::post_figures {path names} {
+    if {[catch {open $path r} channel]} {
+        error "$path: the post script's output cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    set number {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path:$line_number: '[string trim $line]' is no NAME = VALUE line"
+        }
+        if {![regexp $number $value] || !(abs(double($value)) <= 1.7976931348623157e308)} {
+            error "$path:$line_number: $name = '$value' is not a number"
+        }
+        if {[dict exists $values $name]} {
+            error "$path:$line_number: $name is printed twice"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path: the post script printed no $name"
+        }
+        dict set result $name [dict get $values $name]
+    }
+    return $result
+}
+
 # ============================================================================
 # Simulation
 # ============================================================================
@@ -971,6 +1048,7 @@ proc ::sasha::compare::bench_deck {path settings} {
 # the failed benches with their messages and the left-out noise groups.
 proc ::sasha::compare::simulate {spec predicted netlist config folder} {
     variable root
+    variable post_benches
     set corner   typical
     set fields   [dict get $spec corners $corner]
     set frequency [::sasha::spec::get $spec frequency]
@@ -1051,6 +1129,21 @@ proc ::sasha::compare::simulate {spec predicted netlist config folder} {
         set left [dict get $noise left]
     } message]} {
         dict set failed noise $message
+    }
+
+    # Intercept and compression point through their post scripts
+    foreach {bench names} $post_benches {
+        if {[catch {
+            set run [file join $folder $bench]
+            run $run [bench_deck [file join $root benches $bench.sp] $settings] $init
+            ::sasha::characterise::figures $run {}
+            set output [post $run [file join $root benches ${bench}_post.tcl]]
+            dict for {name value} [post_figures $output $names] {
+                dict set simulated $bench.$name $value
+            }
+        } message]} {
+            dict set failed $bench $message
+        }
     }
     dict create simulated $simulated failed $failed left $left
 }

@@ -45,3 +45,11 @@ miss mu {schematic extracted} {
     1/|S22| and follows the predicted S22, which is a listed miss of its
     own.
 }
+
+miss p1db {schematic} {
+    P1dB is predicted 9.64 dB below the predicted IIP3, as for a stage that
+    compresses through its third-order term alone, but the p1db bench put
+    it 7.4 dB below the ip3 bench's IIP3 on both netlists, 2.5 dB above the
+    prediction on the schematic and 1.75 dB above it, a small mismatch, on
+    the extracted netlist.
+}

@@ -895,8 +895,15 @@ proc ::sasha::lna::linearity {design device le lb} {
     set ratio [expr {[Abs $out(one)]/[Abs $h3]}]
     set amplitude [expr {sqrt(4.0/3.0*$ratio)}]
     set power [expr {$amplitude*$amplitude/(8*$rs)}]
+
+    # The 1 dB compression point is taken from the same third-order term.
+    # For y = a1 x + a3 x^3 one tone of amplitude X loses 1 dB of gain where
+    # 3/4 |a3/a1| X^2 = 1 - 10^(-1/20), against X^2 = 4/3 |a1/a3| at the
+    # intercept, so the point lies 10 log10(0.108749) = -9.64 dB from it.
+    set compression [expr {$power*(1.0 - 10.0**(-1.0/20.0))}]
     dict create \
         iip3_dbm        [expr {10*log10($power/1e-3)}] \
+        p1db_dbm        [expr {10*log10($compression/1e-3)}] \
         iip3_emf        $amplitude \
         h1              [Abs $out(one)] \
         h3              [Abs $h3] \

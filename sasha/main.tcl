@@ -45,11 +45,11 @@ proc ::sasha::help {} {
         "                  board.spice and predicted.txt." \
         "  wiring NETLIST  prints the layout allowances of the spec file, summed from" \
         "                  the wiring capacitors of an extracted netlist." \
-        "  compare SPEC    runs the characterisation and the dc, zin_base, sp and noise" \
-        "                  benches on the sized LNA at the typical corner and prints" \
-        "                  each predicted figure beside the simulated one. A gross" \
-        "                  mismatch that the known misses do not list, or a figure" \
-        "                  that either side lacks, ends it with exit status 1." \
+        "  compare SPEC    runs the characterisation and the dc, zin_base, sp, noise," \
+        "                  ip3 and p1db benches on the sized LNA at the typical corner" \
+        "                  and prints each predicted figure beside the simulated one." \
+        "                  A gross mismatch that the known misses do not list, or a" \
+        "                  figure that either side lacks, ends it with exit status 1." \
         "  datasheet LIMITS writes the CACE datasheet lna.yaml with the rows and corners" \
         "                  of the locked limits file LIMITS, its templates and its" \
         "                  corner files to cace/ or the folder of --out." \

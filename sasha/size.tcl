@@ -1234,7 +1234,7 @@ proc ::sasha::size::CornerFigures {spec sizes corner data bias} {
         lappend result gain_$key [dict get $gain $key]
     }
     set ip3 [::sasha::lna::linearity $design $device $l $lb]
-    foreach key {iip3_dbm cubic_part difference_part sum_part} {
+    foreach key {iip3_dbm p1db_dbm cubic_part difference_part sum_part} {
         lappend result $key [dict get $ip3 $key]
     }
     set s [::sasha::lna::predicted_sparameters $design $device $l $lb]
