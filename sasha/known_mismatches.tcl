@@ -54,3 +54,11 @@ miss s11 {schematic} {
     shift of the match moves the reflected power by a large ratio. On the
     extracted netlist the row is a small mismatch of 1.22.
 }
+
+miss p1db {schematic} {
+    P1dB is predicted 9.64 dB below the predicted IIP3, as for a stage that
+    compresses through its third-order term alone, but the p1db bench put
+    it 7.4 dB below the ip3 bench's IIP3 on both netlists, 2.5 dB above the
+    prediction on the schematic and 1.75 dB above it, a small mismatch, on
+    the extracted netlist.
+}
