@@ -369,9 +369,10 @@ proc ::sasha::characterise::Kit {} {
     return [list $root $init]
 }
 
-# Writes the deck into an emptied run folder beside the kit's .spiceinit and
-# runs ngspice there on one thread. The output goes to ngspice.out.
-proc ::sasha::characterise::run {folder deck} {
+# Writes the deck into an emptied run folder beside the kit's .spiceinit,
+# with the lines of init after it, and runs ngspice there on one thread.
+# The output goes to ngspice.out.
+proc ::sasha::characterise::run {folder deck {init {}}} {
     variable runs
     if {[string trim $folder] eq ""} {
         error "a run needs a folder"
@@ -379,14 +380,23 @@ proc ::sasha::characterise::run {folder deck} {
     if {[catch {Kit} kit]} {
         error "$folder: $kit"
     }
-    lassign $kit root init
+    lassign $kit root spiceinit
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
         error "$folder: ngspice is not on the PATH"
     }
     file delete -force $folder
     file mkdir $folder
-    file copy $init [file join $folder .spiceinit]
+    if {[llength $init] == 0} {
+        file copy $spiceinit [file join $folder .spiceinit]
+    } else {
+        set channel [open $spiceinit r]
+        set text [read $channel]
+        close $channel
+        set channel [open [file join $folder .spiceinit] w]
+        puts -nonewline $channel [string trimright $text \n]\n[join $init \n]\n
+        close $channel
+    }
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel

@@ -883,52 +883,10 @@ proc ::sasha::compare::noise_figures {sums celsius} {
 # Runs
 # ============================================================================
 
-# Writes the deck into an emptied run folder beside the kit's .spiceinit
-# with the init lines of the sign-off configuration, and runs ngspice there
-# on one thread.
+# A run of the characterisation, with the init lines of the sign-off
+# configuration after the kit's .spiceinit.
 proc ::sasha::compare::run {folder deck init} {
-    if {[catch {::sasha::characterise::Kit} kit]} {
-        error "$folder: $kit"
-    }
-    lassign $kit root spiceinit
-    set ngspice [auto_execok ngspice]
-    if {$ngspice eq ""} {
-        error "$folder: ngspice is not on the PATH"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open $spiceinit r]
-    set text [read $channel]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts -nonewline $channel [string trimright $text \n]\n[join $init \n]\n
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set saved {}
-    foreach {name value} [list PDK_ROOT $root PDK ihp-sg13g2 OMP_NUM_THREADS 1] {
-        lappend saved $name [array get ::env $name]
-        set ::env($name) $value
-    }
-    set here [pwd]
-    incr ::sasha::characterise::runs
-    try {
-        cd $folder
-        exec {*}$ngspice -b deck.sp >& ngspice.out
-    } trap CHILDSTATUS {- options} {
-        error "$folder: ngspice exited with status [lindex [dict get $options -errorcode] 2], see ngspice.out"
-    } trap POSIX {message} {
-        error "$folder: ngspice did not run: $message"
-    } finally {
-        cd $here
-        foreach {name old} $saved {
-            unset -nocomplain ::env($name)
-            array set ::env $old
-        }
-    }
-    return [file join $folder ngspice.out]
+    ::sasha::characterise::run $folder $deck $init
 }
 
 # The header that signoff would supply to a bench at one corner: the kit's
