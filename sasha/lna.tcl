@@ -1,5 +1,5 @@
 # ============================================================================
-# lna.tcl    LNA equations of SASHA, recast for the npn13G2
+# lna.tcl    LNA equations of SASHA on the device records
 # ============================================================================
 #
 # Every procedure takes Tcl dicts of plain SI numbers and returns a dict of
@@ -7,65 +7,9 @@
 # of its real and imaginary parts. The thesis cited below is "Bluetooth Low
 # Energy RF Front-End for Low-Voltage Applications in CMOS Technology".
 #
-# The design dict holds the keys below. Each procedure checks the keys it
-# uses and stops with a message naming a missing or garbled one.
-#
-#   Key                    Unit  Meaning
-#   frequency              Hz    design frequency, centre of the band
-#   band_low               Hz    lower edge of the S11 band
-#   band_high              Hz    upper edge of the S11 band
-#   band_points            -     frequencies over the band for the worst S11
-#   rs                     ohm   source resistance
-#   rl                     ohm   load resistance at RFOUT
-#   temperature            C     circuit temperature of every resistor
-#   vcc                    V     supply
-#   cex                    F     Cex, base to emitter terminal of Q1
-#   cin                    F     Cin, series MIM between RFIN and the base
-#   cin_r                  ohm   series resistance of Cin
-#   pin_c                  F     package pin capacitance of RFIN
-#   pad_c                  F     pad capacitance of RFIN
-#   wire_l                 H     inductance of one bond wire
-#   wire_r                 ohm   resistance of one bond wire
-#   gnde_wires             -     bond wires of GNDE in parallel
-#   lb_q                   -     quality factor of the Lb part at 2.44 GHz
-#   lb_srf                 Hz    self-resonant frequency of the Lb part
-#   le_q                   -     series quality factor of the spiral Le
-#   bias_resistor          ohm   RB, base of Q1 to the reference collector
-#   ld_w                   m     Ld trace width
-#   ld_s                   m     Ld trace spacing
-#   ld_d                   m     Ld inner diameter
-#   ld_nr                  -     Ld turns
-#   cout                   F     Cout, tank to RFOUT
-#   rout                   ohm   Rout, RFOUT to GND
-#   tone_spacing           Hz    spacing of the two tones for IIP3
-#   q1_emitters            -     emitters of Q1, all instances
-#   q2_emitters            -     emitters of Q2, all instances
-#   rcas                   ohm   base resistor of Q2 from VCC
-#   device_ratio           -     N, emitters of Q1 over those of the reference
-#   reference_current      A     current fed to the reference collector node
-#   compensation_resistor  ohm   reference collector to base, N RB or 0
-#   emitter_return         ohm   DC resistance of Le and the GNDE wires
-#   iref                   A     IREF
-#   supply_limit           A     supply current limit
-#   q1_instances           -     npn13G2 instances of Q1
-#   reference_instances    -     npn13G2 instances of the reference
-#   area_sigma             -     area spread of one instance, relative
-#   margin_sigmas          -     sigmas of the supply current budget
-#
-# The device dict describes Q1 with all its instances together.
-#
-#   Key    Unit  Meaning
-#   gm     S     transconductance
-#   cpi    F     base-emitter capacitance
-#   cmu    F     every base-collector capacitance, returned to the collector
-#   rb     ohm   base resistance
-#   re     ohm   emitter resistance
-#   beta   -     DC current gain
-#   ic     A     collector current
-#   vbe    V     base-emitter voltage
-#   vce    V     collector-emitter voltage
-#   ft     Hz    gm / (2 pi (cpi + cmu))
-#   ft_ac  Hz    unity current gain frequency from an AC run
+# The figures of the stage come from one small-signal network of the block
+# on its board, built by network from the design dict and the records of
+# Q1 and Q2. doc/sasha.rst, section 6.1, names its elements and terms.
 
 package require Tcl 8.6
 package require math::complexnumbers
@@ -73,9 +17,8 @@ package require math::complexnumbers
 source [file join [file dirname [file dirname [file normalize [info script]]]] models spiral.tcl]
 
 namespace eval ::sasha::lna {
-    namespace export ladder input_impedance s11_band worst transit noise \
-        tank_resistance gain linearity stability predicted_sparameters \
-        headroom bias budget
+    namespace export network solve base_impedance input_impedance sparameters s11_band \
+        worst transit noise tank_resistance gain linearity stability headroom bias budget
 
     # ------------------------------------------------------------------------
     # Constants
@@ -94,9 +37,9 @@ namespace eval ::sasha::lna {
     variable vce_low         0.4
     variable vce_high        2.0
 
-    # Search range of the total emitter inductance
-    variable le_search_max   20e-9
-    variable le_search_steps 400
+    # Inductance added in series with GNDE for the slope wT, as the
+    # comparison's zin_base bench adds it.
+    variable slope_step      50e-12
 
     # ------------------------------------------------------------------------
     # Legal values
@@ -114,26 +57,48 @@ namespace eval ::sasha::lna {
         vcc                    {positive     100}
         cex                    {nonnegative  1e-6}
         cin                    {positive     10}
-        cin_r                  {nonnegative  1e3}
+        mim_r                  {nonnegative  1e3}
         pin_c                  {nonnegative  1e-6}
         pad_c                  {nonnegative  1e-6}
-        wire_l                 {nonnegative  1e-6}
+        wire_l                 {positive     1e-6}
         wire_r                 {nonnegative  1e3}
         gnde_wires             {count        64}
+        gnde_extra             {nonnegative  1e-6}
         lb_q                   {positive     1e15}
         lb_srf                 {positive     1e18}
-        le_q                   {positive     1e15}
-        bias_resistor          {positive     1e18}
+        le_l                   {positive     1e-6}
+        le_r                   {nonnegative  1e6}
+        le_oxide               {nonnegative  1e-6}
+        le_substrate           {positive     1e12}
+        ld_l                   {positive     1e-6}
+        ld_r                   {nonnegative  1e6}
+        ld_oxide               {nonnegative  1e-6}
+        ld_substrate           {positive     1e12}
         ld_w                   {positive     1e-3}
         ld_s                   {positive     1e-3}
         ld_d                   {positive     1e-2}
         ld_nr                  {count        10}
+        bias_resistor          {positive     1e18}
+        cref                   {positive     10}
+        cd                     {positive     10}
         cout                   {positive     10}
         rout                   {positive     1e18}
+        rcas                   {positive     1e9}
+        ccas                   {positive     10}
+        rcasd                  {positive     1e9}
+        cdec                   {positive     10}
+        rdec                   {positive     1e9}
+        wiring_rfin            {nonnegative  1e-6}
+        wiring_base            {nonnegative  1e-6}
+        wiring_base_emitter    {nonnegative  1e-6}
+        wiring_emitter         {nonnegative  1e-6}
+        wiring_emitter_mid     {nonnegative  1e-6}
+        wiring_mid             {nonnegative  1e-6}
+        wiring_tank            {nonnegative  1e-6}
+        wiring_rfout           {nonnegative  1e-6}
         tone_spacing           {positive     1e12}
         q1_emitters            {count        10000}
         q2_emitters            {count        10000}
-        rcas                   {nonnegative  1e9}
         device_ratio           {positive     1e4}
         reference_current      {positive     1}
         compensation_resistor  {nonnegative  1e9}
@@ -150,6 +115,7 @@ namespace eval ::sasha::lna {
         gm     {positive     100}
         cpi    {nonnegative  1e-6}
         cmu    {nonnegative  1e-6}
+        ccs    {nonnegative  1e-6}
         rb     {nonnegative  1e6}
         re     {nonnegative  1e6}
         beta   {positive     1e15}
@@ -165,11 +131,12 @@ namespace eval ::sasha::lna {
 # Input checks
 # ============================================================================
 
-# Returns the values of the named keys in order, as doubles.
+# Returns the values of the named keys in order, as doubles. what names the
+# dict in a message: design, or a device such as q1 and q2.
 proc ::sasha::lna::Need {what values keys} {
     variable design_keys
     variable device_keys
-    set table [expr {$what eq "device" ? $device_keys : $design_keys}]
+    set table [expr {$what eq "design" ? $design_keys : $device_keys}]
     if {[catch {dict size $values}]} {
         error "$what: not a dict of keys and values"
     }
@@ -253,125 +220,189 @@ proc ::sasha::lna::Parallel {a b} { Inverse [Add [Inverse $a] [Inverse $b]] }
 # Linear network
 # ============================================================================
 
-# A network is a list of elements. Node 0 is ground.
-#   Y a b y         admittance y between a and b
-#   Z a b z name    series branch of impedance z, its current an unknown
-#   G a b gm to     current gm (v(a) - v(b)) flowing into node to
-# Solve returns, for each right-hand side, the node voltages and branch
-# currents as a dict keyed by node and branch name. A right-hand side is a
-# dict of node currents injected and branch voltages, keyed the same way.
-
-proc ::sasha::lna::Solve {elements sides} {
+# A network is a list of elements, each a list:
+#   R NAME A B OHMS
+#   C NAME A B FARADS
+#   L NAME A B HENRIES
+#   G NAME A B GM FROM TO    GM (v(A) - v(B)) leaves FROM and enters TO
+# Node 0 is the board's ground. solve returns, for each right-hand side,
+# the node voltages as a dict keyed by node, with 0 at zero. A right-hand
+# side is a dict of currents injected into nodes. Inductors carry their
+# current as an unknown, so that the network holds at DC as well.
+proc ::sasha::lna::solve {elements frequency sides} {
+    variable pi
+    set omega [expr {2*$pi*$frequency}]
     set index [dict create]
     set size 0
     foreach element $elements {
-        lassign $element type a b
-        foreach node [list $a $b] {
+        if {[llength $element] != ([lindex $element 0] eq "G" ? 7 : 5)} {
+            error "network: '$element' is no element"
+        }
+        lassign $element kind name a b value from to
+        if {$kind ni {R C L G}} {
+            error "network: element $name is of the unknown kind $kind"
+        }
+        if {![string is double -strict $value]} {
+            error "network: element $name has the value '$value'"
+        }
+        if {$kind in {R L} && $value <= 0.0} {
+            error "network: element $name of [format %.4g $value] is not positive"
+        }
+        set nodes [list $a $b]
+        if {$kind eq "G"} {
+            lappend nodes $from $to
+        }
+        foreach node $nodes {
             if {$node ne "0" && ![dict exists $index $node]} {
                 dict set index $node $size
                 incr size
             }
         }
-    }
-    foreach element $elements {
-        if {[lindex $element 0] eq "Z"} {
-            dict set index [lindex $element 4] $size
+        if {$kind eq "L"} {
+            dict set index branch:$name $size
             incr size
         }
-        if {[lindex $element 0] eq "G" && ![dict exists $index [lindex $element 4]]} {
-            error "network: controlled source feeds unknown node [lindex $element 4]"
-        }
     }
-
-    # matrix rows with the right-hand sides appended
-    set zero {0.0 0.0}
-    set columns [expr {$size + [llength $sides]}]
     for {set r 0} {$r < $size} {incr r} {
-        set row($r) [lrepeat $columns $zero]
+        set row($r) [dict create]
     }
     foreach element $elements {
-        lassign $element type a b value extra
+        lassign $element kind name a b value from to
         set ia [expr {$a eq "0" ? -1 : [dict get $index $a]}]
         set ib [expr {$b eq "0" ? -1 : [dict get $index $b]}]
-        switch -- $type {
-            Y {
-                Stamp row $ia $ia $value
-                Stamp row $ib $ib $value
-                Stamp row $ia $ib [Scale $value -1.0]
-                Stamp row $ib $ia [Scale $value -1.0]
+        switch -- $kind {
+            R - C {
+                if {$kind eq "R"} {
+                    set y [list [expr {1.0/$value}] 0.0]
+                } else {
+                    set y [list 0.0 [expr {$omega*$value}]]
+                }
+                set minus [list [expr {-[lindex $y 0]}] [expr {-[lindex $y 1]}]]
+                Stamp row $ia $ia $y
+                Stamp row $ib $ib $y
+                Stamp row $ia $ib $minus
+                Stamp row $ib $ia $minus
             }
-            Z {
-                set k [dict get $index $extra]
+            L {
+                set k [dict get $index branch:$name]
                 Stamp row $ia $k {1.0 0.0}
                 Stamp row $ib $k {-1.0 0.0}
                 Stamp row $k $ia {1.0 0.0}
                 Stamp row $k $ib {-1.0 0.0}
-                Stamp row $k $k [Scale $value -1.0]
+                Stamp row $k $k [list 0.0 [expr {-$omega*$value}]]
             }
             G {
-                set it [dict get $index $extra]
-                Stamp row $it $ia [Complex [expr {-$value}]]
-                Stamp row $it $ib [Complex $value]
+                set if [expr {$from eq "0" ? -1 : [dict get $index $from]}]
+                set it [expr {$to eq "0" ? -1 : [dict get $index $to]}]
+                set g [list [expr {double($value)}] 0.0]
+                set minus [list [expr {-double($value)}] 0.0]
+                Stamp row $if $ia $g
+                Stamp row $if $ib $minus
+                Stamp row $it $ia $minus
+                Stamp row $it $ib $g
             }
-            default { error "network: unknown element type $type" }
         }
     }
-    set c $size
+
+    # right-hand sides, one column each
+    set count [llength $sides]
+    for {set r 0} {$r < $size} {incr r} {
+        set rhs($r) [lrepeat $count {0.0 0.0}]
+    }
+    set c 0
     foreach side $sides {
-        dict for {name value} $side {
-            if {![dict exists $index $name]} {
-                error "network: no node or branch $name"
+        dict for {node value} $side {
+            if {![dict exists $index $node] || [string match branch:* $node]} {
+                error "network: no node $node"
             }
-            set r [dict get $index $name]
-            lset row($r) $c [Add [lindex $row($r) $c] $value]
+            set r [dict get $index $node]
+            lassign [lindex $rhs($r) $c] re im
+            lset rhs($r) $c [list [expr {$re + [lindex $value 0]}] [expr {$im + [lindex $value 1]}]]
         }
         incr c
     }
 
-    # elimination with partial pivoting
+    # Sparse elimination with partial pivoting. The rows are dicts of their
+    # nonzero columns, which keeps a ladder network near linear in size.
     for {set p 0} {$p < $size} {incr p} {
-        set best $p
-        set largest [Abs [lindex $row($p) $p]]
-        for {set r [expr {$p + 1}]} {$r < $size} {incr r} {
-            set magnitude [Abs [lindex $row($r) $p]]
-            if {$magnitude > $largest} {
-                set best $r
-                set largest $magnitude
+        set best -1
+        set largest 0.0
+        for {set r $p} {$r < $size} {incr r} {
+            if {[dict exists $row($r) $p]} {
+                lassign [dict get $row($r) $p] re im
+                set magnitude [expr {hypot($re, $im)}]
+                if {$magnitude > $largest} {
+                    set largest $magnitude
+                    set best $r
+                }
             }
         }
-        if {$largest == 0.0} {
-            error "network: singular matrix"
+        if {$best < 0 || $largest == 0.0} {
+            error "network: singular matrix at [format %.6g $frequency] Hz"
         }
         if {$best != $p} {
-            set swap $row($p)
-            set row($p) $row($best)
-            set row($best) $swap
+            set swap $row($p); set row($p) $row($best); set row($best) $swap
+            set swap $rhs($p); set rhs($p) $rhs($best); set rhs($best) $swap
         }
-        set pivot [lindex $row($p) $p]
+        lassign [dict get $row($p) $p] pr pi_
+        set pm [expr {$pr*$pr + $pi_*$pi_}]
         for {set r [expr {$p + 1}]} {$r < $size} {incr r} {
-            set entry [lindex $row($r) $p]
-            if {[lindex $entry 0] == 0.0 && [lindex $entry 1] == 0.0} {
+            if {![dict exists $row($r) $p]} {
                 continue
             }
-            set factor [Div $entry $pivot]
-            for {set q $p} {$q < $columns} {incr q} {
-                lset row($r) $q [Sub [lindex $row($r) $q] [Mul $factor [lindex $row($p) $q]]]
+            lassign [dict get $row($r) $p] er ei
+            set fr [expr {($er*$pr + $ei*$pi_)/$pm}]
+            set fi [expr {($ei*$pr - $er*$pi_)/$pm}]
+            dict unset row($r) $p
+            dict for {q value} $row($p) {
+                if {$q == $p} {
+                    continue
+                }
+                lassign $value vr vi
+                if {[dict exists $row($r) $q]} {
+                    lassign [dict get $row($r) $q] xr xi
+                } else {
+                    set xr 0.0; set xi 0.0
+                }
+                dict set row($r) $q [list [expr {$xr - ($fr*$vr - $fi*$vi)}] [expr {$xi - ($fr*$vi + $fi*$vr)}]]
             }
+            set updated {}
+            foreach target $rhs($r) source $rhs($p) {
+                lassign $target xr xi
+                lassign $source vr vi
+                lappend updated [list [expr {$xr - ($fr*$vr - $fi*$vi)}] [expr {$xi - ($fr*$vi + $fi*$vr)}]]
+            }
+            set rhs($r) $updated
         }
     }
-    set results {}
-    for {set c $size} {$c < $columns} {incr c} {
-        set x [lrepeat $size $zero]
-        for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
-            set sum [lindex $row($r) $c]
-            for {set q [expr {$r + 1}]} {$q < $size} {incr q} {
-                set sum [Sub $sum [Mul [lindex $row($r) $q] [lindex $x $q]]]
+
+    # back substitution
+    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+        lassign [dict get $row($r) $r] dr di
+        set dm [expr {$dr*$dr + $di*$di}]
+        set solved {}
+        for {set c 0} {$c < $count} {incr c} {
+            lassign [lindex $rhs($r) $c] sr si
+            dict for {q value} $row($r) {
+                if {$q <= $r} {
+                    continue
+                }
+                lassign $value vr vi
+                lassign [lindex $x($q) $c] yr yi
+                set sr [expr {$sr - ($vr*$yr - $vi*$yi)}]
+                set si [expr {$si - ($vr*$yi + $vi*$yr)}]
             }
-            lset x $r [Div $sum [lindex $row($r) $r]]
+            lappend solved [list [expr {($sr*$dr + $si*$di)/$dm}] [expr {($si*$dr - $sr*$di)/$dm}]]
         }
-        set solution [dict create 0 $zero]
+        set x($r) $solved
+    }
+    set results {}
+    for {set c 0} {$c < $count} {incr c} {
+        set solution [dict create 0 {0.0 0.0}]
         dict for {name i} $index {
-            dict set solution $name [lindex $x $i]
+            if {![string match branch:* $name]} {
+                dict set solution $name [lindex $x($i) $c]
+            }
         }
         lappend results $solution
     }
@@ -383,7 +414,202 @@ proc ::sasha::lna::Stamp {rowsName r c value} {
     if {$r < 0 || $c < 0} {
         return
     }
-    lset row($r) $c [Add [lindex $row($r) $c] $value]
+    if {[dict exists $row($r) $c]} {
+        lassign [dict get $row($r) $c] re im
+        dict set row($r) $c [list [expr {$re + [lindex $value 0]}] [expr {$im + [lindex $value 1]}]]
+    } else {
+        dict set row($r) $c $value
+    }
+}
+
+# A resistance and an inductance in series from a to b through the node
+# a_b_NAME, or the one of them that is not zero.
+proc ::sasha::lna::Series {name a b r l} {
+    if {$r > 0.0 && $l > 0.0} {
+        set middle ${name}_node
+        return [list [list R ${name}_loss $a $middle $r] [list L $name $middle $b $l]]
+    }
+    if {$l > 0.0} {
+        return [list [list L $name $a $b $l]]
+    }
+    if {$r > 0.0} {
+        return [list [list R ${name}_loss $a $b $r]]
+    }
+    error "network: $name is a short, with no resistance and no inductance"
+}
+
+# A MIM capacitor with its series resistance.
+proc ::sasha::lna::Mim {name a b c r} {
+    if {$r > 0.0} {
+        return [list [list R ${name}_loss $a ${name}_node $r] [list C $name ${name}_node $b $c]]
+    }
+    return [list [list C $name $a $b $c]]
+}
+
+# A capacitor that is left out where it is zero.
+proc ::sasha::lna::Shunt {name a b c} {
+    if {$c > 0.0} {
+        return [list [list C $name $a $b $c]]
+    }
+    return {}
+}
+
+# A spiral of the model in models/inductors.lib: the series branch, and at
+# each end half the oxide capacitance over the substrate resistance to the
+# block's ground.
+proc ::sasha::lna::Spiral {name a b l r oxide substrate} {
+    set elements [Series $name $a $b $r $l]
+    if {$oxide > 0.0} {
+        foreach end {a b} node [list $a $b] {
+            lappend elements \
+                [list C ${name}_oxide_$end $node ${name}_substrate_node_$end [expr {$oxide/2.0}]] \
+                [list R ${name}_substrate_$end ${name}_substrate_node_$end ground $substrate]
+        }
+    }
+    return $elements
+}
+
+# A hybrid-pi device from its record: rb from the base terminal, Cpi and
+# the base current between the inner base and emitter, the collector
+# current, Cmu from the inner base to the collector, re to the emitter
+# terminal and the collector's substrate capacitance to the block's ground.
+proc ::sasha::lna::Device {prefix record base collector emitter} {
+    lassign [Need $prefix $record {gm cpi cmu ccs rb re beta}] gm cpi cmu ccs rb re beta
+    if {$rb <= 0.0 || $re <= 0.0} {
+        error "network: $prefix needs a positive rb and re, not $rb and $re ohm"
+    }
+    set bi ${prefix}_base
+    set ei ${prefix}_emitter
+    list \
+        [list R ${prefix}_rb $base $bi $rb] \
+        [list R ${prefix}_re $ei $emitter $re] \
+        [list R ${prefix}_rpi $bi $ei [expr {$beta/$gm}]] \
+        [list G ${prefix}_gm $bi $ei $gm $collector $ei] \
+        {*}[Shunt ${prefix}_cpi $bi $ei $cpi] \
+        {*}[Shunt ${prefix}_cmu $bi $collector $cmu] \
+        {*}[Shunt ${prefix}_ccs $collector ground $ccs]
+}
+
+# ============================================================================
+# The block on its board
+# ============================================================================
+
+# The small-signal network of the LNA with the records q1 and q2 and the
+# board part lb. Its nodes are the ones below, with the block's ground
+# named ground and the board's 0.
+#
+#   src       board side of Lb, with the source resistance rs to 0
+#   pin       board side of the RFIN lead, pin capacitance to 0
+#   pad       RFIN pad, pad capacitance to 0
+#   base      base terminal of Q1, after Cin
+#   refc      reference collector, Cref and the reference to ground
+#   e, mid    emitter and collector terminals of Q1
+#   q1_base, q1_emitter, q2_base, q2_emitter  inner nodes of the devices
+#   gnde      GNDE pad, its wires to 0
+#   cbase     base of Q2, Rcas to vcc and Ccas with Rcasd to ground
+#   tank      collector of Q2, Ld to vcc, Cd and Cout
+#   rfout     RFOUT pad, Rout to ground, its lead to out
+#   out       board side of the RFOUT lead, with the load rl to 0
+#   vcc       VCC pad, its lead to the supply at 0 and Cdec with Rdec
+#   ground    GND pad, its lead to 0
+#
+# With input die the network starts at the RFIN pad with nothing outside
+# it and no pad capacitance, as the comparison's zin_base bench drives it.
+# The reference device at refc is its diode, 1/gm of Q1 times the device
+# ratio, since it carries the current of Q1 over that ratio.
+proc ::sasha::lna::network {design q1 q2 lb {input board}} {
+    lassign [Need design $design {rs rl cin mim_r pin_c pad_c wire_l wire_r gnde_wires gnde_extra
+                                  bias_resistor cref cex device_ratio}] \
+        rs rl cin mim_r pin_c pad_c wire_l wire_r wires gnde_extra bias cref cex ratio
+    lassign [Need design $design {le_l le_r le_oxide le_substrate ld_l ld_r ld_oxide ld_substrate
+                                  cd cout rout rcas ccas rcasd cdec rdec}] \
+        le_l le_r le_oxide le_substrate ld_l ld_r ld_oxide ld_substrate \
+        cd cout rout rcas ccas rcasd cdec rdec
+    lassign [Need design $design {wiring_rfin wiring_base wiring_base_emitter wiring_emitter
+                                  wiring_emitter_mid wiring_mid wiring_tank wiring_rfout}] \
+        w_rfin w_base w_base_emitter w_emitter w_emitter_mid w_mid w_tank w_rfout
+    lassign [Need q1 $q1 {gm}] gm
+    NeedNumber lb $lb
+    set elements {}
+
+    # Board, Lb and the RFIN lead
+    switch -- $input {
+        board {
+            lappend elements [list R source src 0 $rs]
+            if {$lb > 0.0} {
+                set part [LbFactor $design]
+                lappend elements \
+                    {*}[Series lb src pin [expr {[dict get $part rho]*$lb}] $lb] \
+                    [list C lb_parallel src pin [expr {[dict get $part cpar_times_l]/$lb}]]
+            } else {
+                lappend elements [list R source_lead src pin 1e-6]
+            }
+            lappend elements \
+                {*}[Shunt pin_c pin 0 $pin_c] \
+                {*}[Series wire pin pad $wire_r $wire_l] \
+                {*}[Shunt pad_c pad 0 $pad_c]
+        }
+        die {}
+        default {
+            error "network: input '$input' is neither board nor die"
+        }
+    }
+
+    # Input network of the die
+    lappend elements \
+        {*}[Shunt wiring_rfin pad ground $w_rfin] \
+        {*}[Mim cin pad base $cin $mim_r] \
+        [list R bias_resistor base refc $bias] \
+        {*}[Mim cref refc ground $cref $mim_r] \
+        [list R reference refc ground [expr {$ratio/$gm}]] \
+        {*}[Shunt wiring_base base ground $w_base] \
+        {*}[Shunt wiring_base_emitter base e $w_base_emitter] \
+        {*}[Shunt cex base e $cex] \
+        {*}[Device q1 $q1 base mid e] \
+        {*}[Shunt wiring_emitter e ground $w_emitter] \
+        {*}[Shunt wiring_emitter_mid e mid $w_emitter_mid] \
+        {*}[Shunt wiring_mid mid ground $w_mid]
+
+    # Emitter return
+    lappend elements \
+        {*}[Spiral le e gnde $le_l $le_r $le_oxide $le_substrate] \
+        {*}[Shunt gnde_pad gnde 0 $pad_c]
+    if {$gnde_extra > 0.0} {
+        lappend elements {*}[Series gnde_wire gnde gnde_extra_node [expr {$wire_r/$wires}] [expr {$wire_l/$wires}]] \
+            [list L gnde_extra gnde_extra_node 0 $gnde_extra]
+    } else {
+        lappend elements {*}[Series gnde_wire gnde 0 [expr {$wire_r/$wires}] [expr {$wire_l/$wires}]]
+    }
+
+    # Cascode and its base network
+    lappend elements \
+        {*}[Device q2 $q2 cbase tank mid] \
+        [list R rcas vcc cbase $rcas] \
+        {*}[Mim ccas cbase cdamp $ccas $mim_r] \
+        [list R rcasd cdamp ground $rcasd]
+
+    # Tank and output
+    lappend elements \
+        {*}[Spiral tank vcc tank $ld_l $ld_r $ld_oxide $ld_substrate] \
+        {*}[Mim cd tank ground $cd $mim_r] \
+        {*}[Shunt wiring_tank tank ground $w_tank] \
+        {*}[Mim cout tank rfout $cout $mim_r] \
+        [list R output_resistor rfout ground $rout] \
+        {*}[Shunt wiring_rfout rfout ground $w_rfout] \
+        {*}[Shunt rfout_pad rfout 0 $pad_c] \
+        {*}[Series rfout_wire rfout out $wire_r $wire_l] \
+        {*}[Shunt out_pin out 0 $pin_c] \
+        [list R load out 0 $rl]
+
+    # Supply, decoupling and ground
+    lappend elements \
+        {*}[Shunt vcc_pad vcc 0 $pad_c] \
+        {*}[Series vcc_wire vcc 0 $wire_r $wire_l] \
+        {*}[Mim cdec vcc ddamp $cdec $mim_r] \
+        [list R rdec ddamp ground $rdec] \
+        {*}[Shunt ground_pad ground 0 $pad_c] \
+        {*}[Series ground_wire ground 0 $wire_r $wire_l]
+    return $elements
 }
 
 # ============================================================================
@@ -393,8 +619,9 @@ proc ::sasha::lna::Stamp {rowsName r c value} {
 # Surface-mount Lb as models/package.lib states it: a series resistance with
 # the inductance, and the parallel capacitance of the self-resonance. The
 # resistance is solved so that the whole part shows lb_q at 2.44 GHz. The
-# part's impedance is then lb times a factor that does not depend on lb.
-proc ::sasha::lna::LbFactor {design frequency} {
+# part's impedance at a frequency is then lb times a factor that does not
+# depend on lb.
+proc ::sasha::lna::LbFactor {design {frequency {}}} {
     variable pi
     variable part_frequency
     lassign [Need design $design {lb_q lb_srf}] q srf
@@ -406,212 +633,66 @@ proc ::sasha::lna::LbFactor {design frequency} {
     set a [expr {($omega_q/$omega_s)**2}]
     set d [expr {1.0 - $a}]
     set rho [expr {$omega_q*2*$d/(sqrt($q*$q + 4*$a*$d) + $q)}]
-    set omega [expr {2*$pi*$frequency}]
-    set factor [Div [Complex $rho $omega] \
-                    [Complex [expr {1.0 - ($omega/$omega_s)**2}] [expr {$omega*$rho/($omega_s*$omega_s)}]]]
-    return [dict create factor $factor rho $rho cpar_times_l [expr {1.0/($omega_s*$omega_s)}]]
-}
-
-# Series resistance of the emitter branch: the spiral from its Q at the
-# design frequency and the GNDE wires in parallel.
-proc ::sasha::lna::EmitterBranch {design le} {
-    variable pi
-    lassign [Need design $design {frequency wire_l wire_r gnde_wires le_q}] \
-        frequency wire_l wire_r wires le_q
-    set wire_inductance [expr {$wire_l/$wires}]
-    set spiral [expr {$le - $wire_inductance}]
-    if {$spiral < -1e-18} {
-        error "emitter inductance [format %.4g $le] H is below the [format %.4g $wire_inductance] H of the GNDE wires"
+    set result [dict create rho $rho cpar_times_l [expr {1.0/($omega_s*$omega_s)}]]
+    if {$frequency ne ""} {
+        set omega [expr {2*$pi*$frequency}]
+        dict set result factor [Div [Complex $rho $omega] \
+            [Complex [expr {1.0 - ($omega/$omega_s)**2}] [expr {$omega*$rho/($omega_s*$omega_s)}]]]
     }
-    set spiral [expr {max($spiral, 0.0)}]
-    set spiral_r [expr {2*$pi*$frequency*$spiral/$le_q}]
-    set wire_resistance [expr {$wire_r/$wires}]
-    return [dict create spiral $spiral wires $wire_inductance \
-                spiral_r $spiral_r wire_r $wire_resistance]
-}
-
-# ============================================================================
-# Networks
-# ============================================================================
-
-# Q1 with Cex and the emitter branch. Cex sits on the base and emitter
-# terminals, Cmu returns to the collector, which the cascode holds at AC
-# ground. The linear base current gm/beta is part of the network. The shunt
-# capacitance of the spiral Le and the 100 fF pad of GNDE, which resonates
-# with the 0.25 nH of its wires near 32 GHz, are left out.
-proc ::sasha::lna::DeviceElements {design device le frequency} {
-    variable pi
-    lassign [Need device $device {gm cpi cmu rb re beta}] gm cpi cmu rb re beta
-    lassign [Need design $design {cex}] cex
-    set omega  [expr {2*$pi*$frequency}]
-    set branch [EmitterBranch $design $le]
-    set r_emit [expr {[dict get $branch spiral_r] + [dict get $branch wire_r]}]
-    list \
-        [list Z base bi [Complex $rb] rb] \
-        [list Y bi ei [Complex [expr {$gm/$beta}] [expr {$omega*$cpi}]]] \
-        [list Y bi 0  [Complex 0.0 [expr {$omega*$cmu}]]] \
-        [list G bi ei $gm ei] \
-        [list Z ei e  [Complex $re] re] \
-        [list Z e 0   [Complex $r_emit [expr {$omega*$le}]] emitter] \
-        [list Y base e [Complex 0.0 [expr {$omega*$cex}]]]
-}
-
-# The input network from the source node, after Lb, to the base. With
-# source 1 the source resistance is on the source node. RB returns to the
-# reference collector, which Cref holds at AC ground, and is taken to ground
-# here at every frequency.
-proc ::sasha::lna::InputElements {design device le lb frequency source} {
-    variable pi
-    lassign [Need design $design {rs cin cin_r pin_c pad_c wire_l wire_r bias_resistor}] \
-        rs cin cin_r pin_c pad_c wire_l wire_r bias
-    set omega [expr {2*$pi*$frequency}]
-    set lb_z  [Scale [dict get [LbFactor $design $frequency] factor] $lb]
-    set elements [list \
-        [list Z src pin $lb_z lb] \
-        [list Y pin 0 [Complex 0.0 [expr {$omega*$pin_c}]]] \
-        [list Z pin pad [Complex $wire_r [expr {$omega*$wire_l}]] wire] \
-        [list Y pad 0 [Complex 0.0 [expr {$omega*$pad_c}]]] \
-        [list Z pad base [Complex $cin_r [expr {-1.0/($omega*$cin)}]] cin] \
-        [list Y base 0 [Complex [expr {1.0/$bias}]]]]
-    if {$source} {
-        lappend elements [list Y src 0 [Complex [expr {1.0/$rs}]]]
-    }
-    concat $elements [DeviceElements $design $device $le $frequency]
-}
-
-# Current drawn from the cascode by Q1 in a solution.
-proc ::sasha::lna::OutputCurrent {design device solution frequency} {
-    variable pi
-    lassign [Need device $device {gm cmu}] gm cmu
-    set omega [expr {2*$pi*$frequency}]
-    set vbi [dict get $solution bi]
-    set vpi [Sub $vbi [dict get $solution ei]]
-    Sub [Scale $vpi $gm] [Mul [Complex 0.0 [expr {$omega*$cmu}]] $vbi]
+    return $result
 }
 
 # ============================================================================
 # 1 Input ladder (thesis 2.1.2, equation 2.1, recast)
 # ============================================================================
 
-# Impedance at the base terminal of Q1 with Cex and the emitter branch.
-proc ::sasha::lna::BaseImpedance {design device le frequency} {
-    set elements [DeviceElements $design $device $le $frequency]
-    set solution [lindex [Solve $elements [list [dict create base {1.0 0.0}]]] 0]
-    dict get $solution base
-}
-
-# Steps from the base outward at one frequency, without Lb.
-proc ::sasha::lna::LadderSteps {design device le frequency} {
-    variable pi
-    lassign [Need design $design {cin cin_r pin_c pad_c wire_l wire_r bias_resistor}] \
-        cin cin_r pin_c pad_c wire_l wire_r bias
-    set omega [expr {2*$pi*$frequency}]
-    set z [BaseImpedance $design $device $le $frequency]
-    set steps [dict create base $z]
-    set z [Parallel $z [Complex $bias]]
-    dict set steps bias $z
-    set z [Add $z [Complex $cin_r [expr {-1.0/($omega*$cin)}]]]
-    dict set steps cin $z
-    if {$pad_c > 0.0} {
-        set z [Parallel $z [Complex 0.0 [expr {-1.0/($omega*$pad_c)}]]]
-    }
-    dict set steps pad $z
-    set z [Add $z [Complex $wire_r [expr {$omega*$wire_l}]]]
-    dict set steps wire $z
-    if {$pin_c > 0.0} {
-        set z [Parallel $z [Complex 0.0 [expr {-1.0/($omega*$pin_c)}]]]
-    }
-    dict set steps pin $z
-    return $steps
-}
-
-# Real part left over at the board side once Lb cancels the reactance, and
-# the Lb that does it, for a total emitter inductance le.
-proc ::sasha::lna::Mismatch {design device le} {
-    lassign [Need design $design {frequency rs}] frequency rs
-    set pin    [dict get [LadderSteps $design $device $le $frequency] pin]
-    set factor [dict get [LbFactor $design $frequency] factor]
-    set lb     [expr {-[lindex $pin 1]/[lindex $factor 1]}]
-    set excess [expr {[lindex $pin 0] + $lb*[lindex $factor 0] - $rs}]
-    list $excess $lb
-}
-
-# Solves the total emitter inductance so that the real part at the board
-# side of Lb equals rs, and Lb so that the reactance cancels. The smallest
-# total inductance from the GNDE wires upward that needs a positive Lb is
-# taken.
-proc ::sasha::lna::ladder {design device} {
-    variable le_search_max
-    variable le_search_steps
-    lassign [Need design $design {frequency rs wire_l gnde_wires}] frequency rs wire_l wires
-    set low [expr {$wire_l/$wires}]
-    set step [expr {($le_search_max - $low)/$le_search_steps}]
-    set found 0
-    lassign [Mismatch $design $device $low] previous lb_previous
-    if {$previous > 0.0 && $lb_previous > 0.0} {
-        error "ladder: the GNDE wires alone, [format %.3g $low] H, give more than $rs ohm at the board side"
-    }
-    for {set i 1} {$i <= $le_search_steps} {incr i} {
-        set le [expr {$low + $i*$step}]
-        lassign [Mismatch $design $device $le] excess lb
-        if {($previous <= 0.0) != ($excess <= 0.0) && $lb > 0.0 && $lb_previous > 0.0} {
-            set found 1
-            break
-        }
-        set previous $excess
-        set lb_previous $lb
-    }
-    if {!$found} {
-        error "ladder: no total emitter inductance from [format %.3g $low] H to\
-               [format %.3g $le_search_max] H gives $rs ohm at the board side with an inductive Lb"
-    }
-
-    # bisection on the sign change
-    set a [expr {$le - $step}]
-    set fa $previous
-    set b $le
-    for {set k 0} {$k < 80} {incr k} {
-        set middle [expr {($a + $b)/2}]
-        lassign [Mismatch $design $device $middle] fm
-        if {($fm <= 0.0) == ($fa <= 0.0)} {
-            set a $middle
-            set fa $fm
-        } else {
-            set b $middle
-        }
-    }
-    set le [expr {($a + $b)/2}]
-    lassign [Mismatch $design $device $le] excess lb
-
-    set steps  [LadderSteps $design $device $le $frequency]
-    set part   [LbFactor $design $frequency]
-    set lb_z   [Scale [dict get $part factor] $lb]
-    dict set steps board [Add [dict get $steps pin] $lb_z]
-    set branch [EmitterBranch $design $le]
-    lassign [Need device $device {rb re}] rb re
-    set base   [dict get $steps base]
-    set r_emit [expr {[dict get $branch spiral_r] + [dict get $branch wire_r]}]
-    return [dict create \
-        le             $le \
-        le_spiral      [dict get $branch spiral] \
-        le_wires       [dict get $branch wires] \
-        le_spiral_r    [dict get $branch spiral_r] \
-        le_wires_r     [dict get $branch wire_r] \
-        lb             $lb \
-        lb_series_r    [expr {[dict get $part rho]*$lb}] \
-        lb_parallel_c  [expr {[dict get $part cpar_times_l]/$lb}] \
-        wt_base        [expr {([lindex $base 0] - $rb - $re - $r_emit)/$le}] \
-        steps          $steps]
-}
-
-# Impedance at the board side of Lb, looking into the ladder.
-proc ::sasha::lna::input_impedance {design device le lb frequency} {
-    NeedNumber le $le
-    NeedNumber lb $lb
+# Impedance at the board side of Lb, looking into the block.
+proc ::sasha::lna::input_impedance {design q1 q2 lb frequency} {
     CheckValue argument frequency $frequency positive 1e12
-    set elements [InputElements $design $device $le $lb $frequency 0]
-    set solution [lindex [Solve $elements [list [dict create src {1.0 0.0}]]] 0]
-    dict get $solution src
+    set elements [lsearch -all -inline -not -index 1 [network $design $q1 $q2 $lb] source]
+    dict get [lindex [solve $elements $frequency [list [dict create src {1.0 0.0}]]] 0] src
+}
+
+# The RFIN pin from the board side, without Lb and the source: the
+# impedance there and the load voltage per ampere into the pin. Lb and
+# the source follow in Ladder, so that a search over Lb solves no network.
+proc ::sasha::lna::pin_table {design q1 q2 frequencies} {
+    set elements [lsearch -all -inline -not -index 1 [network $design $q1 $q2 0.0] source]
+    set elements [lsearch -all -inline -not -index 1 $elements source_lead]
+    set table {}
+    foreach frequency $frequencies {
+        set solution [lindex [solve $elements $frequency [list [dict create pin {1.0 0.0}]]] 0]
+        lappend table [list $frequency [dict get $solution pin] [dict get $solution out]]
+    }
+    return $table
+}
+
+# Board impedance and S21 of one row of a pin table with Lb.
+proc ::sasha::lna::Ladder {design row lb} {
+    lassign [Need design $design {rs rl}] rs rl
+    lassign $row frequency zpin transfer
+    set zlb [Scale [dict get [LbFactor $design $frequency] factor] $lb]
+    set board [Add $zpin $zlb]
+    set current [Inverse [Add $board [Complex $rs]]]
+    set s21 [Scale [Mul $transfer $current] [expr {2*sqrt($rs/$rl)}]]
+    dict create board $board s21 $s21
+}
+
+# Worst S11 in dB over the rows of a pin table for one Lb, with its
+# frequency, and S21 in dB at each row.
+proc ::sasha::lna::band_match {design table lb} {
+    lassign [Need design $design {rs}] rs
+    set pairs {}
+    set gains {}
+    foreach row $table {
+        set ladder [Ladder $design $row $lb]
+        set z [dict get $ladder board]
+        set gamma [Div [Sub $z [Complex $rs]] [Add $z [Complex $rs]]]
+        lappend pairs [list [lindex $row 0] [expr {20*log10(max([Abs $gamma], 1e-300))}]]
+        lappend gains [list [lindex $row 0] [expr {20*log10(max([Abs [dict get $ladder s21]], 1e-300))}]]
+    }
+    lassign [worst $pairs] frequency value
+    dict create s11_max_db $value frequency $frequency sweep $pairs gains $gains
 }
 
 # Largest value of a list of frequency and value pairs, with its frequency.
@@ -630,140 +711,186 @@ proc ::sasha::lna::worst {pairs} {
     list $best_frequency $best
 }
 
-# S11 in dB over the band, with its worst value and where it lies.
-proc ::sasha::lna::s11_band {design device le lb} {
-    lassign [Need design $design {band_low band_high band_points rs}] low high points rs
+# Frequencies over the band, evenly spaced.
+proc ::sasha::lna::Band {design {points {}}} {
+    lassign [Need design $design {band_low band_high band_points}] low high count
     if {$high < $low} {
         error "design: band_high = $high lies below band_low = $low"
     }
-    set points [expr {int($points)}]
-    set pairs {}
-    for {set i 0} {$i < $points} {incr i} {
-        set frequency [expr {$points == 1 ? $low : $low + ($high - $low)*$i/($points - 1)}]
-        set z [input_impedance $design $device $le $lb $frequency]
-        set gamma [Div [Sub $z [Complex $rs]] [Add $z [Complex $rs]]]
-        lappend pairs [list $frequency [expr {20*log10(max([Abs $gamma], 1e-300))}]]
+    if {$points eq ""} {
+        set points [expr {int($count)}]
     }
-    lassign [worst $pairs] frequency value
-    dict create s11_max_db $value frequency $frequency sweep $pairs
+    set result {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend result [expr {$points == 1 ? $low : $low + ($high - $low)*$i/($points - 1)}]
+    }
+    return $result
+}
+
+# S11 in dB over the band, with its worst value and where it lies.
+proc ::sasha::lna::s11_band {design q1 q2 lb} {
+    band_match $design [pin_table $design $q1 $q2 [Band $design]] $lb
 }
 
 # ============================================================================
 # 2 Effective transit frequency (thesis 2.1.8, equation 2.24, recast)
 # ============================================================================
 
-proc ::sasha::lna::transit {design device} {
+# Impedance at the base of Q1 per ampere into the RFIN pad of the die,
+# with nothing outside the pad, as the zin_base bench measures it.
+proc ::sasha::lna::base_impedance {design q1 q2 frequency} {
+    set elements [network $design $q1 $q2 0.0 die]
+    dict get [lindex [solve $elements $frequency [list [dict create pad {1.0 0.0}]]] 0] base
+}
+
+# wT is the slope of the real part at the base over the emitter
+# inductance, taken as the comparison takes it, with slope_step added in
+# series with GNDE. gm/(Cpi + Cex) is its value with Cmu and the network
+# left out. fT of the device is that of its record.
+proc ::sasha::lna::transit {design q1 q2} {
     variable pi
-    lassign [Need device $device {gm cpi cmu ft ft_ac}] gm cpi cmu ft ft_ac
-    lassign [Need design $design {cex rs}] cex rs
-    set ct [expr {$cpi + $cmu + $cex}]
-    if {$ct <= 0.0} {
-        error "transit: cpi + cmu + cex is zero"
+    variable slope_step
+    lassign [Need q1 $q1 {gm cpi cmu ft ft_ac}] gm cpi cmu ft ft_ac
+    lassign [Need design $design {frequency cex rs gnde_extra}] frequency cex rs extra
+    if {$cpi + $cex <= 0.0} {
+        error "transit: cpi + cex is zero"
     }
-    set wt [expr {$gm/$ct}]
-    set ft_device [expr {$gm/(2*$pi*($cpi + $cmu))}]
+    set before [base_impedance $design $q1 $q2 $frequency]
+    set after  [base_impedance [dict replace $design gnde_extra [expr {$extra + $slope_step}]] \
+                    $q1 $q2 $frequency]
+    set wt [expr {([lindex $after 0] - [lindex $before 0])/$slope_step}]
+    if {$wt <= 0.0} {
+        error "transit: the real part at the base falls as the emitter inductance rises"
+    }
+    set plain [expr {$gm/($cpi + $cex)}]
     dict create \
-        ct         $ct \
-        wt         $wt \
-        ft_stage   [expr {$wt/(2*$pi)}] \
-        ft_device  $ft_device \
-        ft_given   $ft \
-        ft_ac      $ft_ac \
-        ft_ratio   [expr {$ft_ac/$ft_device}] \
-        le_plain   [expr {$rs/$wt}]
+        wt          $wt \
+        wt_plain    $plain \
+        ft_stage    [expr {$wt/(2*$pi)}] \
+        ft_device   [expr {$gm/(2*$pi*($cpi + $cmu))}] \
+        ft_given    $ft \
+        ft_ac       $ft_ac \
+        ft_ratio    [expr {$ft_ac/($gm/(2*$pi*($cpi + $cmu)))}] \
+        le_plain    [expr {$rs/$wt}] \
+        zbase_re    [lindex $before 0] \
+        zbase_im    [lindex $before 1]
 }
 
 # ============================================================================
-# 3 Noise factor (HBT form of thesis 2.1.4)
+# 3 S-parameters
 # ============================================================================
 
-# Each term is the noise of one source at the output over that of the
-# source resistance at 290 K. Resistors are at the circuit temperature.
-# The noise of Q2 is left out, as thesis 2.1.4 argues for the cascode, and
-# so are the reference device and the CMOS mirror behind RB.
-proc ::sasha::lna::noise {design device le lb} {
-    variable pi
+# S-parameters at one frequency, rs at port 1 and rl at port 2. Each port
+# is driven in turn by an EMF of 1 V behind its resistance.
+proc ::sasha::lna::sparameters {design q1 q2 lb frequency} {
+    lassign [Need design $design {rs rl}] rs rl
+    set elements [network $design $q1 $q2 $lb]
+    lassign [solve $elements $frequency [list \
+        [dict create src [Complex [expr {1.0/$rs}]]] \
+        [dict create out [Complex [expr {1.0/$rl}]]]]] forward backward
+    set s11 [Sub [Scale [dict get $forward src] 2.0] {1.0 0.0}]
+    set s21 [Scale [dict get $forward out] [expr {2*sqrt($rs/$rl)}]]
+    set s12 [Scale [dict get $backward src] [expr {2*sqrt($rl/$rs)}]]
+    set s22 [Sub [Scale [dict get $backward out] 2.0] {1.0 0.0}]
+    dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22 \
+        zin [Div [Scale [Add {1.0 0.0} $s11] $rs] [Sub {1.0 0.0} $s11]] \
+        miller [Sub {1.0 0.0} [Div [dict get $forward mid] [dict get $forward q1_base]]]
+}
+
+# ============================================================================
+# 4 Noise factor (HBT form of thesis 2.1.4)
+# ============================================================================
+
+# Each term is the noise of one source at the load over that of the source
+# resistance at 290 K. Resistors are at the circuit temperature. A term
+# takes the thermal noise of the named resistors of the network, or the
+# shot noise of a current between two nodes. Q2, its base network, the
+# supply and ground leads and the mirror are left out, as thesis 2.1.4
+# argues for the cascode, and the comparison lists them apart.
+proc ::sasha::lna::noise {design q1 q2 lb} {
     variable boltzmann
     variable charge
     variable celsius_zero
     variable reference_temperature
-    NeedNumber le $le
-    NeedNumber lb $lb
-    lassign [Need design $design {frequency rs temperature cin_r wire_r bias_resistor}] \
-        frequency rs temperature cin_r wire_r bias
-    lassign [Need device $device {rb re ic beta}] rb re ic beta
+    lassign [Need design $design {frequency rs temperature}] frequency rs temperature
+    lassign [Need q1 $q1 {ic beta}] ic beta
     set kelvin [expr {$temperature + $celsius_zero}]
-    set four_kt [expr {4*$boltzmann*$kelvin}]
-    set omega [expr {2*$pi*$frequency}]
-    set branch [EmitterBranch $design $le]
-    set part   [LbFactor $design $frequency]
-    set lb_r   [expr {[dict get $part rho]*$lb}]
-
-    # source densities and their right-hand sides, unit amplitude
-    set sources [list \
-        source              [expr {4*$boltzmann*$reference_temperature/$rs}] [dict create src {1.0 0.0}] \
-        wire_loss           [expr {$four_kt*$wire_r}]                    [dict create wire {1.0 0.0}] \
-        cin_loss            [expr {$four_kt*$cin_r}]                     [dict create cin {1.0 0.0}] \
-        bias_resistor       [expr {$four_kt/$bias}]                      [dict create base {1.0 0.0}] \
-        base_resistance     [expr {$four_kt*$rb}]                        [dict create rb {1.0 0.0}] \
-        emitter_resistance  [expr {$four_kt*$re}]                        [dict create re {1.0 0.0}] \
-        le_spiral_loss      [expr {$four_kt*[dict get $branch spiral_r]}] [dict create emitter {1.0 0.0}] \
-        gnde_wire_loss      [expr {$four_kt*[dict get $branch wire_r]}]   [dict create emitter {1.0 0.0}] \
-        base_shot           [expr {2*$charge*$ic/$beta}]                 [dict create bi {-1.0 0.0} ei {1.0 0.0}] \
-        collector_shot      [expr {2*$charge*$ic}]                       [dict create ei {1.0 0.0}]]
-
-    # Lb's resistance sits in series with its inductance inside the part, so
-    # its noise is a current across the part.
-    if {$lb > 0.0} {
-        set inside [Complex $lb_r [expr {$omega*$lb}]]
-        set across [Inverse $inside]
-        lappend sources lb_loss [expr {$four_kt*$lb_r}] \
-            [dict create src $across pin [Scale $across -1.0]]
+    set elements [network $design $q1 $q2 $lb]
+    set resistors [dict create]
+    foreach element $elements {
+        if {[lindex $element 0] eq "R"} {
+            dict set resistors [lindex $element 1] [lrange $element 2 4]
+        }
     }
 
+    # terms by their resistors or currents
+    set terms {
+        lb_loss             {resistor lb_loss}
+        wire_loss           {resistor wire_loss}
+        cin_loss            {resistor cin_loss}
+        bias_resistor       {resistor bias_resistor}
+        base_resistance     {resistor q1_rb}
+        emitter_resistance  {resistor q1_re}
+        base_shot           {shot q1_base q1_emitter base}
+        collector_shot      {shot mid q1_emitter collector}
+        le_spiral_loss      {resistor le_loss}
+        gnde_wire_loss      {resistor gnde_wire_loss}
+        tank                {resistor tank_loss tank_substrate_a tank_substrate_b}
+        output_resistor     {resistor output_resistor}
+    }
+    set sources {}
+    lappend sources source [expr {4*$boltzmann*$reference_temperature/$rs}] [dict create src {1.0 0.0}]
+    foreach {term how} $terms {
+        set rest [lassign $how kind]
+        if {$kind eq "shot"} {
+            lassign $rest a b which
+            set current [expr {$which eq "base" ? $ic/$beta : $ic}]
+            lappend sources $term [expr {2*$charge*$current}] [dict create $a {1.0 0.0} $b {-1.0 0.0}]
+            continue
+        }
+        foreach name $rest {
+            if {![dict exists $resistors $name]} {
+                continue
+            }
+            lassign [dict get $resistors $name] a b r
+            set side [dict create $a {1.0 0.0}]
+            if {$b ne "0"} {
+                dict set side $b {-1.0 0.0}
+            }
+            lappend sources $term [expr {4*$boltzmann*$kelvin/$r}] $side
+        }
+    }
     set sides {}
-    foreach {name density side} $sources {
+    foreach {term density side} $sources {
         lappend sides $side
     }
-    set elements  [InputElements $design $device $le $lb $frequency 1]
-    set solutions [Solve $elements $sides]
+    set solutions [solve $elements $frequency $sides]
     set power [dict create]
-    foreach {name density side} $sources solution $solutions {
-        set out [OutputCurrent $design $device $solution $frequency]
-        if {$name eq "collector_shot"} {
-            set out [Add $out {1.0 0.0}]
+    foreach {term density side} $sources solution $solutions {
+        set out [Abs [dict get $solution out]]
+        set value [expr {$density*$out*$out}]
+        if {[dict exists $power $term]} {
+            set value [expr {$value + [dict get $power $term]}]
         }
-        dict set power $name [expr {$density*[Abs $out]**2}]
+        dict set power $term $value
     }
     set reference [dict get $power source]
     if {$reference == 0.0} {
-        error "noise: the source does not reach the output"
+        error "noise: the source does not reach the load"
     }
-    set terms [dict create]
-    dict for {name value} $power {
-        if {$name ne "source"} {
-            dict set terms $name [expr {$value/$reference}]
-        }
-    }
-
-    # load stage: tank loss and Rout, referred through the same Gm
-    set gm_stage [Abs [Transconductance $design $device $le $lb $frequency]]
-    set rp    [dict get [Tank $design] rp]
-    set load  [Load $design]
-    set scale [expr {$kelvin/$reference_temperature/($rs*$gm_stage*$gm_stage)}]
-    dict set terms tank            [expr {$scale/$rp}]
-    dict set terms output_resistor [expr {$scale*[dict get $load to_rout]}]
-
+    set result [dict create]
     set added 0.0
-    dict for {name value} $terms {
+    foreach {term how} $terms {
+        set value [expr {[dict exists $power $term] ? [dict get $power $term]/$reference : 0.0}]
+        dict set result $term $value
         set added [expr {$added + $value}]
     }
-    dict create terms $terms factor [expr {1.0 + $added}] \
+    dict create terms $result factor [expr {1.0 + $added}] \
         figure_db [expr {10*log10(1.0 + $added)}]
 }
 
 # ============================================================================
-# 4 Gain (thesis 2.1.5, equations 2.9 and 2.10)
+# 5 Gain (thesis 2.1.5, equations 2.9 and 2.10)
 # ============================================================================
 
 # Ld with one end at AC ground, from the spiral model of models/spiral.tcl.
@@ -787,120 +914,100 @@ proc ::sasha::lna::tank_resistance {w s d n temperature frequency} {
         rp          [expr {$magnitude2/$re}]
 }
 
-# The load through Cout as a parallel conductance at the tank, and the part
-# of it that reaches rl rather than Rout.
-proc ::sasha::lna::Load {design} {
-    variable pi
-    lassign [Need design $design {frequency cout rout rl}] frequency cout rout rl
-    set omega [expr {2*$pi*$frequency}]
-    set rpar  [expr {$rl*$rout/($rl + $rout)}]
-    set y     [Inverse [Complex $rpar [expr {-1.0/($omega*$cout)}]]]
-    dict create conductance [lindex $y 0] susceptance [lindex $y 1] \
-        to_load [expr {[lindex $y 0]*$rpar/$rl}] to_rout [expr {[lindex $y 0]*$rpar/$rout}]
-}
-
-proc ::sasha::lna::Tank {design} {
-    lassign [Need design $design {ld_w ld_s ld_d ld_nr temperature frequency}] w s d n temperature frequency
-    tank_resistance $w $s $d [expr {int($n)}] $temperature $frequency
-}
-
-# Output current per volt of source EMF, at one frequency.
-proc ::sasha::lna::Transconductance {design device le lb frequency} {
-    lassign [Need design $design {rs}] rs
-    set elements [InputElements $design $device $le $lb $frequency 1]
-    set solution [lindex [Solve $elements [list [dict create src [Complex [expr {1.0/$rs}]]]]] 0]
-    OutputCurrent $design $device $solution $frequency
-}
-
-# S21 with the tank tuned to the design frequency.
-proc ::sasha::lna::gain {design device le lb} {
-    variable pi
-    NeedNumber le $le
-    NeedNumber lb $lb
-    lassign [Need design $design {frequency rs rl}] frequency rs rl
-    lassign [Need device $device {gm cpi cmu}] gm cpi cmu
-    lassign [Need design $design {cex}] cex
-    set gm_stage [Transconductance $design $device $le $lb $frequency]
-    set tank   [Tank $design]
-    set load   [Load $design]
-    set rp     [dict get $tank rp]
-    set r_tank [expr {1.0/(1.0/$rp + [dict get $load conductance])}]
-    set magnitude [Abs $gm_stage]
-    set s21 [expr {2*$magnitude*$r_tank*sqrt($rs*[dict get $load to_load])}]
-    set omega [expr {2*$pi*$frequency}]
+# The terms of S21 at the design frequency: the transconductance of the
+# stage, the collector current of Q1 per volt of source EMF, the tank's
+# parallel loss resistance from the spiral model, and S21 itself.
+proc ::sasha::lna::gain {design q1 q2 lb} {
+    lassign [Need design $design {frequency rs rl ld_w ld_s ld_d ld_nr temperature}] \
+        frequency rs rl w s d n temperature
+    lassign [Need q1 $q1 {gm}] gm
+    set elements [network $design $q1 $q2 $lb]
+    set solution [lindex [solve $elements $frequency [list [dict create src [Complex [expr {1.0/$rs}]]]]] 0]
+    set vpi [Sub [dict get $solution q1_base] [dict get $solution q1_emitter]]
+    set tank [tank_resistance $w $s $d [expr {int($n)}] $temperature $frequency]
+    set s21 [Scale [dict get $solution out] [expr {2*sqrt($rs/$rl)}]]
     dict create \
-        gm_stage       $magnitude \
-        gm_plain       [expr {$gm/($cpi + $cmu + $cex)/(2*$omega*$rs)}] \
-        rp             $rp \
-        tank_q         [dict get $tank q] \
-        load_parallel  [expr {1.0/[dict get $load conductance]}] \
-        r_tank         $r_tank \
-        s21            $s21 \
-        s21_db         [expr {20*log10($s21)}]
+        gm_stage  [expr {$gm*[Abs $vpi]}] \
+        rp        [dict get $tank rp] \
+        tank_q    [dict get $tank q] \
+        tank_v    [Abs [dict get $solution tank]] \
+        s21_db    [expr {20*log10([Abs $s21])}]
 }
 
 # ============================================================================
-# 5 Linearity (thesis 2.1.6, equations 2.11 to 2.17, recast)
+# 6 Linearity (thesis 2.1.6, equations 2.11 to 2.17, recast)
 # ============================================================================
 
-# Volterra series of the exponential law ic = Is exp(vbe/(n VT)), with
-# n VT = ic/gm, over the whole input network and the emitter branch. The
-# base current follows the same law divided by beta. The nonlinear currents
-# of each order are injected into the linear network at the frequency of
-# their mix. The tones lie tone_spacing apart about the design frequency.
-# The charges of the device, its Early effect and its self-heating are
-# taken as linear.
-proc ::sasha::lna::linearity {design device le lb} {
-    variable pi
-    NeedNumber le $le
-    NeedNumber lb $lb
+# Volterra series of the exponential law ic = Ic exp(vbe/(n VT)), with
+# n VT = Ic/gm, over the whole network. The base current follows the same
+# law over beta. The nonlinear currents of each order are injected into
+# the network at the frequency of their mix. The two tones lie
+# tone_spacing apart about the design frequency. The charges of the
+# devices, their Early effect, Q2 and self-heating are taken as linear.
+#
+# P1dB takes one tone at the design frequency. Its third-order term at
+# the fundamental holds the difference product at DC and the sum at twice
+# the frequency, so the coefficient rho over H1 is complex, and the gain
+# falls by 1 dB where abs(1 + rho E^2) = 10^(-1/20), E being the EMF.
+proc ::sasha::lna::linearity {design q1 q2 lb} {
     lassign [Need design $design {frequency tone_spacing rs}] frequency spacing rs
-    lassign [Need device $device {gm ic beta}] gm ic beta
-    set g1 $gm
+    lassign [Need q1 $q1 {gm ic beta}] gm ic beta
+    set elements [network $design $q1 $q2 $lb]
     set g2 [expr {$gm*$gm/(2*$ic)}]
     set g3 [expr {$gm*$gm*$gm/(6*$ic*$ic)}]
     set f1 [expr {$frequency - $spacing/2.0}]
     set f2 [expr {$frequency + $spacing/2.0}]
 
-    # first order, v_pi and output current per volt of EMF
+    # first order: v_pi and load voltage per volt of EMF
     set drive [dict create src [Complex [expr {1.0/$rs}]]]
-    foreach {name f} [list one $f1 two $f2] {
-        set solution [lindex [Solve [InputElements $design $device $le $lb $f 1] [list $drive]] 0]
-        set h1($name) [Sub [dict get $solution bi] [dict get $solution ei]]
-        set out($name) [OutputCurrent $design $device $solution $f]
+    foreach {name f} [list one $f1 two $f2 single $frequency] {
+        set solution [lindex [solve $elements $f [list $drive]] 0]
+        set h1($name) [Sub [dict get $solution q1_base] [dict get $solution q1_emitter]]
+        set out($name) [dict get $solution out]
     }
-    set h1(minus_two) [Conj $h1(two)]
 
-    # v_pi and output current per unit of nonlinear collector current
-    set injection [dict create bi [Complex [expr {-1.0/$beta}]] ei [Complex [expr {1.0 + 1.0/$beta}]]]
-    foreach {name f} [list sum [expr {2*$f1}] difference [expr {$f2 - $f1}] im3 [expr {2*$f1 - $f2}]] {
-        set solution [lindex [Solve [InputElements $design $device $le $lb $f 1] [list $injection]] 0]
-        set back($name) [Sub [dict get $solution bi] [dict get $solution ei]]
-        set through($name) [Add [OutputCurrent $design $device $solution $f] {1.0 0.0}]
+    # v_pi and load voltage per unit of nonlinear collector current, with
+    # its base current over beta
+    set injection [dict create mid {-1.0 0.0} q1_base [Complex [expr {-1.0/$beta}]] \
+                       q1_emitter [Complex [expr {1.0 + 1.0/$beta}]]]
+    foreach {name f} [list sum [expr {2*$f1}] difference [expr {$f2 - $f1}] im3 [expr {2*$f1 - $f2}] \
+                           dc 0.0 double [expr {2*$frequency}] single $frequency] {
+        set solution [lindex [solve $elements $f [list $injection]] 0]
+        set back($name) [Sub [dict get $solution q1_base] [dict get $solution q1_emitter]]
+        set through($name) [dict get $solution out]
     }
     # The difference frequency is f1 - f2, the conjugate of f2 - f1.
     set back(difference) [Conj $back(difference)]
 
-    # second order v_pi at f1 + f1 and f1 - f2
+    # Two tones: second order at f1 + f1 and f1 - f2, third at 2 f1 - f2
     set h2_sum  [Scale [Mul $back(sum) [Mul $h1(one) $h1(one)]] $g2]
-    set h2_diff [Scale [Mul $back(difference) [Mul $h1(one) $h1(minus_two)]] $g2]
-
-    # third-order nonlinear current at 2 f1 - f2, kept as its three parts
-    set cubic      [Scale [Mul [Mul $h1(one) $h1(one)] $h1(minus_two)] $g3]
+    set h2_diff [Scale [Mul $back(difference) [Mul $h1(one) [Conj $h1(two)]]] $g2]
+    set cubic      [Scale [Mul [Mul $h1(one) $h1(one)] [Conj $h1(two)]] $g3]
     set difference [Scale [Mul $h1(one) $h2_diff] [expr {4.0*$g2/3.0}]]
-    set sum        [Scale [Mul $h1(minus_two) $h2_sum] [expr {2.0*$g2/3.0}]]
-    set current    [Add [Add $cubic $difference] $sum]
-    set h3 [Mul $through(im3) $current]
-
+    set sum        [Scale [Mul [Conj $h1(two)] $h2_sum] [expr {2.0*$g2/3.0}]]
+    set h3 [Mul $through(im3) [Add [Add $cubic $difference] $sum]]
     set ratio [expr {[Abs $out(one)]/[Abs $h3]}]
     set amplitude [expr {sqrt(4.0/3.0*$ratio)}]
     set power [expr {$amplitude*$amplitude/(8*$rs)}]
 
-    # The 1 dB compression point is taken from the same third-order term.
-    # For y = a1 x + a3 x^3 one tone of amplitude X loses 1 dB of gain where
-    # 3/4 |a3/a1| X^2 = 1 - 10^(-1/20), against X^2 = 4/3 |a1/a3| at the
-    # intercept, so the point lies 10 log10(0.108749) = -9.64 dB from it.
-    set compression [expr {$power*(1.0 - 10.0**(-1.0/20.0))}]
+    # One tone: second order at DC and 2f, third at f
+    set h1s $h1(single)
+    set h2_dc     [Scale [Mul $back(dc) [Mul $h1s [Conj $h1s]]] $g2]
+    set h2_double [Scale [Mul $back(double) [Mul $h1s $h1s]] $g2]
+    set current [Add [Add [Scale [Mul [Mul $h1s $h1s] [Conj $h1s]] $g3] \
+                          [Scale [Mul $h1s $h2_dc] [expr {4.0*$g2/3.0}]]] \
+                     [Scale [Mul [Conj $h1s] $h2_double] [expr {2.0*$g2/3.0}]]]
+    set rho [Scale [Div [Mul $through(single) $current] $out(single)] 0.75]
+    lassign $rho rho_re rho_im
+    set rho2 [expr {$rho_re*$rho_re + $rho_im*$rho_im}]
+    set target [expr {10.0**(-1.0/20.0)}]
+    set discriminant [expr {$rho_re*$rho_re - $rho2*(1.0 - $target*$target)}]
+    if {$rho_re >= 0.0 || $discriminant < 0.0} {
+        error "linearity: the third-order term does not compress the gain by 1 dB\
+               (rho [format %.4g $rho_re] [format %+.4g $rho_im]j per V2)"
+    }
+    set emf2 [expr {(-$rho_re - sqrt($discriminant))/$rho2}]
+    set compression [expr {$emf2/(8*$rs)}]
     dict create \
         iip3_dbm        [expr {10*log10($power/1e-3)}] \
         p1db_dbm        [expr {10*log10($compression/1e-3)}] \
@@ -910,11 +1017,13 @@ proc ::sasha::lna::linearity {design device le lb} {
         vpi_gain        [Abs $h1(one)] \
         cubic_part      [Abs $cubic] \
         difference_part [Abs $difference] \
-        sum_part        [Abs $sum]
+        sum_part        [Abs $sum] \
+        rho_magnitude   [expr {sqrt($rho2)}] \
+        rho_phase_deg   [expr {atan2($rho_im, $rho_re)*180.0/3.14159265358979}]
 }
 
 # ============================================================================
-# 6 Stability (thesis 2.1.7, equations 2.20 and 2.21)
+# 7 Stability (thesis 2.1.7, equations 2.20 and 2.21)
 # ============================================================================
 
 # s is a dict of s11, s21, s12 and s22, each a complex number. Thesis
@@ -958,50 +1067,21 @@ proc ::sasha::lna::stability {s} {
         mu_prime [expr {(1.0 - $a22*$a22)/$mu_prime_below}]
 }
 
-# S-parameters at the design frequency from the ladder and the tuned tank,
-# with rs at port 1 and rl at port 2. The equations carry no reverse path,
-# since the cascode holds the collector of Q1 at AC ground, so S12 is zero.
-proc ::sasha::lna::predicted_sparameters {design device le lb} {
-    variable pi
-    lassign [Need design $design {frequency rs rl cout rout}] frequency rs rl cout rout
-    set omega [expr {2*$pi*$frequency}]
-    set zin [input_impedance $design $device $le $lb $frequency]
-    set s11 [Div [Sub $zin [Complex $rs]] [Add $zin [Complex $rs]]]
-
-    # forward: the output current into the tuned tank, then through Cout
-    set rp     [dict get [Tank $design] rp]
-    set load   [Load $design]
-    set r_tank [expr {1.0/(1.0/$rp + [dict get $load conductance])}]
-    set vt     [Scale [Transconductance $design $device $le $lb $frequency] [expr {-$r_tank}]]
-    set rpar   [expr {$rl*$rout/($rl + $rout)}]
-    set divide [Div [Complex $rpar] [Complex $rpar [expr {-1.0/($omega*$cout)}]]]
-    set s21    [Scale [Mul $vt $divide] [expr {2*sqrt($rs/$rl)}]]
-
-    # backward: the tank alone is tuned against the load's susceptance
-    set tank_y [Complex [expr {1.0/$rp}] [expr {-[dict get $load susceptance]}]]
-    set branch [Add [Complex 0.0 [expr {-1.0/($omega*$cout)}]] [Inverse $tank_y]]
-    set zout   [Parallel $branch [Complex $rout]]
-    set s22    [Div [Sub $zout [Complex $rl]] [Add $zout [Complex $rl]]]
-    dict create s11 $s11 s21 $s21 s12 {0.0 0.0} s22 $s22 zin $zin zout $zout
-}
-
 # ============================================================================
-# 7 Headroom (plan, section 3.3)
+# 8 Headroom (plan, section 3.3)
 # ============================================================================
 
-# Q2 carries the collector current of Q1, so its VBE follows from that of
-# Q1 by the ratio of emitter counts. Its base current drops across rcas and
-# the emitter current of Q1 across the emitter return. The VCE at which the
-# device data were taken is returned beside the result.
-proc ::sasha::lna::headroom {design device} {
+# VBE of Q2 is that of its record at the collector current of Q1. Its base
+# current drops across rcas and the emitter current of Q1 across the
+# emitter return. The VCE at which Q1 was characterised is returned beside
+# the result.
+proc ::sasha::lna::headroom {design q1 q2} {
     variable vce_low
     variable vce_high
-    lassign [Need design $design {vcc q1_emitters q2_emitters rcas emitter_return}] \
-        vcc q1 q2 rcas return
-    lassign [Need device $device {vbe vce ic gm beta}] vbe characterised ic gm beta
-    set thermal [expr {$ic/$gm}]
-    set vbe_q2  [expr {$vbe + $thermal*log($q1/$q2)}]
-    set drop    [expr {$ic/$beta*$rcas}]
+    lassign [Need design $design {vcc rcas emitter_return}] vcc rcas return
+    lassign [Need q1 $q1 {vce ic beta}] characterised ic beta
+    lassign [Need q2 $q2 {vbe beta}] vbe_q2 beta_q2
+    set drop    [expr {$ic/$beta_q2*$rcas}]
     set emitter [expr {$ic*(1.0 + 1.0/$beta)*$return}]
     set vce     [expr {$vcc - $drop - $vbe_q2 - $emitter}]
     if {$vce < $vce_low} {
@@ -1017,7 +1097,7 @@ proc ::sasha::lna::headroom {design device} {
 }
 
 # ============================================================================
-# 8 Bias (plan, section 3.2)
+# 9 Bias (plan, section 3.2)
 # ============================================================================
 
 # The reference current feeds the collector node of the reference, which

@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] schematic.tcl]
 
 namespace eval ::sasha::size {
     namespace export mim_capacitance mim_side mim_size rppd_resistance rppd_length \
-        spiral_diameter tank fit_device design sizes run sizes_text predicted_text
+        spiral_diameter tank design predict sizes run sizes_text predicted_text
 
     variable pi 3.14159265358979
 
@@ -46,29 +46,23 @@ namespace eval ::sasha::size {
     variable grid           0.01e-6
     variable lb_step        0.01e-9
 
-    # Ideal emitter inductances of the copies in the stage run. They
-    # bracket the emitter inductances of the design and of the fault that
-    # doubles it. The device is fitted to the first three, so they stay
-    # near the design's 1.2 to 1.7 nH, where the fit holds within 4 ohm. From
-    # 1 nH the real part of the stage bends away from the equations' form,
-    # and the fit missed the run at 1 nH by 5.1 ohm at slow_cold.
+    # Ideal emitter inductances of the copies in the stage run, which the
+    # comparison holds beside the equations. They bracket the design's
+    # total emitter inductance, and the run's figures are interpolated in
+    # the emitter impedance between them.
     variable le_probe       {1.2e-9 1.6e-9 2e-9 4e-9}
 
-    # Points over the band of the S11 search and of the predictions, and
-    # steps of the search for Le over the spirals that the stage run holds.
+    # Points over the band of the S11 search and of the predictions, steps
+    # of the search for Le and the largest total emitter inductance that it
+    # tries.
     variable search_points  5
     variable band_points    35
     variable le_steps       8
+    variable le_most        4e-9
     variable tank_points    4
 
     # Spacing of the two tones of the IIP3 prediction.
     variable tone_spacing   10e6
-
-    # Stage fit: iterations, the relative step that ends it and the largest
-    # miss in ohm of the fitted device at any impedance of the stage run.
-    variable fit_steps      200
-    variable fit_tolerance  1e-9
-    variable fit_limit      5.0
 }
 
 # ============================================================================
@@ -171,40 +165,40 @@ proc ::sasha::size::spiral_diameter {l w s n} {
 # Output network
 # ============================================================================
 
-# The tank and the output as a network of sasha/lna.tcl at one frequency:
-# Ld from the spiral model with its shunt branches, Q2's collector
-# capacitance, the wiring, Cd, Cout, Rout, the RFOUT lead into the load,
-# and the VCC and GND leads with the damped decoupling between them.
-# Node 0 is the board's ground, which the collector current of Q2 returns
-# to through Q1 and the emitter. Returns the tank voltage and the load
-# voltage for 1 A into the tank.
-proc ::sasha::size::OutputNetwork {values cd cout frequency} {
-    variable pi
+# The tank and the output as a network of sasha/lna.tcl: Ld from the
+# spiral model with its shunt branches, the collector capacitance of Q2,
+# the wiring, Cd, Cout, Rout, the RFOUT lead into the load, and the VCC
+# and GND leads with the damped decoupling between them. Node 0 is the
+# board's ground, to which the collector current of Q2 returns through Q1
+# and the emitter.
+proc ::sasha::size::OutputNetwork {values cd cout} {
     variable mim_series
     dict with values {}
-    set omega [expr {2*$pi*$frequency}]
     set figures [::spiral::figures $ld_w $ld_s $ld_d $ld_nr 27.0]
-    set shunt [::sasha::lna::Inverse [::sasha::lna::Complex [dict get $figures substrate_end] \
-                   [expr {-2.0/($omega*[dict get $figures oxide])}]]]
-    set decoupling [::sasha::lna::Inverse [::sasha::lna::Complex $cdec_r [expr {-1.0/($omega*$cdec)}]]]
-    set elements [list \
-        [list Z vcc tank [::sasha::lna::Complex [dict get $figures resistance] \
-                              [expr {$omega*[dict get $figures inductance]}]] ld] \
-        [list Y vcc ground $shunt] \
-        [list Y tank ground $shunt] \
-        [list Y tank ground [::sasha::lna::Complex 0.0 [expr {$omega*($cascode_c + $wiring_tank + $cd)}]]] \
-        [list Z tank rfout [::sasha::lna::Complex $mim_series [expr {-1.0/($omega*$cout)}]] cout] \
-        [list Y rfout ground [::sasha::lna::Complex [expr {1.0/$rout}] [expr {$omega*$wiring_rfout}]]] \
-        [list Y rfout 0 [::sasha::lna::Complex 0.0 [expr {$omega*$pad_c}]]] \
-        [list Z rfout pin [::sasha::lna::Complex $wire_r [expr {$omega*$wire_l}]] output_wire] \
-        [list Y pin 0 [::sasha::lna::Complex [expr {1.0/$load}] [expr {$omega*$pin_c}]]] \
-        [list Z vcc 0 [::sasha::lna::Complex $wire_r [expr {$omega*$wire_l}]] vcc_wire] \
-        [list Y vcc 0 [::sasha::lna::Complex 0.0 [expr {$omega*$pad_c}]]] \
-        [list Y vcc ground $decoupling] \
-        [list Z ground 0 [::sasha::lna::Complex $wire_r [expr {$omega*$wire_l}]] ground_wire] \
-        [list Y ground 0 [::sasha::lna::Complex 0.0 [expr {$omega*$pad_c}]]]]
-    set solution [lindex [::sasha::lna::Solve $elements [list [dict create tank {1.0 0.0}]]] 0]
-    list [dict get $solution tank] [dict get $solution pin]
+    list \
+        {*}[::sasha::lna::Spiral tank vcc tank [dict get $figures inductance] \
+                [dict get $figures resistance] [dict get $figures oxide] [dict get $figures substrate_end]] \
+        {*}[::sasha::lna::Shunt tank_c tank ground [expr {$cascode_c + $wiring_tank + $cd}]] \
+        {*}[::sasha::lna::Mim cout tank rfout $cout $mim_series] \
+        [list R output_resistor rfout ground $rout] \
+        {*}[::sasha::lna::Shunt wiring_rfout rfout ground $wiring_rfout] \
+        {*}[::sasha::lna::Shunt rfout_pad rfout 0 $pad_c] \
+        {*}[::sasha::lna::Series rfout_wire rfout out $wire_r $wire_l] \
+        {*}[::sasha::lna::Shunt out_pin out 0 $pin_c] \
+        [list R load out 0 $load] \
+        {*}[::sasha::lna::Shunt vcc_pad vcc 0 $pad_c] \
+        {*}[::sasha::lna::Series vcc_wire vcc 0 $wire_r $wire_l] \
+        {*}[::sasha::lna::Mim cdec vcc ddamp $cdec $mim_series] \
+        [list R rdec ddamp ground $cdec_r] \
+        {*}[::sasha::lna::Shunt ground_pad ground 0 $pad_c] \
+        {*}[::sasha::lna::Series ground_wire ground 0 $wire_r $wire_l]
+}
+
+# Tank and load voltages for 1 A into the tank.
+proc ::sasha::size::OutputSolution {values cd cout} {
+    set solution [lindex [::sasha::lna::solve [OutputNetwork $values $cd $cout] \
+                              [dict get $values frequency] [list [dict create tank {1.0 0.0}]]] 0]
+    list [dict get $solution tank] [dict get $solution out]
 }
 
 # Cd that tunes the tank, seen from the collector of Q2, to the design
@@ -215,15 +209,15 @@ proc ::sasha::size::TuneCd {values cout} {
     set frequency [dict get $values frequency]
     set low 0.0
     set high 1e-12
-    if {[TankSusceptance $values $low $cout $frequency] > 0} {
+    if {[TankSusceptance $values $low $cout] > 0} {
         error "the tank lies below [Engineering $frequency Hz] with no Cd at a Cout of [Engineering $cout F]"
     }
-    if {[TankSusceptance $values $high $cout $frequency] < 0} {
+    if {[TankSusceptance $values $high $cout] < 0} {
         error "the tank needs more than [Engineering $high F] of Cd at a Cout of [Engineering $cout F]"
     }
     for {set k 0} {$k < 30} {incr k} {
         set middle [expr {($low + $high)/2}]
-        if {[TankSusceptance $values $middle $cout $frequency] < 0} {
+        if {[TankSusceptance $values $middle $cout] < 0} {
             set low $middle
         } else {
             set high $middle
@@ -232,8 +226,8 @@ proc ::sasha::size::TuneCd {values cout} {
     expr {($low + $high)/2}
 }
 
-proc ::sasha::size::TankSusceptance {values cd cout frequency} {
-    lindex [::sasha::lna::Inverse [lindex [OutputNetwork $values $cd $cout $frequency] 0]] 1
+proc ::sasha::size::TankSusceptance {values cd cout} {
+    lindex [::sasha::lna::Inverse [lindex [OutputSolution $values $cd $cout] 0]] 1
 }
 
 # Power into the load per ampere of tank current, with Cd tuning the tank,
@@ -242,8 +236,8 @@ proc ::sasha::size::LoadPower {values cout} {
     if {[catch {TuneCd $values $cout} cd]} {
         return 0.0
     }
-    set pin [lindex [OutputNetwork $values $cd $cout [dict get $values frequency]] 1]
-    expr {[::sasha::lna::Abs $pin]**2/[dict get $values load]}
+    set out [lindex [OutputSolution $values $cd $cout] 1]
+    expr {[::sasha::lna::Abs $out]**2/[dict get $values load]}
 }
 
 # Cout and Cd of the tank. Cout transforms the load so that the current of
@@ -256,15 +250,15 @@ proc ::sasha::size::tank {values} {
     set frequency [dict get $values frequency]
     set low  20e-15
     set high 2e-12
-    if {[TankSusceptance $values 0.0 $low $frequency] > 0} {
+    if {[TankSusceptance $values 0.0 $low] > 0} {
         error "the tank lies below [Engineering $frequency Hz] with no Cd and a Cout of [Engineering $low F]"
     }
-    if {[TankSusceptance $values 0.0 $high $frequency] < 0} {
+    if {[TankSusceptance $values 0.0 $high] < 0} {
         set largest $high
     } else {
         for {set k 0} {$k < 60} {incr k} {
             set middle [expr {sqrt($low*$high)}]
-            if {[TankSusceptance $values 0.0 $middle $frequency] < 0} {
+            if {[TankSusceptance $values 0.0 $middle] < 0} {
                 set low $middle
             } else {
                 set high $middle
@@ -295,132 +289,12 @@ proc ::sasha::size::tank {values} {
         error "the Cout of most load power lies at the edge of its search, [Engineering $cout F]"
     }
     set cd [TuneCd $values $cout]
-    lassign [OutputNetwork $values $cd $cout [dict get $values frequency]] tank pin
+    lassign [OutputSolution $values $cd $cout] tank out
     set ld [::sasha::lna::tank_resistance [dict get $values ld_w] [dict get $values ld_s] \
-                [dict get $values ld_d] [dict get $values ld_nr] 27.0 [dict get $values frequency]]
+                [dict get $values ld_d] [dict get $values ld_nr] 27.0 $frequency]
     dict create cout $cout cd $cd rp [dict get $ld rp] tank_r [lindex $tank 0] \
-        load_per_amp [::sasha::lna::Abs $pin] cascode_c [dict get $values cascode_c] \
+        load_per_amp [::sasha::lna::Abs $out] cascode_c [dict get $values cascode_c] \
         wiring_c [dict get $values wiring_tank]
-}
-
-# ============================================================================
-# Effective device of the stage
-# ============================================================================
-
-# gm, Cpi and Cmu that make the equations' base impedance, with an ideal
-# emitter inductance, pass through the impedances of the stage run in the
-# least squares. rb, re and beta stay those of the record. The stage run
-# sees what the record's runs leave out: Q2 with its base network, whose
-# emitter is no AC ground, the supply leads and the layout allowances.
-proc ::sasha::size::fit_device {device stage cex frequency} {
-    variable fit_steps
-    variable fit_tolerance
-    variable fit_limit
-    set design [dict create frequency $frequency cex $cex wire_l 0.0 wire_r 0.0 \
-                    gnde_wires 1 le_q 1e15]
-    set names {gm cpi cmu}
-    set scale [list [dict get $device gm] [expr {[dict get $device cpi] + $cex}] \
-                    [dict get $device cmu]]
-    set x {1.0 1.0 1.0}
-    set r0 [FitResidual $design $device $stage $names $x $scale]
-    set cost [SquareSum $r0]
-    set damping 1e-3
-    set steps 0
-
-    # Levenberg-Marquardt steps on the scaled gm, Cpi + Cex and Cmu
-    while 1 {
-        incr steps
-        if {$steps > $fit_steps} {
-            error "the stage fit did not settle in $fit_steps steps"
-        }
-        set columns {}
-        foreach j {0 1 2} {
-            set moved $x
-            lset moved $j [expr {[lindex $x $j] + 1e-6}]
-            set r1 [FitResidual $design $device $stage $names $moved $scale]
-            lappend columns [lmap a $r1 b $r0 {expr {($a - $b)/1e-6}}]
-        }
-        set normal {}
-        set right {}
-        foreach ci $columns {
-            set row {}
-            foreach cj $columns {
-                set sum 0.0
-                foreach p $ci q $cj { set sum [expr {$sum + $p*$q}] }
-                lappend row $sum
-            }
-            lappend normal $row
-            set sum 0.0
-            foreach p $ci r $r0 { set sum [expr {$sum - $p*$r}] }
-            lappend right $sum
-        }
-        set damped $normal
-        foreach j {0 1 2} {
-            lset damped $j $j [expr {[lindex $normal $j $j]*(1.0 + $damping)}]
-        }
-        if {[catch {::math::linearalgebra::solveGauss $damped $right} step]} {
-            error "the stage fit is singular"
-        }
-        set trial [lmap value $x change $step {expr {$value + $change}}]
-        set positive 1
-        foreach value $trial {
-            if {$value <= 0} { set positive 0 }
-        }
-        if {$positive} {
-            set r1 [FitResidual $design $device $stage $names $trial $scale]
-            set trial_cost [SquareSum $r1]
-        }
-        if {$positive && $trial_cost <= $cost} {
-            set x $trial
-            set r0 $r1
-            set size 0.0
-            foreach change $step { set size [expr {$size + abs($change)}] }
-            set settled [expr {$cost - $trial_cost <= 1e-12*$cost || $size < $fit_tolerance}]
-            set cost $trial_cost
-            set damping [expr {max($damping/10.0, 1e-9)}]
-            if {$settled} {
-                break
-            }
-        } else {
-            set damping [expr {$damping*10.0}]
-        }
-    }
-    set fitted [FitDevice $device $names $x $scale]
-    set worst 0.0
-    foreach r $r0 {
-        set worst [expr {max($worst, abs($r))}]
-    }
-    if {$worst > $fit_limit} {
-        error "the fitted device misses an impedance of the stage run by [format %.2f $worst] ohm, more than $fit_limit ohm"
-    }
-    dict create device $fitted gm [dict get $fitted gm] cpi [dict get $fitted cpi] \
-        cmu [dict get $fitted cmu] residual $worst
-}
-
-proc ::sasha::size::SquareSum {values} {
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + $value*$value}] }
-    return $sum
-}
-
-# Cpi is scaled with Cex, which it stands beside in the fit.
-proc ::sasha::size::FitDevice {device names x scale} {
-    set cex [expr {[lindex $scale 1] - [dict get $device cpi]}]
-    foreach name $names value $x factor $scale {
-        dict set device $name [expr {$value*$factor - ($name eq "cpi" ? $cex : 0.0)}]
-    }
-    return $device
-}
-
-proc ::sasha::size::FitResidual {design device stage names x scale} {
-    set trial [FitDevice $device $names $x $scale]
-    set result {}
-    foreach le [dict get $stage le] measured [dict get $stage z] {
-        set z [::sasha::lna::BaseImpedance $design $trial $le [dict get $design frequency]]
-        lappend result [expr {[lindex $z 0] - [lindex $measured 0]}] \
-                       [expr {[lindex $z 1] - [lindex $measured 1]}]
-    }
-    return $result
 }
 
 # ============================================================================
@@ -465,11 +339,9 @@ proc ::sasha::size::Ratio {sizes} {
 
 # The design dict of sasha/lna.tcl for the drawn sizes at one corner. MIM
 # and rppd values take the corner's cap and res libraries, the spirals the
-# corner's temperature. The equations take the RFIN wiring with the pad,
-# and the stage ladder the pad alone, package_pad_c. The emitter return
-# takes the spiral's whole series resistance, as Bias states.
+# corner's temperature. The emitter return takes the spiral's whole series
+# resistance, as Bias states.
 proc ::sasha::size::design {spec sizes corner} {
-    variable pi
     variable band_points
     variable tone_spacing
     variable mim_series
@@ -477,19 +349,19 @@ proc ::sasha::size::design {spec sizes corner} {
     set cap    [dict get $fields cap]
     set res    [dict get $fields res]
     set temperature [dict get $fields temperature]
-    set frequency [Spec $spec frequency]
-    set omega  [expr {2*$pi*$frequency}]
     set wires  [Spec $spec gnde_wires]
-    foreach part {cin cex cout} {
+    foreach part {cin cex cd cout cref ccas cdec} {
         set $part [mim_capacitance [dict get $sizes ${part}_w] [dict get $sizes ${part}_l] $cap]
     }
-    foreach part {rb rcomp rout rcas} {
+    foreach part {rb rcomp rout rcas rcasd rdec} {
         set $part [rppd_resistance [dict get $sizes ${part}_w] [dict get $sizes ${part}_l] $res]
     }
-    set le [::spiral::figures [dict get $sizes le_w] [dict get $sizes le_s] \
-                [dict get $sizes le_d] [dict get $sizes le_nr] $temperature]
-    dict create \
-        frequency              $frequency \
+    foreach spiral {le ld} {
+        set $spiral [::spiral::figures [dict get $sizes ${spiral}_w] [dict get $sizes ${spiral}_s] \
+                         [dict get $sizes ${spiral}_d] [dict get $sizes ${spiral}_nr] $temperature]
+    }
+    set result [dict create \
+        frequency              [Spec $spec frequency] \
         band_low               [Spec $spec band_low] \
         band_high              [Spec $spec band_high] \
         band_points            $band_points \
@@ -497,29 +369,23 @@ proc ::sasha::size::design {spec sizes corner} {
         rl                     [Spec $spec load_resistance] \
         temperature            $temperature \
         vcc                    [Spec $spec supply] \
-        cex                    $cex \
-        cin                    $cin \
-        cin_r                  $mim_series \
+        mim_r                  $mim_series \
         pin_c                  [Spec $spec pin_capacitance] \
-        pad_c                  [expr {[Spec $spec pad_capacitance] + [Spec $spec wiring_rfin]}] \
-        package_pad_c          [Spec $spec pad_capacitance] \
+        pad_c                  [Spec $spec pad_capacitance] \
         wire_l                 [Spec $spec bondwire_inductance] \
         wire_r                 [Spec $spec bondwire_resistance] \
         gnde_wires             $wires \
+        gnde_extra             0.0 \
         lb_q                   [dict get $sizes lb_q] \
         lb_srf                 [dict get $sizes lb_srf] \
-        le_q                   [expr {$omega*[dict get $le inductance]/[dict get $le resistance]}] \
         bias_resistor          $rb \
         ld_w                   [dict get $sizes ld_w] \
         ld_s                   [dict get $sizes ld_s] \
         ld_d                   [dict get $sizes ld_d] \
         ld_nr                  [dict get $sizes ld_nr] \
-        cout                   $cout \
-        rout                   $rout \
         tone_spacing           $tone_spacing \
         q1_emitters            [expr {[dict get $sizes q1_count]*[dict get $sizes q1_nx]}] \
         q2_emitters            [expr {[dict get $sizes q2_count]*[dict get $sizes q2_nx]}] \
-        rcas                   $rcas \
         device_ratio           [Ratio $sizes] \
         reference_current      [expr {[dict get $sizes mp_ratio]*[Spec $spec iref]}] \
         compensation_resistor  $rcomp \
@@ -529,7 +395,22 @@ proc ::sasha::size::design {spec sizes corner} {
         q1_instances           [dict get $sizes q1_count] \
         reference_instances    [dict get $sizes qr_count] \
         area_sigma             [Spec $spec area_sigma] \
-        margin_sigmas          [Spec $spec mismatch_margin]
+        margin_sigmas          [Spec $spec mismatch_margin]]
+    foreach part {cin cex cd cout cref ccas cdec rout rcas rcasd rdec} {
+        dict set result $part [set $part]
+    }
+    foreach spiral {le ld} {
+        set figures [set $spiral]
+        dict set result ${spiral}_l         [dict get $figures inductance]
+        dict set result ${spiral}_r         [dict get $figures resistance]
+        dict set result ${spiral}_oxide     [dict get $figures oxide]
+        dict set result ${spiral}_substrate [dict get $figures substrate_end]
+    }
+    foreach key {wiring_rfin wiring_base wiring_base_emitter wiring_emitter wiring_emitter_mid
+                 wiring_mid wiring_tank wiring_rfout} {
+        dict set result $key [Spec $spec $key]
+    }
+    return $result
 }
 
 # Total emitter inductance of the drawn spiral with the GNDE wires.
@@ -539,11 +420,42 @@ proc ::sasha::size::EmitterInductance {spec sizes} {
           + [Spec $spec bondwire_inductance]/[Spec $spec gnde_wires]}
 }
 
+# The design dicts of every corner for the sizes.
+proc ::sasha::size::Designs {spec sizes} {
+    set designs [dict create]
+    foreach corner [::sasha::spec::corners $spec] {
+        dict set designs $corner [design $spec $sizes $corner]
+    }
+    return $designs
+}
+
 # ============================================================================
-# Stage runs
+# Device records
 # ============================================================================
 
-# The parts of the stage run for the sizes at hand, Cd and Cout included.
+# Q1 and Q2 of every corner for the given count, emitters and collector
+# current of Q1 at each corner, as a dict keyed by corner of the two
+# records. Q2 comes from the op run of Q1, where it carries that current.
+proc ::sasha::size::Records {spec count emitters currents folder} {
+    set records [dict create]
+    foreach corner [::sasha::spec::corners $spec] {
+        set settings [::sasha::characterise::settings $spec $corner]
+        dict set settings count    $count
+        dict set settings emitters $emitters
+        dict set settings ic       [dict get $currents $corner]
+        set q1 [::sasha::characterise::input_device $settings [file join $folder $corner]]
+        dict set q1 settings $settings
+        set q2 [::sasha::characterise::cascode_device $settings [dict get $q1 op_folder]]
+        dict set records $corner [dict create q1 $q1 q2 $q2]
+    }
+    return $records
+}
+
+# ============================================================================
+# Stage run
+# ============================================================================
+
+# The parts of the stage run for the sizes at hand.
 proc ::sasha::size::Stage {spec sizes vbe} {
     variable le_probe
     set stage [dict create \
@@ -569,75 +481,30 @@ proc ::sasha::size::Stage {spec sizes vbe} {
     return $stage
 }
 
-# Q1 of every corner with its stage run and the device fitted to its first
-# three bare copies, those of the design's emitter inductances, as a dict
-# keyed by corner of the record, the stage and the fit.
-proc ::sasha::size::Stages {spec sizes records folder} {
-    set result [dict create]
-    dict for {corner record} $records {
-        set settings [dict get $record settings]
-        set cap      [dict get $spec corners $corner cap]
-        set stage    [::sasha::characterise::input_stage $settings \
-                          [Stage $spec $sizes [dict get $record vbe]] \
-                          [file join $folder $corner stage]]
-        set cex      [mim_capacitance [dict get $sizes cex_w] [dict get $sizes cex_l] $cap]
-        set bare     [dict create le [lrange [dict get $stage le] 0 2] z [dict get $stage bare]]
-        if {[catch {fit_device $record $bare $cex [lindex [dict get $stage frequencies] 1]} fit]} {
-            error "[dict get $stage folder]: $fit"
-        }
-        dict set result $corner [dict create record $record stage $stage fit $fit]
-    }
-    return $result
-}
-
-# Characterisation of Q1 at every corner for the given count, emitters and
-# collector current of each corner.
-proc ::sasha::size::Records {spec count emitters currents folder} {
-    set records [dict create]
-    foreach corner [::sasha::spec::corners $spec] {
-        set settings [::sasha::characterise::settings $spec $corner]
-        dict set settings count    $count
-        dict set settings emitters $emitters
-        dict set settings ic       [dict get $currents $corner]
-        set record [::sasha::characterise::input_device $settings [file join $folder $corner]]
-        dict set record settings  $settings
-        dict set record cascode_c [::sasha::characterise::cascode $settings [dict get $record op_folder]]
-        dict set records $corner $record
-    }
-    return $records
-}
-
-# ============================================================================
-# Stage ladder
-# ============================================================================
-
 # Lagrange polynomial through complex points and values, at complex x.
 proc ::sasha::size::Lagrange {points values x} {
-    set sum_re 0.0
-    set sum_im 0.0
+    set sum {0.0 0.0}
     set i 0
     foreach point $points value $values {
         set term $value
         set j 0
         foreach other $points {
             if {$i != $j} {
-                set term [CTimes $term [CRatio \
-                    [list [expr {[lindex $x 0] - [lindex $other 0]}] [expr {[lindex $x 1] - [lindex $other 1]}]] \
-                    [list [expr {[lindex $point 0] - [lindex $other 0]}] [expr {[lindex $point 1] - [lindex $other 1]}]]]]
+                set term [::sasha::lna::Mul $term [::sasha::lna::Div \
+                    [::sasha::lna::Sub $x $other] [::sasha::lna::Sub $point $other]]]
             }
             incr j
         }
-        set sum_re [expr {$sum_re + [lindex $term 0]}]
-        set sum_im [expr {$sum_im + [lindex $term 1]}]
+        set sum [::sasha::lna::Add $sum $term]
         incr i
     }
-    list $sum_re $sum_im
+    return $sum
 }
 
 # A figure of the stage run, base for the impedance at the RFIN pin or load
-# for the load voltage, both per ampere into the pin, for an emitter branch of
-# resistance r and inductance l at one frequency. At each frequency of the
-# run the figure is a polynomial in the emitter impedance through the
+# for the load voltage, both per ampere into the pin, for an emitter branch
+# of resistance r and inductance l at one frequency. At each frequency of
+# the run the figure is a polynomial in the emitter impedance through the
 # copies, and between the frequencies a polynomial in frequency.
 proc ::sasha::size::StageValue {stage which r l frequency} {
     variable pi
@@ -652,213 +519,95 @@ proc ::sasha::size::StageValue {stage which r l frequency} {
     Lagrange $points $values [::sasha::lna::Complex $frequency]
 }
 
-# The input ladder from the board side of Lb to the RFIN pin, with the
-# stage run inside the pin: impedances of each step, the impedance at the
-# board and S21 from a source of resistance rs into the load.
-proc ::sasha::size::StageLadder {design stage r l lb frequency} {
-    Ladder $design [StageValue $stage base $r $l $frequency] \
-        [StageValue $stage load $r $l $frequency] $lb $frequency
-}
-
-# The same ladder for the impedance zr at the RFIN pin, inside the pad,
-# and the load voltage per ampere into the pin. The searches call it
-# often, so its complex arithmetic is written out.
-proc ::sasha::size::Ladder {design zr load lb frequency} {
-    variable pi
-    foreach key {rs rl pin_c wire_l wire_r package_pad_c} {
-        set $key [dict get $design $key]
-    }
-    set omega [expr {2*$pi*$frequency}]
-    lassign $zr zr_re zr_im
-    lassign $load load_re load_im
-
-    # pad: zr beside -j/(w Cpad), written as 1/(1/zr + j w Cpad)
-    set m  [expr {$zr_re*$zr_re + $zr_im*$zr_im}]
-    set yr [expr {$zr_re/$m}]
-    set yi [expr {-$zr_im/$m + $omega*$package_pad_c}]
-    set m  [expr {$yr*$yr + $yi*$yi}]
-    set pad_re [expr {$yr/$m}]
-    set pad_im [expr {-$yi/$m}]
-    # wire in series
-    set wire_re [expr {$pad_re + $wire_r}]
-    set wire_im [expr {$pad_im + $omega*$wire_l}]
-    # pin capacitance beside it
-    set m  [expr {$wire_re*$wire_re + $wire_im*$wire_im}]
-    set yr [expr {$wire_re/$m}]
-    set yi [expr {-$wire_im/$m + $omega*$pin_c}]
-    set m  [expr {$yr*$yr + $yi*$yi}]
-    set pin_re [expr {$yr/$m}]
-    set pin_im [expr {-$yi/$m}]
-    # Lb
-    lassign [dict get [::sasha::lna::LbFactor $design $frequency] factor] f_re f_im
-    set board_re [expr {$pin_re + $lb*$f_re}]
-    set board_im [expr {$pin_im + $lb*$f_im}]
-
-    # From a source of 1 V behind rs down to the current into the pin:
-    # v_pad = v_pin pad/wire, i = v_pad/zr, with v_pin = pin/(board + rs).
-    set num [CTimes [list $pin_re $pin_im] [list $pad_re $pad_im]]
-    set den [CTimes [CTimes [list [expr {$board_re + $rs}] $board_im] [list $wire_re $wire_im]] $zr]
-    set i_rfin [CRatio $num $den]
-    lassign [CTimes $load $i_rfin] v_re v_im
-    set scale [expr {2*sqrt($rs/$rl)}]
-    dict create rfin $zr pad [list $pad_re $pad_im] wire [list $wire_re $wire_im] \
-        pin [list $pin_re $pin_im] board [list $board_re $board_im] \
-        s21 [list [expr {$v_re*$scale}] [expr {$v_im*$scale}]]
-}
-
-proc ::sasha::size::CTimes {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
-proc ::sasha::size::CRatio {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set m [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}]
-}
-
-# The emitter branch of the drawn Le with the GNDE wires at the corner of a
-# design: resistance and inductance.
-proc ::sasha::size::Emitter {spec sizes design} {
-    set figures [::spiral::figures [dict get $sizes le_w] [dict get $sizes le_s] \
-                     [dict get $sizes le_d] [dict get $sizes le_nr] [dict get $design temperature]]
+# Zin, S21 and the worst S11 of the stage run at the typical corner for the
+# drawn Le and Lb, for the comparison. The run holds Q1 and Q2 as their
+# kit models, the RFIN pad, Cin and the rest of the block, and takes an
+# ideal emitter inductance. The pin capacitance, the RFIN bond wire
+# and Lb are added as the equations add them, and the spiral's series
+# resistance with the GNDE wires' goes into the emitter impedance.
+proc ::sasha::size::StageFigures {spec sizes record folder} {
+    variable band_points
+    set design [design $spec $sizes typical]
+    set stage [::sasha::characterise::input_stage [dict get $record settings] \
+                   [Stage $spec $sizes [dict get $record vbe]] $folder]
     set wires [dict get $design gnde_wires]
-    list [expr {[dict get $figures resistance] + [dict get $design wire_r]/$wires}] \
-         [expr {[dict get $figures inductance] + [dict get $design wire_l]/$wires}]
+    set r [expr {[dict get $design le_r] + [dict get $design wire_r]/$wires}]
+    set l [expr {[dict get $design le_l] + [dict get $design wire_l]/$wires}]
+    set lb [dict get $sizes lb]
+    set rows {}
+    foreach f [concat [dict get $design frequency] [::sasha::lna::Band $design]] {
+        set zrfin [StageValue $stage base $r $l $f]
+        set load  [StageValue $stage load $r $l $f]
+        lappend rows [list $f {*}[PadToPin $design $zrfin $load $f]]
+    }
+    set centre [::sasha::lna::Ladder $design [lindex $rows 0] $lb]
+    set match [::sasha::lna::band_match $design [lrange $rows 1 end] $lb]
+    list \
+        stage_zin_re      [lindex [dict get $centre board] 0] \
+        stage_zin_im      [lindex [dict get $centre board] 1] \
+        stage_s21_db      [expr {20*log10([::sasha::lna::Abs [dict get $centre s21]])}] \
+        stage_s11_max_db  [dict get $match s11_max_db]
 }
 
-# The frequencies over the band with the stage's base impedance and load
-# voltage at each, for one emitter branch.
-proc ::sasha::size::BandTable {design stage r l points} {
-    set low  [dict get $design band_low]
-    set high [dict get $design band_high]
-    set table {}
-    for {set i 0} {$i < $points} {incr i} {
-        set f [expr {$low + ($high - $low)*$i/($points - 1)}]
-        lappend table [list $f [StageValue $stage base $r $l $f] [StageValue $stage load $r $l $f]]
-    }
-    return $table
-}
+# The impedance and load transfer at the RFIN pad, as the stage run gives
+# them inside the pad capacitance, taken out through the pad capacitance,
+# the RFIN bond wire and the pin capacitance to the board side of the pin.
+proc ::sasha::size::PadToPin {design zrfin load frequency} {
+    variable pi
+    set omega  [expr {2*$pi*$frequency}]
+    set y_pad  [::sasha::lna::Complex 0.0 [expr {$omega*[dict get $design pad_c]}]]
+    set z_pad  [::sasha::lna::Inverse [::sasha::lna::Add [::sasha::lna::Inverse $zrfin] $y_pad]]
+    set z_wire [::sasha::lna::Complex [dict get $design wire_r] [expr {$omega*[dict get $design wire_l]}]]
+    set inner  [::sasha::lna::Add $z_pad $z_wire]
+    set y_pin  [::sasha::lna::Complex 0.0 [expr {$omega*[dict get $design pin_c]}]]
+    set z_pin  [::sasha::lna::Inverse [::sasha::lna::Add [::sasha::lna::Inverse $inner] $y_pin]]
 
-# Worst S11 in dB over a band table for one Lb, with its frequency.
-proc ::sasha::size::BandMatch {design table lb} {
-    set rs [::sasha::lna::Complex [dict get $design rs]]
-    set pairs {}
-    foreach row $table {
-        lassign $row f zb load
-        set z [dict get [Ladder $design $zb $load $lb $f] board]
-        set gamma [::sasha::lna::Div [::sasha::lna::Sub $z $rs] [::sasha::lna::Add $z $rs]]
-        lappend pairs [list $f [expr {20*log10(max([::sasha::lna::Abs $gamma], 1e-300))}]]
-    }
-    ::sasha::lna::worst $pairs
-}
-
-# The least spiral inductance of Le whose worst S11 over the band and the
-# corners, with Lb centred, lies s11_margin below s11_max. A smaller Le
-# gives more gain, since the stage's transconductance falls as the
-# emitter inductance rises. The search runs over the spirals of the spec's
-# width, spacing and turns whose total emitter inductance lies inside the
-# stage run's copies. Returns the spiral, Lb and the worst S11.
-proc ::sasha::size::ChooseLe {spec sizes designs stages} {
-    variable le_steps
-    set target [expr {[Spec $spec s11_max] - [Spec $spec s11_margin]}]
-    set w [dict get $sizes le_w]
-    set s [dict get $sizes le_s]
-    set n [dict get $sizes le_nr]
-    set typical [dict get $designs typical]
-    set wires  [expr {[dict get $typical wire_l]/[dict get $typical gnde_wires]}]
-    set probes [dict get $stages typical stage le]
-    set low    [expr {max([::spiral::inductance $w $s [::spiral::dmin $w $s $n] $n], \
-                          [lindex $probes 0] - $wires)}]
-    set high   [expr {min([::spiral::inductance $w $s 500e-6 $n], [lindex $probes end] - $wires)}]
-    if {$high <= $low} {
-        error "no spiral of Le lies inside the emitter inductances of the stage run"
-    }
-    set step [expr {($high - $low)/$le_steps}]
-    for {set i 0} {$i <= $le_steps} {incr i} {
-        set spiral [expr {$low + $i*$step}]
-        lassign [Centred $spec $sizes $designs $stages $spiral] lb worst
-        if {$worst <= $target} {
-            if {$i == 0} {
-                return [list $spiral $lb $worst]
-            }
-            set a [expr {$spiral - $step}]
-            set b $spiral
-            set found [list $spiral $lb $worst]
-            for {set k 0} {$k < 8} {incr k} {
-                set middle [expr {($a + $b)/2}]
-                lassign [Centred $spec $sizes $designs $stages $middle] lb worst
-                if {$worst <= $target} {
-                    set b $middle
-                    set found [list $middle $lb $worst]
-                } else {
-                    set a $middle
-                }
-            }
-            return $found
-        }
-    }
-    error "no spiral of Le from [Engineering $low H] to [Engineering $high H] brings the worst S11 over the band and the corners to [format %.1f $target] dB"
-}
-
-# Lb centred over the corners and the worst S11 for a spiral of inductance
-# l. A spiral that tunes with no inductive Lb, or whose best Lb lies at the
-# edge of the search, gives no match.
-proc ::sasha::size::Centred {spec sizes designs stages l} {
-    set trial [dict replace $sizes le_d [spiral_diameter $l [dict get $sizes le_w] \
-                   [dict get $sizes le_s] [dict get $sizes le_nr]]]
-    lassign [Excess $spec $trial [dict get $designs typical] [dict get $stages typical stage]] - lb
-    if {$lb <= 0 || [catch {CentreLb $spec $trial $designs $stages $lb} centred]} {
-        return {0 1e9}
-    }
-    return $centred
-}
-
-# Real part left over at the board side once Lb cancels the reactance at
-# the design frequency, and that Lb, for the drawn Le of the sizes.
-proc ::sasha::size::Excess {spec sizes design stage} {
-    lassign [Emitter $spec $sizes $design] r total
-    set frequency [dict get $design frequency]
-    set pin    [dict get [StageLadder $design $stage $r $total 0.0 $frequency] pin]
-    set factor [dict get [::sasha::lna::LbFactor $design $frequency] factor]
-    set lb     [expr {-[lindex $pin 1]/[lindex $factor 1]}]
-    list [expr {[lindex $pin 0] + $lb*[lindex $factor 0] - [dict get $design rs]}] $lb
+    # 1 A into the pin: the share past the pin capacitance, then into the die
+    set share [::sasha::lna::Mul [::sasha::lna::Div $z_pin $inner] [::sasha::lna::Div $z_pad $zrfin]]
+    list $z_pin [::sasha::lna::Mul $load $share]
 }
 
 # ============================================================================
 # Input match
 # ============================================================================
 
-# Worst S11 over the band and the corners for one Lb, from the band
-# tables of the corners.
+# Pin tables of every corner over the band, for the sizes and records.
+proc ::sasha::size::Tables {designs records points} {
+    set tables [dict create]
+    dict for {corner design} $designs {
+        dict set tables $corner [::sasha::lna::pin_table $design \
+            [dict get $records $corner q1] [dict get $records $corner q2] \
+            [::sasha::lna::Band $design $points]]
+    }
+    return $tables
+}
+
+# Worst S11 over the band and the corners for one Lb.
 proc ::sasha::size::WorstMatch {designs tables lb} {
     set worst -1e9
     dict for {corner design} $designs {
-        set match [BandMatch $design [dict get $tables $corner] $lb]
-        set worst [expr {max($worst, [lindex $match 1])}]
+        set match [::sasha::lna::band_match $design [dict get $tables $corner] $lb]
+        set worst [expr {max($worst, [dict get $match s11_max_db])}]
     }
     return $worst
 }
 
-# Band tables of every corner for the emitter branch of the sizes.
-proc ::sasha::size::Tables {spec sizes designs stages points} {
-    set tables [dict create]
-    dict for {corner design} $designs {
-        lassign [Emitter $spec $sizes $design] r l
-        dict set tables $corner [BandTable $design [dict get $stages $corner stage] $r $l $points]
-    }
-    return $tables
+# The Lb that cancels the reactance at the pin at the design frequency of
+# the typical corner.
+proc ::sasha::size::TunedLb {designs records} {
+    set design [dict get $designs typical]
+    set frequency [dict get $design frequency]
+    set row [lindex [::sasha::lna::pin_table $design [dict get $records typical q1] \
+                         [dict get $records typical q2] [list $frequency]] 0]
+    set factor [dict get [::sasha::lna::LbFactor $design $frequency] factor]
+    expr {-[lindex $row 1 1]/[lindex $factor 1]}
 }
 
 # Lb with the least worst S11 over the band and the corners, by golden
 # section from 0.6 to 1.4 times the Lb that tunes the typical corner, and
 # that worst S11.
-proc ::sasha::size::CentreLb {spec sizes designs stages lb} {
-    variable search_points
+proc ::sasha::size::CentreLb {designs tables lb} {
     variable lb_step
-    set tables [Tables $spec $sizes $designs $stages $search_points]
     set golden [expr {(sqrt(5.0) - 1)/2}]
     set a [expr {0.6*$lb}]
     set b [expr {1.4*$lb}]
@@ -883,6 +632,71 @@ proc ::sasha::size::CentreLb {spec sizes designs stages lb} {
     }
     set centre [expr {round($centre/$lb_step)/(1.0/$lb_step)}]
     list $centre [WorstMatch $designs $tables $centre]
+}
+
+# Lb centred over the corners and the worst S11 for a spiral of inductance
+# l. A spiral that tunes with no inductive Lb, or whose best Lb lies at the
+# edge of the search, gives no match.
+proc ::sasha::size::Centred {spec sizes records l} {
+    variable search_points
+    set trial [dict replace $sizes le_d [spiral_diameter $l [dict get $sizes le_w] \
+                   [dict get $sizes le_s] [dict get $sizes le_nr]]]
+    set designs [Designs $spec $trial]
+    set lb [TunedLb $designs $records]
+    if {$lb <= 0} {
+        return {0 1e9}
+    }
+    set tables [Tables $designs $records $search_points]
+    if {[catch {CentreLb $designs $tables $lb} centred]} {
+        return {0 1e9}
+    }
+    return $centred
+}
+
+# The least spiral inductance of Le whose worst S11 over the band and the
+# corners, with Lb centred, lies s11_margin below s11_max. A smaller Le
+# gives more gain, since the stage's transconductance falls as the
+# emitter inductance rises. The search runs from the least spiral of the
+# spec's width, spacing and turns to a total emitter inductance of
+# le_most. Returns the spiral, Lb and the worst S11.
+proc ::sasha::size::ChooseLe {spec sizes records} {
+    variable le_steps
+    variable le_most
+    set target [expr {[Spec $spec s11_max] - [Spec $spec s11_margin]}]
+    set w [dict get $sizes le_w]
+    set s [dict get $sizes le_s]
+    set n [dict get $sizes le_nr]
+    set wires [expr {[Spec $spec bondwire_inductance]/[Spec $spec gnde_wires]}]
+    set low   [::spiral::inductance $w $s [::spiral::dmin $w $s $n] $n]
+    set high  [expr {min([::spiral::inductance $w $s 500e-6 $n], $le_most - $wires)}]
+    if {$high <= $low} {
+        error "no spiral of Le lies below a total emitter inductance of [Engineering $le_most H]"
+    }
+    set step [expr {($high - $low)/$le_steps}]
+    for {set i 0} {$i <= $le_steps} {incr i} {
+        set spiral [expr {$low + $i*$step}]
+        lassign [Centred $spec $sizes $records $spiral] lb worst
+        if {$worst <= $target} {
+            if {$i == 0} {
+                return [list $spiral $lb $worst]
+            }
+            set a [expr {$spiral - $step}]
+            set b $spiral
+            set found [list $spiral $lb $worst]
+            for {set k 0} {$k < 8} {incr k} {
+                set middle [expr {($a + $b)/2}]
+                lassign [Centred $spec $sizes $records $middle] lb worst
+                if {$worst <= $target} {
+                    set b $middle
+                    set found [list $middle $lb $worst]
+                } else {
+                    set a $middle
+                }
+            }
+            return $found
+        }
+    }
+    error "no spiral of Le from [Engineering $low H] to [Engineering $high H] brings the worst S11 over the band and the corners to [format %.1f $target] dB"
 }
 
 # ============================================================================
@@ -970,11 +784,10 @@ proc ::sasha::size::ChooseRatio {spec runs ratios} {
 # ============================================================================
 
 # Cd from the kit's least MIM to the Cd that tunes the tank to the design
-# frequency, in tank_points steps. Each is drawn, runs its stage at every
-# corner and takes the Le of the S11 target, and carries the least S21
-# over the corners at the design frequency, or none where no Le meets the
-# target. The stage runs go under folder/cd_N/CORNER.
-proc ::sasha::size::TankGrid {spec sizes records designs tuned folder} {
+# frequency, in tank_points steps. Each takes the Le of the S11 target and
+# carries the least S21 over the corners at the design frequency, or none
+# where no Le meets the target.
+proc ::sasha::size::TankGrid {spec sizes records tuned} {
     variable tank_points
     variable mim_least
     set least [mim_capacitance $mim_least $mim_least]
@@ -983,19 +796,16 @@ proc ::sasha::size::TankGrid {spec sizes records designs tuned folder} {
         set cd [expr {$least + ($tuned - $least)*$k/($tank_points - 1)}]
         set side [lindex [mim_size $cd cd] 0]
         set trial [dict replace $sizes cd_w $side cd_l $side]
-        set stages [Stages $spec $trial $records [file join $folder cd_$k]]
-        set candidate [dict create cd [mim_capacitance $side $side] cd_w $side stages $stages \
-                           chosen {} least_s21 {}]
-        if {![catch {ChooseLe $spec $trial $designs $stages} chosen]} {
+        set candidate [dict create cd [mim_capacitance $side $side] cd_w $side chosen {} least_s21 {}]
+        if {![catch {ChooseLe $spec $trial $records} chosen]} {
             lassign $chosen spiral lb
             set trial [dict replace $trial le_d [spiral_diameter $spiral [dict get $trial le_w] \
-                           [dict get $trial le_s] [dict get $trial le_nr]] lb $lb]
+                           [dict get $trial le_s] [dict get $trial le_nr]]]
             set least_s21 1e9
-            dict for {corner design} $designs {
-                lassign [Emitter $spec $trial $design] r l
-                set s21 [dict get [StageLadder $design [dict get $stages $corner stage] $r $l $lb \
-                                      [dict get $design frequency]] s21]
-                set least_s21 [expr {min($least_s21, 20*log10([::sasha::lna::Abs $s21]))}]
+            dict for {corner design} [Designs $spec $trial] {
+                set s [::sasha::lna::sparameters $design [dict get $records $corner q1] \
+                           [dict get $records $corner q2] $lb [dict get $design frequency]]
+                set least_s21 [expr {min($least_s21, 20*log10([::sasha::lna::Abs [dict get $s s21]]))}]
             }
             dict set candidate chosen $chosen
             dict set candidate least_s21 $least_s21
@@ -1056,13 +866,13 @@ proc ::sasha::size::FixedSizes {spec} {
     return $sizes
 }
 
-# Sizes the LNA. Returns a dict of sizes, the per-corner data and the
-# terms of the solution. Every run goes under folder.
+# Sizes the LNA. Returns a dict of sizes, the records and the terms of the
+# solution. Every run goes under folder.
 proc ::sasha::size::sizes {spec folder} {
     set sizes   [FixedSizes $spec]
     set corners [::sasha::spec::corners $spec]
 
-    # Q1 at the design current
+    # Q1 and Q2 at the design current
     set currents [dict create]
     foreach corner $corners {
         dict set currents $corner [Spec $spec ic_q1]
@@ -1071,6 +881,7 @@ proc ::sasha::size::sizes {spec folder} {
                      [file join $folder design]]
 
     # Output network at the typical corner
+    set q2 [dict get $records typical q2]
     set output [tank [dict create \
         frequency    [Spec $spec frequency] \
         ld_w         [dict get $sizes ld_w] \
@@ -1087,7 +898,7 @@ proc ::sasha::size::sizes {spec folder} {
         wire_l       [Spec $spec bondwire_inductance] \
         wire_r       [Spec $spec bondwire_resistance] \
         load         [Spec $spec load_resistance] \
-        cascode_c    [dict get $records typical cascode_c]]]
+        cascode_c    [expr {[dict get $q2 cmu] + [dict get $q2 ccs]}]]]
     lassign [mim_size [dict get $output cout] cout] w l
     dict set sizes cout_w $w
     dict set sizes cout_l $l
@@ -1095,17 +906,13 @@ proc ::sasha::size::sizes {spec folder} {
     # Tank tuning, Le and Lb. With the base of Q2 held only through Rcasd,
     # the tank's phase reaches the input through Q1's base-collector
     # capacitance, so Cd moves the match as well as the gain. Each Cd of
-    # the grid gets its stage runs and the Le that meets the S11 target,
-    # and the Cd of the largest least S21 over the corners is kept.
+    # the grid gets the Le that meets the S11 target, and the Cd of the
+    # largest least S21 over the corners is kept.
     dict set sizes le_d [::spiral::dmin [dict get $sizes le_w] [dict get $sizes le_s] [dict get $sizes le_nr]]
     dict set sizes lb 1e-9
     dict set sizes rcomp_l 1e-6
     dict set sizes mp_ratio 1
-    set designs [dict create]
-    foreach corner $corners {
-        dict set designs $corner [design $spec $sizes $corner]
-    }
-    set grid [TankGrid $spec $sizes $records $designs [dict get $output cd] [file join $folder design]]
+    set grid [TankGrid $spec $sizes $records [dict get $output cd]]
     set best ""
     foreach candidate $grid {
         if {[dict get $candidate least_s21] eq ""} {
@@ -1120,23 +927,19 @@ proc ::sasha::size::sizes {spec folder} {
     }
     dict set sizes cd_w [dict get $best cd_w]
     dict set sizes cd_l [dict get $best cd_w]
-    set stages [dict get $best stages]
     lassign [dict get $best chosen] spiral lb_chosen worst_chosen
     dict set sizes le_d [Round [spiral_diameter $spiral [dict get $sizes le_w] \
                                     [dict get $sizes le_s] [dict get $sizes le_nr]]]
     set le [EmitterInductance $spec $sizes]
 
-    # The equations' own ladder with the fitted device, for the comparison
-    set typical [design $spec $sizes typical]
-    set ladder [::sasha::lna::ladder $typical [dict get $stages typical fit device]]
-
     # Compensation, RB times the device ratio
+    set typical [design $spec $sizes typical]
     dict set sizes rcomp_l [rppd_length [expr {[Ratio $sizes]*[dict get $typical bias_resistor]}] \
                                 [dict get $sizes rcomp_w] compensation]
 
     # PMOS ratio from the bias runs about the ratio of the bias equation
     set typical [design $spec $sizes typical]
-    set estimate [MirrorRatio $spec $typical [dict get $records typical]]
+    set estimate [MirrorRatio $spec $typical [dict get $records typical q1]]
     set ratios {}
     for {set ratio [expr {max(1, $estimate - 2)}]} {$ratio <= $estimate + 2} {incr ratio} {
         lappend ratios $ratio
@@ -1149,46 +952,44 @@ proc ::sasha::size::sizes {spec folder} {
     }
 
     # Lb centred over the corners for the drawn Le
-    set designs [dict create]
-    foreach corner $corners {
-        dict set designs $corner [design $spec $sizes $corner]
-    }
-    lassign [Excess $spec $sizes [dict get $designs typical] [dict get $stages typical stage]] - lb_tuned
-    lassign [CentreLb $spec $sizes $designs $stages $lb_tuned] lb worst
+    variable search_points
+    set designs [Designs $spec $sizes]
+    set lb_tuned [TunedLb $designs $records]
+    lassign [CentreLb $designs [Tables $designs $records $search_points] $lb_tuned] lb worst
     dict set sizes lb $lb
 
-    dict create sizes $sizes records $records stages $stages output $output \
-        ladder $ladder spiral_chosen $spiral lb_tuned $lb_tuned le $le bias $bias \
-        ratio_estimate $estimate worst_search $worst grid $grid
+    # The stage run of the drawn design, a row of the comparison
+    set stage [StageFigures $spec $sizes [dict get $records typical q1] \
+                   [file join $folder design typical stage]]
+
+    dict create sizes $sizes records $records output $output \
+        spiral_chosen $spiral lb_tuned $lb_tuned le $le bias $bias \
+        ratio_estimate $estimate worst_search $worst grid $grid stage $stage
 }
 
 # ============================================================================
 # Predictions
 # ============================================================================
 
-# Slope of the real part at the base over the emitter inductance between
-# the first two bare copies: the effective transit frequency of the stage.
-proc ::sasha::size::StageSlope {stage} {
-    set le [dict get $stage le]
-    set z  [dict get $stage bare]
-    expr {([lindex $z 1 0] - [lindex $z 0 0])/([lindex $le 1] - [lindex $le 0])}
-}
-
-# S11, Zin and S21 of the stage ladder and NF of the equations, for one
-# design, stage, fitted device, emitter branch and Lb: names and values.
-proc ::sasha::size::Figures {design stage device r l lb} {
-    variable band_points
+# S11, Zin, S21 and NF of the equations for one design and its records:
+# names and values.
+proc ::sasha::size::Figures {design q1 q2 lb} {
     set frequency [dict get $design frequency]
-    set ladder [StageLadder $design $stage $r $l $lb $frequency]
-    set zin    [dict get $ladder board]
-    lassign [BandMatch $design [BandTable $design $stage $r $l $band_points] $lb] worst_frequency worst
+    set s [::sasha::lna::sparameters $design $q1 $q2 $lb $frequency]
+    set match [::sasha::lna::s11_band $design $q1 $q2 $lb]
     set result [list \
-        zin_re         [lindex $zin 0] \
-        zin_im         [lindex $zin 1] \
-        s11_max_db     $worst \
-        s11_worst_hz   $worst_frequency \
-        s21_db         [expr {20*log10([::sasha::lna::Abs [dict get $ladder s21]])}]]
-    set noise [::sasha::lna::noise $design $device $l $lb]
+        zin_re         [lindex [dict get $s zin] 0] \
+        zin_im         [lindex [dict get $s zin] 1] \
+        s11_re         [lindex [dict get $s s11] 0] \
+        s11_im         [lindex [dict get $s s11] 1] \
+        s11_max_db     [dict get $match s11_max_db] \
+        s11_worst_hz   [dict get $match frequency] \
+        s21_db         [Decibel [dict get $s s21]] \
+        s12_db         [Decibel [dict get $s s12]] \
+        s22_re         [lindex [dict get $s s22] 0] \
+        s22_im         [lindex [dict get $s s22] 1] \
+        s22_db         [Decibel [dict get $s s22]]]
+    set noise [::sasha::lna::noise $design $q1 $q2 $lb]
     dict for {name value} [dict get $noise terms] {
         lappend result noise_$name $value
     }
@@ -1196,55 +997,52 @@ proc ::sasha::size::Figures {design stage device r l lb} {
     return $result
 }
 
-# Every prediction at one corner.
-proc ::sasha::size::CornerFigures {spec sizes corner data bias} {
-    set design [design $spec $sizes $corner]
-    set record [dict get $data record]
-    set stage  [dict get $data stage]
-    set fit    [dict get $data fit]
-    set device [dict get $fit device]
-    lassign [Emitter $spec $sizes $design] r l
-    set lb [dict get $sizes lb]
-    set result {}
-    foreach key {ic vbe vce gm cpi cmu rb re beta ft ft_ac} {
-        lappend result device_$key [dict get $record $key]
-    }
-    set transit [::sasha::lna::transit $design $record]
-    foreach key {ct wt ft_stage le_plain} {
-        lappend result $key [dict get $transit $key]
-    }
-    set ct_fit [expr {[dict get $fit cpi] + [dict get $fit cmu] + [dict get $design cex]}]
-    lappend result \
-        stage_wt        [StageSlope $stage] \
-        stage_gm        [dict get $fit gm] \
-        stage_cpi       [dict get $fit cpi] \
-        stage_cmu       [dict get $fit cmu] \
-        stage_ct        $ct_fit \
-        stage_wt_fit    [expr {[dict get $fit gm]/$ct_fit}] \
-        stage_fit_miss  [dict get $fit residual] \
-        emitter_r       $r \
-        emitter_l       $l
-    lappend result {*}[Figures $design $stage $device $r $l $lb]
+proc ::sasha::size::Decibel {z} {
+    expr {20*log10(max([::sasha::lna::Abs $z], 1e-300))}
+}
 
-    # The equations alone, with the fitted device in place of the stage run
-    set zin  [::sasha::lna::input_impedance $design $device $l $lb [dict get $design frequency]]
-    set gain [::sasha::lna::gain $design $device $l $lb]
-    lappend result zin_equation_re [lindex $zin 0] zin_equation_im [lindex $zin 1]
-    foreach key {gm_stage rp tank_q load_parallel r_tank s21_db} {
+# The predictions of one corner as names and values. The frozen case of
+# tests/cases calls it with stored records.
+proc ::sasha::size::predict {spec sizes corner q1 q2 bias} {
+    set design [design $spec $sizes $corner]
+    set lb [dict get $sizes lb]
+    set frequency [dict get $design frequency]
+    set result {}
+    foreach key {ic vbe vce gm cpi cmu ccs rb re beta ft ft_ac} {
+        lappend result device_$key [dict get $q1 $key]
+    }
+    foreach key {ic vbe vce gm cpi cmu ccs rb re beta} {
+        lappend result q2_$key [dict get $q2 $key]
+    }
+    set transit [::sasha::lna::transit $design $q1 $q2]
+    set s [::sasha::lna::sparameters $design $q1 $q2 $lb $frequency]
+    set miller [::sasha::lna::Abs [dict get $s miller]]
+    set ct [expr {[dict get $q1 cpi] + [dict get $design cex] + [dict get $q1 cmu]*$miller}]
+    lappend result \
+        wt          [dict get $transit wt] \
+        wt_plain    [dict get $transit wt_plain] \
+        ft_stage    [dict get $transit ft_stage] \
+        le_plain    [dict get $transit le_plain] \
+        zbase_re    [dict get $transit zbase_re] \
+        zbase_im    [dict get $transit zbase_im] \
+        miller      $miller \
+        ct          $ct \
+        emitter_l   [expr {[dict get $design le_l] + [dict get $design wire_l]/[dict get $design gnde_wires]}]
+    lappend result {*}[Figures $design $q1 $q2 $lb]
+    set gain [::sasha::lna::gain $design $q1 $q2 $lb]
+    foreach key {gm_stage rp tank_q tank_v} {
         lappend result gain_$key [dict get $gain $key]
     }
-    set ip3 [::sasha::lna::linearity $design $device $l $lb]
-    foreach key {iip3_dbm p1db_dbm cubic_part difference_part sum_part} {
+    set ip3 [::sasha::lna::linearity $design $q1 $q2 $lb]
+    foreach key {iip3_dbm p1db_dbm cubic_part difference_part sum_part rho_magnitude rho_phase_deg} {
         lappend result $key [dict get $ip3 $key]
     }
-    set s [::sasha::lna::predicted_sparameters $design $device $l $lb]
-    set k [::sasha::lna::stability $s]
-    lappend result s22_db [expr {20*log10([::sasha::lna::Abs [dict get $s s22]])}] mu [dict get $k mu]
-    set headroom [::sasha::lna::headroom $design $record]
+    lappend result mu [dict get [::sasha::lna::stability $s] mu]
+    set headroom [::sasha::lna::headroom $design $q1 $q2]
     foreach key {vbe_q2 vce_q1 margin_low} {
         lappend result $key [dict get $headroom $key]
     }
-    set equation [::sasha::lna::bias $design $record]
+    set equation [::sasha::lna::bias $design $q1]
     set budget [::sasha::lna::budget $design [dict get $bias ic]]
     set spread [expr {[Spec $spec mismatch_margin]*[dict get $budget sigma]*[dict get $bias ic]}]
     lappend result \
@@ -1286,11 +1084,11 @@ proc ::sasha::size::DoubledSpiral {sizes} {
 }
 
 # S11, S21 and NF under the faults of the plan, section 6.3, at every
-# corner. emitter_inductance_doubled doubles the spiral and the GNDE wires
-# together, on the clean stage run. emitter_area_halved halves the
-# emitters of Q1 at the bias that the bias run gives it, with its own
-# characterisation and stage run.
-proc ::sasha::size::Faults {spec sizes stages folder} {
+# corner, from the equations. emitter_inductance_doubled doubles the spiral
+# and the GNDE wires together. emitter_area_halved halves the emitters of
+# Q1 at the bias that the bias run gives it, with Q1 and Q2 characterised
+# at that current.
+proc ::sasha::size::Faults {spec sizes records folder} {
     set corners [::sasha::spec::corners $spec]
     set wires [Spec $spec gnde_wires]
     if {$wires % 2 != 0} {
@@ -1304,11 +1102,11 @@ proc ::sasha::size::Faults {spec sizes stages folder} {
     foreach corner $corners {
         set design [design $spec $doubled $corner]
         dict set design gnde_wires [expr {$wires/2}]
-        lassign [Emitter $spec $doubled $design] r l
         dict set result emitter_inductance_doubled $corner \
-            [Figures $design [dict get $stages $corner stage] [dict get $stages $corner fit device] $r $l $lb]
+            [Figures $design [dict get $records $corner q1] [dict get $records $corner q2] $lb]
     }
-    dict set result emitter_inductance_doubled le $l
+    dict set result emitter_inductance_doubled le \
+        [expr {[dict get $design le_l] + [dict get $design wire_l]/($wires/2)}]
 
     # Half the emitters of Q1
     set half $sizes
@@ -1324,15 +1122,12 @@ proc ::sasha::size::Faults {spec sizes stages folder} {
     foreach corner $corners {
         dict set currents $corner [dict get $runs $corner [dict get $sizes mp_ratio] ic]
     }
-    set records [Records $spec [dict get $half q1_count] [dict get $half q1_nx] $currents \
-                     [file join $folder area_halved]]
-    set halved [Stages $spec $half $records [file join $folder area_halved]]
+    set halved [Records $spec [dict get $half q1_count] [dict get $half q1_nx] $currents \
+                    [file join $folder area_halved]]
     set area [dict create q1_count [dict get $half q1_count] q1_nx [dict get $half q1_nx]]
     foreach corner $corners {
         set design [design $spec $half $corner]
-        lassign [Emitter $spec $half $design] r l
-        set figures [Figures $design [dict get $halved $corner stage] \
-                         [dict get $halved $corner fit device] $r $l $lb]
+        set figures [Figures $design [dict get $halved $corner q1] [dict get $halved $corner q2] $lb]
         dict set area $corner [linsert $figures 0 ic_q1_run [dict get $currents $corner]]
     }
     dict set result emitter_area_halved_gain $area
@@ -1485,7 +1280,7 @@ proc ::sasha::size::predicted_text {spec_name sections} {
 proc ::sasha::size::run {spec spec_name folder} {
     set result  [sizes $spec $folder]
     set sizes   [dict get $result sizes]
-    set stages  [dict get $result stages]
+    set records [dict get $result records]
     set le      [dict get $result le]
     set lb      [dict get $sizes lb]
     set corners [::sasha::spec::corners $spec]
@@ -1509,7 +1304,6 @@ proc ::sasha::size::run {spec spec_name folder} {
     lappend shown le [Engineering $le_spiral H] ld [Engineering $ld H]
 
     set output [dict get $result output]
-    set ladder [dict get $result ladder]
     set part_pairs {}
     dict for {part value} $values {
         lappend part_pairs $part $value
@@ -1518,8 +1312,6 @@ proc ::sasha::size::run {spec spec_name folder} {
         le_spiral          $le_spiral \
         le_spiral_chosen   [dict get $result spiral_chosen] \
         le                 $le \
-        le_equation        [dict get $ladder le] \
-        lb_equation        [dict get $ladder lb] \
         lb_tuned           [dict get $result lb_tuned] \
         s11_search_db      [dict get $result worst_search] \
         lb                 $lb \
@@ -1546,23 +1338,16 @@ proc ::sasha::size::run {spec spec_name folder} {
         incr k
     }
 
-    # Steps of the stage ladder at the typical corner
-    set typical [design $spec $sizes typical]
-    lassign [Emitter $spec $sizes $typical] r l
-    set steps [StageLadder $typical [dict get $stages typical stage] $r $l $lb [dict get $typical frequency]]
-    set step_pairs {}
-    foreach step {rfin pad wire pin board} {
-        set z [dict get $steps $step]
-        lappend step_pairs typical.step_${step}_re [lindex $z 0] typical.step_${step}_im [lindex $z 1]
-    }
-
-    # Every corner
-    set sections [list "Parts at the typical corner" $part_pairs "Input ladder at the typical corner" $step_pairs]
+    # Every corner, with the stage run at typical
+    set sections [list "Parts at the typical corner" $part_pairs]
     set table [dict create]
     foreach corner $corners {
-        set figures [CornerFigures $spec $sizes $corner [dict get $stages $corner] \
-                         [dict get $result bias $corner]]
+        set figures [predict $spec $sizes $corner [dict get $records $corner q1] \
+                         [dict get $records $corner q2] [dict get $result bias $corner]]
         set figures [concat $figures [Margins $spec $figures]]
+        if {$corner eq "typical"} {
+            lappend figures {*}[dict get $result stage]
+        }
         dict set table $corner $figures
         set pairs {}
         foreach {name value} $figures {
@@ -1572,7 +1357,7 @@ proc ::sasha::size::run {spec spec_name folder} {
     }
 
     # Faults with their margins of catch
-    set faults [Faults $spec $sizes $stages [file join $folder faults]]
+    set faults [Faults $spec $sizes $records [file join $folder faults]]
     set rows {
         emitter_inductance_doubled  s11_max_db  s11_max  above
         emitter_area_halved_gain    s21_db      s21_min  below
