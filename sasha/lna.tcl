@@ -225,6 +225,7 @@ proc ::sasha::lna::Parallel {a b} { Inverse [Add [Inverse $a] [Inverse $b]] }
 #   C NAME A B FARADS
 #   L NAME A B HENRIES
 #   G NAME A B GM FROM TO    GM (v(A) - v(B)) leaves FROM and enters TO
+#   S NAME A B               a short, which joins B to A
 # Node 0 is the board's ground. solve returns, for each right-hand side,
 # the node voltages as a dict keyed by node, with 0 at zero. A right-hand
 # side is a dict of currents injected into nodes. Inductors carry their
@@ -232,6 +233,48 @@ proc ::sasha::lna::Parallel {a b} { Inverse [Add [Inverse $a] [Inverse $b]] }
 proc ::sasha::lna::solve {elements frequency sides} {
     variable pi
     set omega [expr {2*$pi*$frequency}]
+
+    # Shorts join their nodes first, into 0 where either end is ground.
+    set alias [dict create]
+    set rest {}
+    foreach element $elements {
+        if {[lindex $element 0] ne "S"} {
+            lappend rest $element
+            continue
+        }
+        if {[llength $element] != 4} {
+            error "network: '$element' is no element"
+        }
+        lassign $element - - a b
+        set a [Alias $alias $a]
+        set b [Alias $alias $b]
+        if {$a eq $b} {
+            continue
+        }
+        if {$b eq "0"} {
+            lassign [list $b $a] a b
+        }
+        dict for {node target} $alias {
+            if {$target eq $b} {
+                dict set alias $node $a
+            }
+        }
+        dict set alias $b $a
+    }
+    set elements {}
+    foreach element $rest {
+        if {[lindex $element 0] eq "G" && [llength $element] == 7} {
+            lassign $element kind name a b value from to
+            lappend elements [list $kind $name [Alias $alias $a] [Alias $alias $b] $value \
+                                  [Alias $alias $from] [Alias $alias $to]]
+        } elseif {[llength $element] == 5} {
+            lassign $element kind name a b value
+            lappend elements [list $kind $name [Alias $alias $a] [Alias $alias $b] $value]
+        } else {
+            lappend elements $element
+        }
+    }
+
     set index [dict create]
     set size 0
     foreach element $elements {
@@ -312,6 +355,10 @@ proc ::sasha::lna::solve {elements frequency sides} {
     set c 0
     foreach side $sides {
         dict for {node value} $side {
+            set node [Alias $alias $node]
+            if {$node eq "0"} {
+                continue
+            }
             if {![dict exists $index $node] || [string match branch:* $node]} {
                 error "network: no node $node"
             }
@@ -404,9 +451,16 @@ proc ::sasha::lna::solve {elements frequency sides} {
                 dict set solution $name [lindex $x($i) $c]
             }
         }
+        dict for {node target} $alias {
+            dict set solution $node [dict get $solution $target]
+        }
         lappend results $solution
     }
     return $results
+}
+
+proc ::sasha::lna::Alias {alias node} {
+    expr {[dict exists $alias $node] ? [dict get $alias $node] : $node}
 }
 
 proc ::sasha::lna::Stamp {rowsName r c value} {
@@ -423,7 +477,7 @@ proc ::sasha::lna::Stamp {rowsName r c value} {
 }
 
 # A resistance and an inductance in series from a to b through the node
-# a_b_NAME, or the one of them that is not zero.
+# NAME_node, the one of them that is not zero, or a short.
 proc ::sasha::lna::Series {name a b r l} {
     if {$r > 0.0 && $l > 0.0} {
         set middle ${name}_node
@@ -435,7 +489,7 @@ proc ::sasha::lna::Series {name a b r l} {
     if {$r > 0.0} {
         return [list [list R ${name}_loss $a $b $r]]
     }
-    error "network: $name is a short, with no resistance and no inductance"
+    return [list [list S $name $a $b]]
 }
 
 # A MIM capacitor with its series resistance.
@@ -542,7 +596,7 @@ proc ::sasha::lna::network {design q1 q2 lb {input board}} {
                     {*}[Series lb src pin [expr {[dict get $part rho]*$lb}] $lb] \
                     [list C lb_parallel src pin [expr {[dict get $part cpar_times_l]/$lb}]]
             } else {
-                lappend elements [list R source_lead src pin 1e-6]
+                lappend elements [list S source_lead src pin]
             }
             lappend elements \
                 {*}[Shunt pin_c pin 0 $pin_c] \
