@@ -264,9 +264,9 @@ Run    Circuit and result
 op     Q1 under the cascode Q2, whose base and collector sit at the supply, so
        that VCE of Q1 is the supply less VBE of Q2. A servo of a current source
        and a current-controlled source drives the base of Q1 until its
-       collector current equals ic_q1. The run prints the operating point of
-       the first Q1 instance and its model card as name = value, and the
-       collector capacitances of the first Q2 instance.
+       collector current equals ic_q1. The run prints as name = value the
+       operating points of the first Q1 instance and the first Q2 instance,
+       each with the model card of that instance.
 ac     Q1 alone at the VBE and VCE of the op run. The collector sits on a
        voltage source, an AC short. The base takes an AC current through a
        sense source, and a 1 H choke feeds its bias. The run writes abs(ic/ib)
@@ -318,6 +318,7 @@ vce          V      collector-emitter voltage of Q1
 gm           S      gm of the VBIC operating point, the intrinsic dIc/dVbe
 cpi          F      cbe + cbex + cbeo
 cmu          F      cbc + cbcx + cbep + cbco
+ccs          F      cbcp, from the collector to the substrate
 rb           ohm    rbx at the corner temperature plus 1/gx at the bias
 re           ohm    re of the model card at the corner temperature
 beta                ic over ib of one instance, at DC
@@ -332,7 +333,39 @@ between the extrinsic base and the collector, so it belongs to Cmu. The
 overlap capacitances cbeo and cbco are fixed elements of the model card and
 are read from it. rbx and re are taken to the corner temperature by the VBIC
 rule r (T/Tnom)^x with the card's xrbx and xre. Self-heating of the device,
-under 1 K at this bias, is left out of that rule.
+under 1 K at this bias, is left out of that rule. cbcp is the charge of the
+collector junction of the parasitic pnp, which lies between the collector
+and the substrate. The kit's npn13G2 puts Rsub and Csub of its subcircuit
+in series with it on the way to the substrate pin, and the record leaves
+them out.
+
+``::sasha::characterise::cascode_device SETTINGS FOLDER`` gives the record
+of Q2 from the op run in FOLDER, the op_folder of the record of Q1. It
+follows the rules of the record of Q1 for q2_count instances of
+q2_emitters emitters and has the keys below.
+
+========  =====  ==========================================================
+Key       Unit   Value
+========  =====  ==========================================================
+count            npn13G2 instances of Q2
+emitters         emitters of each instance
+ic        A      collector current of Q2 in the op run
+vbe       V      base-emitter voltage of Q2
+vce       V      collector-emitter voltage of Q2, equal to vbe in the op run
+gm        S      gm of the VBIC operating point, the intrinsic dIc/dVbe
+cpi       F      cbe + cbex + cbeo
+cmu       F      cbc + cbcx + cbep + cbco
+ccs       F      cbcp, from the collector to the substrate
+rb        ohm    rbx at the corner temperature plus 1/gx at the bias
+re        ohm    re of the model card at the corner temperature
+beta             ic over ib of one instance, at DC
+ft        Hz     gm / (2 pi (cpi + cmu))
+========  =====  ==========================================================
+
+The emitter current of Q2 is the collector current of Q1. The record is
+refused when ic + ib of Q2 lies more than 0.5 percent from ic of Q1, and
+when gm, gx or ib of Q2 is not positive. cmu + ccs of Q2 is the collector
+capacitance that ``::sasha::characterise::cascode`` gives.
 
 ft_ac is found between the two rows of ``gain.txt`` where abs(ic/ib) first
 falls through one, by interpolation on the logarithms of frequency and gain.

@@ -5,8 +5,8 @@
 package require Tcl 8.6
 
 namespace eval ::sasha::characterise {
-    namespace export settings input_device corners run figures gain_table \
-        unity_crossing record op_deck ac_deck
+    namespace export settings input_device cascode_device corners run figures \
+        gain_table unity_crossing record op_deck ac_deck
 
     variable pi 3.14159265358979
 
@@ -16,18 +16,27 @@ namespace eval ::sasha::characterise {
     # The operating point and the AC run must land on the design current.
     variable ic_tolerance 0.005
 
-    # Every figure that the operating point run prints. The _unit figures
-    # belong to one instance, the others to Q1 as a whole or to the model
-    # card of its first instance.
+    # Every figure of Q1 that the operating point run prints. The _unit
+    # figures belong to one instance, the others to Q1 as a whole or to the
+    # model card of its first instance.
     variable op_names {
         ic vbe vce
         ic_unit ib_unit gm_unit gx_unit
-        cbe_unit cbex_unit cbc_unit cbcx_unit cbep_unit
+        cbe_unit cbex_unit cbc_unit cbcx_unit cbep_unit cbcp_unit
         cbeo cbco rbx re xrbx xre tnom
     }
 
-    # Collector capacitances of the first Q2 instance, printed by the same
-    # run. Each is a capacitance from the tank to a node at AC ground.
+    # The same figures of Q2, printed by the same run for its first instance
+    # and the model card of that instance.
+    variable cascode_op_names {
+        q2_vbe q2_vce
+        q2_ic q2_ib q2_gm q2_gx
+        q2_cbe q2_cbex q2_cbc q2_cbcx q2_cbep q2_cbcp
+        q2_cbeo q2_cbco q2_rbx q2_re q2_xrbx q2_xre q2_tnom
+    }
+
+    # Collector capacitances of the first Q2 instance. Each is a capacitance
+    # from the tank to a node at AC ground.
     variable cascode_names {
         q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco
     }
@@ -96,10 +105,16 @@ proc ::sasha::characterise::Devices {prefix count emitters nodes} {
 # holds the two equal. The 100 Mohm that keeps the node defined moves Ic by
 # under 10 nA. With 1 Gohm the kit's model found no operating point for
 # eight single-emitter instances at 0.93 mA, hbt_wcs and 85 C.
+#
+# ngspice names the model card inside the kit's subcircuit after the
+# instance, so each of Q1 and Q2 is read from the card of its own first
+# instance.
 proc ::sasha::characterise::op_deck {settings} {
     dict with settings {}
-    set probe "@q.xq1_1.qnpn13g2"
-    set card  "@xq1_1:npn13g2_nx_vbic"
+    set probe         "@q.xq1_1.qnpn13g2"
+    set card          "@xq1_1:npn13g2_nx_vbic"
+    set cascode_probe "@q.xq2_1.qnpn13g2"
+    set cascode_card  "@xq2_1:npn13g2_nx_vbic"
     return [join [list \
         [Header "operating point" $settings] \
         "vcc    vcc    0      [format %.9g $supply]" \
@@ -126,6 +141,7 @@ proc ::sasha::characterise::op_deck {settings} {
         "let cbc_unit  = $probe\[cbc\]" \
         "let cbcx_unit = $probe\[cbcx\]" \
         "let cbep_unit = $probe\[cbep\]" \
+        "let cbcp_unit = $probe\[cbcp\]" \
         "let cbeo      = $card\[cbeo\]" \
         "let cbco      = $card\[cbco\]" \
         "let rbx       = $card\[rbx\]" \
@@ -134,14 +150,30 @@ proc ::sasha::characterise::op_deck {settings} {
         "let xre       = $card\[xre\]" \
         "let tnom      = $card\[tnom\]" \
         "print ic vbe vce ic_unit ib_unit gm_unit gx_unit" \
-        "print cbe_unit cbex_unit cbc_unit cbcx_unit cbep_unit cbeo cbco" \
+        "print cbe_unit cbex_unit cbc_unit cbcx_unit cbep_unit cbcp_unit cbeo cbco" \
         "print rbx re xrbx xre tnom" \
-        "let q2_cbc    = @q.xq2_1.qnpn13g2\[cbc\]" \
-        "let q2_cbcx   = @q.xq2_1.qnpn13g2\[cbcx\]" \
-        "let q2_cbep   = @q.xq2_1.qnpn13g2\[cbep\]" \
-        "let q2_cbcp   = @q.xq2_1.qnpn13g2\[cbcp\]" \
-        "let q2_cbco   = @xq2_1:npn13g2_nx_vbic\[cbco\]" \
-        "print q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco" \
+        "let q2_vbe    = v(vcc) - v(mid)" \
+        "let q2_vce    = v(vcc) - v(mid)" \
+        "let q2_ic     = $cascode_probe\[ic\]" \
+        "let q2_ib     = $cascode_probe\[ib\]" \
+        "let q2_gm     = $cascode_probe\[gm\]" \
+        "let q2_gx     = $cascode_probe\[gx\]" \
+        "let q2_cbe    = $cascode_probe\[cbe\]" \
+        "let q2_cbex   = $cascode_probe\[cbex\]" \
+        "let q2_cbc    = $cascode_probe\[cbc\]" \
+        "let q2_cbcx   = $cascode_probe\[cbcx\]" \
+        "let q2_cbep   = $cascode_probe\[cbep\]" \
+        "let q2_cbcp   = $cascode_probe\[cbcp\]" \
+        "let q2_cbeo   = $cascode_card\[cbeo\]" \
+        "let q2_cbco   = $cascode_card\[cbco\]" \
+        "let q2_rbx    = $cascode_card\[rbx\]" \
+        "let q2_re     = $cascode_card\[re\]" \
+        "let q2_xrbx   = $cascode_card\[xrbx\]" \
+        "let q2_xre    = $cascode_card\[xre\]" \
+        "let q2_tnom   = $cascode_card\[tnom\]" \
+        "print q2_vbe q2_vce q2_ic q2_ib q2_gm q2_gx" \
+        "print q2_cbe q2_cbex q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbeo q2_cbco" \
+        "print q2_rbx q2_re q2_xrbx q2_xre q2_tnom" \
         ".endc" \
         "" \
         ".end" \
@@ -546,6 +578,8 @@ proc ::sasha::characterise::unity_crossing {table} {
 # 1/gx at the bias. VBIC counts cbep, the charge of its parasitic pnp's
 # emitter junction, between the extrinsic base and the collector, so it
 # belongs to Cmu, and the overlap capacitances cbeo and cbco are added.
+# cbcp, the charge of the parasitic pnp's collector junction, lies between
+# the collector and the substrate.
 proc ::sasha::characterise::record {settings op ft_ac ic_ac} {
     variable pi
     variable ic_tolerance
@@ -584,6 +618,7 @@ proc ::sasha::characterise::record {settings op ft_ac ic_ac} {
         gm           $gm \
         cpi          $cpi \
         cmu          $cmu \
+        ccs          [expr {$count * $cbcp_unit}] \
         rb           $rb \
         re           $re_q1 \
         beta         [expr {$ic_unit / $ib_unit}] \
@@ -631,6 +666,46 @@ proc ::sasha::characterise::cascode {settings folder} {
         set sum [expr {$sum + [dict get $figures $name]}]
     }
     return [expr {[dict get $settings cascode_count] * $sum}]
+}
+
+# The small-signal data of Q2 as a whole from the op run in folder, by the
+# rules of record. The emitter current of Q2 is the collector current of
+# Q1, so the run must give Q2 an ic + ib within the current tolerance of
+# the ic of Q1. The check also ties the first instance's probes and the
+# count to Q2 as the deck builds it.
+proc ::sasha::characterise::cascode_device {settings folder} {
+    variable pi
+    variable ic_tolerance
+    variable cascode_op_names
+    set count [dict get $settings cascode_count]
+    set op    [figures $folder [list ic {*}$cascode_op_names]]
+    dict with op {}
+
+    if {$q2_gx <= 0 || $q2_ib <= 0 || $q2_gm <= 0} {
+        error "$folder: the operating point gives Q2 a gm, gx or ib that is not positive"
+    }
+    set emitter [expr {$count * ($q2_ic + $q2_ib)}]
+    if {!($ic > 0 && abs($emitter - $ic) <= $ic_tolerance * $ic)} {
+        error "$folder: the operating point gives Q2 an emitter current of [format %.6g $emitter] A, not the [format %.6g $ic] A collector current of Q1"
+    }
+    set ratio [expr {([dict get $settings temperature] + 273.15) / ($q2_tnom + 273.15)}]
+    set gm    [expr {$count * $q2_gm}]
+    set cpi   [expr {$count * ($q2_cbe + $q2_cbex + $q2_cbeo)}]
+    set cmu   [expr {$count * ($q2_cbc + $q2_cbcx + $q2_cbep + $q2_cbco)}]
+    return [dict create \
+        count     $count \
+        emitters  [dict get $settings cascode_emitters] \
+        ic        [expr {$count * $q2_ic}] \
+        vbe       $q2_vbe \
+        vce       $q2_vce \
+        gm        $gm \
+        cpi       $cpi \
+        cmu       $cmu \
+        ccs       [expr {$count * $q2_cbcp}] \
+        rb        [expr {($q2_rbx * $ratio**$q2_xrbx + 1.0 / $q2_gx) / $count}] \
+        re        [expr {$q2_re * $ratio**$q2_xre / $count}] \
+        beta      [expr {$q2_ic / $q2_ib}] \
+        ft        [expr {$gm / (2 * $pi * ($cpi + $cmu))}]]
 }
 
 # Impedance at the base of Q1 in the stage run, for the two emitter
