@@ -365,7 +365,7 @@ ft        Hz     gm / (2 pi (cpi + cmu))
 The emitter current of Q2 is the collector current of Q1. The record is
 refused when ic + ib of Q2 lies more than 0.5 percent from ic of Q1, and
 when gm, gx or ib of Q2 is not positive. cmu + ccs of Q2 is the collector
-capacitance that ``::sasha::characterise::cascode`` gives.
+capacitance that the op run prints for it.
 
 ft_ac is found between the two rows of ``gain.txt`` where abs(ic/ib) first
 falls through one, by interpolation on the logarithms of frequency and gain.

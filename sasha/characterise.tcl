@@ -35,12 +35,6 @@ namespace eval ::sasha::characterise {
         q2_cbeo q2_cbco q2_rbx q2_re q2_xrbx q2_xre q2_tnom
     }
 
-    # Collector capacitances of the first Q2 instance. Each is a capacitance
-    # from the tank to a node at AC ground.
-    variable cascode_names {
-        q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco
-    }
-
     # The models folder of the project, for the spiral and package models.
     variable models [file join [file dirname [file dirname [file normalize [info script]]]] models]
 
@@ -214,14 +208,12 @@ proc ::sasha::characterise::ac_deck {settings vbe vce} {
 # only in an ideal emitter inductance to the board's ground. Each copy has
 # Cex, Q2 with its base network, the load spiral with Cd, Cout, Rout and
 # the output lead into the load, and the layout allowances as capacitors.
-# The block copies take the supply, GND and decoupling through their bond
-# wires as the benches do, and Cin, RB and Cref, whose returns to GND see
-# the same bond wire. An AC current into their RFIN pin, inside the pad,
-# gives the impedance there and the voltage across the load at three
-# frequencies over the band. The bare copies, of the first three
-# inductances, take an ideal supply and ground and the current into the
-# base, and are what the equations describe. The emitter spiral, the GNDE
-# wires and the ladder outside the pin are left to SASHA.
+# The copies take the supply, GND and decoupling through their bond wires
+# as the benches do, and Cin, RB and Cref, whose returns to GND see the
+# same bond wire. An AC current into their RFIN pin, inside the pad, gives
+# the impedance there and the voltage across the load at three
+# frequencies over the band. The emitter spiral, the GNDE wires and the
+# ladder outside the pin are left to SASHA.
 #
 # The block's GND is the node ground, since the kit's .spiceinit lets
 # ngspice tie a node named gnd to its ground, which would short the GND
@@ -236,83 +228,64 @@ proc ::sasha::characterise::stage_deck {settings stage} {
         ".lib cornerCAP.lib cap_$cap" \
         ".lib cornerRES.lib res_$res" \
         ".include [file join $models inductors.lib]" \
-        ""]
-    foreach kind {block bare} {
-        lappend lines ".subckt stage_$kind vbias le=1n"
-        if {$kind eq "block"} {
-            set ground ground
-            lappend lines \
-                "vsupply     vcc_board    0            [format %.9g $supply]" \
-                "rvcc        vcc_board    vcc_wire     [format %.9g $wire_r]" \
-                "lvcc        vcc_wire     vcc          [format %.9g $wire_l]" \
-                "cvcc_pad    vcc          0            [format %.9g $pad_c]" \
-                "rground     0            ground_wire  [format %.9g $wire_r]" \
-                "lground     ground_wire  ground       [format %.9g $wire_l]" \
-                "cground_pad ground       0            [format %.9g $pad_c]"
-        } else {
-            set ground 0
-            lappend lines "vsupply     vcc          0            [format %.9g $supply]"
-        }
-        if {$kind eq "block"} {
-            lappend lines \
-                "iin         0            rfin         dc 0 ac 1" \
-                "rhold       rfin         0            1e9" \
-                "xcin        rfin         base         cap_cmim w=$cin_w l=$cin_l" \
-                "xrb         refc         base         ground       rppd w=$rb_w l=$rb_l" \
-                "xcref       refc         ground       cap_cmim w=$cref_w l=$cref_l" \
-                "lrefc       vbias        refc         1"
-            if {$wiring_rfin > 0} {
-                lappend lines [format "c%-10s %-12s %-12s %.9g" wiring_rfin rfin ground $wiring_rfin]
-            }
-        } else {
-            lappend lines "iin         0            base         dc 0 ac 1"
-        }
-        lappend lines \
-            "xcdec       vcc          ddamp        cap_cmim w=$cdec_w l=$cdec_l" \
-            "xrdec       ddamp        $ground       $ground       rppd w=$rdec_w l=$rdec_l" \
-            "lbias       vbias        base         1" \
-            [Devices q1 $count $emitters "mid base e $ground"] \
-            "xcex        base         e            cap_cmim w=$cex_w l=$cex_l" \
-            "vle         e            le_top       0" \
-            "le          le_top       0            {le}" \
-            [Devices q2 $cascode_count $cascode_emitters "tank cbase mid $ground"] \
-            "xrcas       vcc          cbase        $ground       rppd w=$rcas_w l=$rcas_l" \
-            "xccas       cbase        cdamp        cap_cmim w=$ccas_w l=$ccas_l" \
-            "xrcasd      cdamp        $ground       $ground       rppd w=$rcasd_w l=$rcasd_l" \
-            "xld         vcc          tank         $ground       inductor2 w=$ld_w s=$ld_s d=$ld_d nr_r=$ld_nr" \
-            "xcd         tank         $ground       cap_cmim w=$cd_w l=$cd_l" \
-            "xcout       tank         rfout        cap_cmim w=$cout_w l=$cout_l" \
-            "xrout       rfout        $ground       $ground       rppd w=$rout_w l=$rout_l" \
-            "cout_pad    rfout        0            [format %.9g $pad_c]" \
-            "rout_wire   rfout        out_wire     [format %.9g $wire_r]" \
-            "lout_wire   out_wire     out_pin      [format %.9g $wire_l]" \
-            "cout_pin    out_pin      0            [format %.9g $pin_c]" \
-            "rload       out_pin      0            [format %.9g $load]"
-        foreach {name nodes} [list \
-            wiring_base          [list base $ground] \
-            wiring_base_emitter  {base e} \
-            wiring_emitter       [list e $ground] \
-            wiring_emitter_mid   {e mid} \
-            wiring_mid           [list mid $ground] \
-            wiring_tank          [list tank $ground] \
-            wiring_rfout         [list rfout $ground]] {
-            set value [dict get $stage $name]
-            if {$value > 0} {
-                lappend lines [format "c%-10s %-12s %-12s %.9g" $name {*}$nodes $value]
-            }
-        }
-        lappend lines ".ends stage_$kind" ""
+        "" \
+        ".subckt stage_block vbias le=1n" \
+        "vsupply     vcc_board    0            [format %.9g $supply]" \
+        "rvcc        vcc_board    vcc_wire     [format %.9g $wire_r]" \
+        "lvcc        vcc_wire     vcc          [format %.9g $wire_l]" \
+        "cvcc_pad    vcc          0            [format %.9g $pad_c]" \
+        "rground     0            ground_wire  [format %.9g $wire_r]" \
+        "lground     ground_wire  ground       [format %.9g $wire_l]" \
+        "cground_pad ground       0            [format %.9g $pad_c]" \
+        "iin         0            rfin         dc 0 ac 1" \
+        "rhold       rfin         0            1e9" \
+        "xcin        rfin         base         cap_cmim w=$cin_w l=$cin_l" \
+        "xrb         refc         base         ground       rppd w=$rb_w l=$rb_l" \
+        "xcref       refc         ground       cap_cmim w=$cref_w l=$cref_l" \
+        "lrefc       vbias        refc         1"]
+    if {$wiring_rfin > 0} {
+        lappend lines [format "c%-10s %-12s %-12s %.9g" wiring_rfin rfin ground $wiring_rfin]
     }
-    lappend lines "vbias       vbias        0            [format %.9g $vbe]"
+    lappend lines \
+        "xcdec       vcc          ddamp        cap_cmim w=$cdec_w l=$cdec_l" \
+        "xrdec       ddamp        ground       ground       rppd w=$rdec_w l=$rdec_l" \
+        "lbias       vbias        base         1" \
+        [Devices q1 $count $emitters "mid base e ground"] \
+        "xcex        base         e            cap_cmim w=$cex_w l=$cex_l" \
+        "vle         e            le_top       0" \
+        "le          le_top       0            {le}" \
+        [Devices q2 $cascode_count $cascode_emitters "tank cbase mid ground"] \
+        "xrcas       vcc          cbase        ground       rppd w=$rcas_w l=$rcas_l" \
+        "xccas       cbase        cdamp        cap_cmim w=$ccas_w l=$ccas_l" \
+        "xrcasd      cdamp        ground       ground       rppd w=$rcasd_w l=$rcasd_l" \
+        "xld         vcc          tank         ground       inductor2 w=$ld_w s=$ld_s d=$ld_d nr_r=$ld_nr" \
+        "xcd         tank         ground       cap_cmim w=$cd_w l=$cd_l" \
+        "xcout       tank         rfout        cap_cmim w=$cout_w l=$cout_l" \
+        "xrout       rfout        ground       ground       rppd w=$rout_w l=$rout_l" \
+        "cout_pad    rfout        0            [format %.9g $pad_c]" \
+        "rout_wire   rfout        out_wire     [format %.9g $wire_r]" \
+        "lout_wire   out_wire     out_pin      [format %.9g $wire_l]" \
+        "cout_pin    out_pin      0            [format %.9g $pin_c]" \
+        "rload       out_pin      0            [format %.9g $load]"
+    foreach {name nodes} {
+        wiring_base          {base ground}
+        wiring_base_emitter  {base e}
+        wiring_emitter       {e ground}
+        wiring_emitter_mid   {e mid}
+        wiring_mid           {mid ground}
+        wiring_tank          {tank ground}
+        wiring_rfout         {rfout ground}
+    } {
+        set value [dict get $stage $name]
+        if {$value > 0} {
+            lappend lines [format "c%-10s %-12s %-12s %.9g" $name {*}$nodes $value]
+        }
+    }
+    lappend lines ".ends stage_block" "" "vbias       vbias        0            [format %.9g $vbe]"
     set copy 0
     foreach value $le {
         incr copy
         lappend lines "xblock$copy vbias stage_block le=[format %.9g $value]"
-    }
-    set copy 0
-    foreach value [lrange $le 0 2] {
-        incr copy
-        lappend lines "xbare$copy vbias stage_bare le=[format %.9g $value]"
     }
     lappend lines "" ".control" "set numdgt=10" "op" \
         "let ic_stage = i(v.xblock1.vle)" "print ic_stage" \
@@ -325,12 +298,6 @@ proc ::sasha::characterise::stage_deck {settings stage} {
                 "let vo_re_${k}_$j = real(v(xblock$k.out_pin)\[$j\])" \
                 "let vo_im_${k}_$j = imag(v(xblock$k.out_pin)\[$j\])" \
                 "print zb_re_${k}_$j zb_im_${k}_$j vo_re_${k}_$j vo_im_${k}_$j"
-        }
-        if {$k <= 3} {
-            lappend lines \
-                "let zf_re_$k = real(v(xbare$k.base)\[1\])" \
-                "let zf_im_$k = imag(v(xbare$k.base)\[1\])" \
-                "print zf_re_$k zf_im_$k"
         }
     }
     lappend lines ".endc" "" ".end" ""
@@ -655,19 +622,6 @@ proc ::sasha::characterise::input_device {settings folder} {
     return $result
 }
 
-# Collector capacitance of Q2 as a whole, from the op run of a record: the
-# intrinsic and extrinsic base-collector charges, the base-collector charge
-# of the parasitic pnp, its collector-substrate charge and the overlap.
-proc ::sasha::characterise::cascode {settings folder} {
-    variable cascode_names
-    set figures [figures $folder $cascode_names]
-    set sum 0.0
-    foreach name $cascode_names {
-        set sum [expr {$sum + [dict get $figures $name]}]
-    }
-    return [expr {[dict get $settings cascode_count] * $sum}]
-}
-
 # The small-signal data of Q2 as a whole from the op run in folder, by the
 # rules of record. The emitter current of Q2 is the collector current of
 # Q1, so the run must give Q2 an ic + ib within the current tolerance of
@@ -708,10 +662,10 @@ proc ::sasha::characterise::cascode_device {settings folder} {
         ft        [expr {$gm / (2 * $pi * ($cpi + $cmu))}]]
 }
 
-# Impedance at the base of Q1 in the stage run, for the two emitter
-# inductances of the stage dict. The stage run must hold Q1 at the current
-# of the operating point run, since the two differ only in the supply
-# network and the base network of Q2.
+# Impedance at the RFIN pin and load voltage of the stage run, for the
+# emitter inductances of the stage dict. The stage run must hold Q1 at the
+# current of the operating point run, since the two differ only in the
+# supply network and the base network of Q2.
 proc ::sasha::characterise::input_stage {settings stage folder} {
     run $folder [stage_deck $settings $stage]
     set count [llength [dict get $stage le]]
@@ -719,9 +673,6 @@ proc ::sasha::characterise::input_stage {settings stage folder} {
     for {set k 1} {$k <= $count} {incr k} {
         for {set j 0} {$j < 3} {incr j} {
             lappend names zb_re_${k}_$j zb_im_${k}_$j vo_re_${k}_$j vo_im_${k}_$j
-        }
-        if {$k <= 3} {
-            lappend names zf_re_$k zf_im_$k
         }
     }
     set figures [figures $folder $names]
@@ -745,12 +696,8 @@ proc ::sasha::characterise::input_stage {settings stage folder} {
         lappend base $zrow
         lappend load $vrow
     }
-    set bare {}
-    for {set k 1} {$k <= min($count, 3)} {incr k} {
-        lappend bare [list [dict get $figures zf_re_$k] [dict get $figures zf_im_$k]]
-    }
     return [dict create le [dict get $stage le] frequencies $frequencies base $base load $load \
-        bare $bare ic $current folder $folder]
+        ic $current folder $folder]
 }
 
 # Emitter current of Q1 and supply current of the bias path for each PMOS

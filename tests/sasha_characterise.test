@@ -221,12 +221,16 @@ test sasha_characterise-1.12 {rb and re of Q2 follow the model card over two ins
         [expr {[dict get $record rb] > 6.694 && [dict get $record rb] < 27.94}]
 } -result {1 1}
 
-# cascode sums the collector capacitances of Q2 that its record splits
-# into cmu and ccs.
-test sasha_characterise-1.13 {the record of Q2 splits the collector capacitance that cascode gives} -body {
+# The collector capacitance of Q2 is split between cmu, to its base, and
+# ccs, to the substrate, and the two add to the five charges printed.
+test sasha_characterise-1.13 {the record of Q2 splits the collector capacitance that the op run prints} -body {
     set record  [typical_cascode]
-    set summed  [::sasha::characterise::cascode [base_settings typical] \
-        [dict get [typical] op_folder]]
+    set printed [::sasha::characterise::figures [dict get [typical] op_folder] \
+                     {q2_cbc q2_cbcx q2_cbep q2_cbcp q2_cbco}]
+    set summed 0.0
+    dict for {name value} $printed {
+        set summed [expr {$summed + 2*$value}]
+    }
     list [dict get $record count] [dict get $record emitters] \
         [expr {[relative [expr {[dict get $record cmu] + [dict get $record ccs]}] $summed] < 1e-12}]
 } -result {2 2 1}
@@ -537,9 +541,9 @@ test sasha_characterise-5.2 {sasha size characterises every corner and names its
     regexp -line {^ngspice runs: (\d+) under } $output -> runs
     list $status $rows $runs \
         [llength [glob -nocomplain -directory [file join $build lna design] */*/deck.sp]] \
-        [llength [glob -nocomplain -directory [file join $build lna design] cd_*/*/stage/deck.sp]] \
+        [file exists [file join $build lna design typical stage deck.sp]] \
         [llength [glob -nocomplain -directory [file join $build lna faults] */*/*/deck.sp]]
-} -result {0 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} 55 15 20 20}
+} -result {0 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} 31 16 1 15}
 
 # The keys of each table of section 4.2 of the manual, a list per table.
 proc manual_keys {} {

@@ -93,7 +93,7 @@ N 80 50 80 30 {lab=base}
 C {lab_pin.sym} 80 30 1 0 {name=l30 sig_type=std_logic lab=base}
 N 80 110 80 130 {lab=emit}
 C {lab_pin.sym} 80 130 3 0 {name=l31 sig_type=std_logic lab=emit}
-C {sg13g2_pr/inductor.sym} 280 80 0 0 {name=Le device=inductor2 w=12e-6 s=2.1e-6 d=158.27e-6 nr_r=2 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 280 80 0 0 {name=Le device=inductor2 w=12e-6 s=2.1e-6 d=158.71e-6 nr_r=2 m=1 spiceprefix=X}
 N 280 50 280 30 {lab=emit}
 C {lab_pin.sym} 280 30 1 0 {name=l32 sig_type=std_logic lab=emit}
 N 280 110 280 130 {lab=GNDE}

@@ -28,9 +28,9 @@ set lna(cin_w)     25.77e-6     ;# Cin, cap_cmim of 1 pF
 set lna(cin_l)     25.77e-6
 set lna(cex_w)     9.5e-6       ;# Cex, cap_cmim of 136.9 fF, base to emitter of Q1
 set lna(cex_l)     9.5e-6
-set lna(le_w)      12e-6        ;# Le, inductor2 of 1.382 nH to GNDE
+set lna(le_w)      12e-6        ;# Le, inductor2 of 1.386 nH to GNDE
 set lna(le_s)      2.1e-6
-set lna(le_d)      158.27e-6
+set lna(le_d)      158.71e-6
 set lna(le_nr)     2
 
 # ----------------------------------------------------------------------------
@@ -85,6 +85,6 @@ set lna(rdec_l)    2.04e-6
 # Off-chip input network
 # ----------------------------------------------------------------------------
 
-set lna(lb)        8.78e-9      ;# base inductor on the board
+set lna(lb)        8.9e-9       ;# base inductor on the board
 set lna(lb_q)      40           ;# its quality factor at 2.44 GHz
 set lna(lb_srf)    6e9          ;# its self-resonant frequency
