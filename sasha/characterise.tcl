@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::sasha::characterise {
-    namespace export settings input_device cascode_device corners run figures \
+    namespace export settings input_device read_device cascode_device corners run figures \
         gain_table unity_crossing record op_deck ac_deck
 
     variable pi 3.14159265358979
@@ -601,12 +601,19 @@ proc ::sasha::characterise::record {settings op ft_ac ic_ac} {
 proc ::sasha::characterise::input_device {settings folder} {
     variable op_names
     set op_folder [file join $folder op]
-    set ac_folder [file join $folder ac]
-
     run $op_folder [op_deck $settings]
     set op [figures $op_folder $op_names]
+    run [file join $folder ac] [ac_deck $settings [dict get $op vbe] [dict get $op vce]]
+    read_device $settings $folder
+}
 
-    run $ac_folder [ac_deck $settings [dict get $op vbe] [dict get $op vce]]
+# The record of Q1 from the op and ac runs already made under folder, as
+# input_device leaves them.
+proc ::sasha::characterise::read_device {settings folder} {
+    variable op_names
+    set op_folder [file join $folder op]
+    set ac_folder [file join $folder ac]
+    set op [figures $op_folder $op_names]
     set ic_ac [dict get [figures $ac_folder ic_ac] ic_ac]
     set table [gain_table $ac_folder]
     if {[catch {unity_crossing $table} ft_ac]} {

@@ -225,37 +225,30 @@ test sasha_size-3.2 {the supply leads take capacitance from Cd} -body {
 } -result 1
 
 # ============================================================================
-# 4  Effective device of the stage
+# 4  Stage run taken to the board side of the RFIN pin
 # ============================================================================
 
-# A stage made from a known device: the fit must find its gm, Cpi and Cmu
-# from a record whose gm, Cpi and Cmu are those of the bare device.
-proc stage_of {device cex} {
-    set design [dict create frequency 2.44e9 cex $cex wire_l 0.0 wire_r 0.0 gnde_wires 1 le_q 1e15]
-    set z {}
-    foreach le {1e-9 1.5e-9 2e-9} {
-        lappend z [::sasha::lna::BaseImpedance $design $device $le 2.44e9]
-    }
-    dict create le {1e-9 1.5e-9 2e-9} z $z
-}
-
-variable known  {gm 0.050 cpi 150e-15 cmu 75e-15 rb 6.1 re 1.8 beta 800}
-variable record {gm 0.051 cpi 57e-15 cmu 34e-15 rb 6.1 re 1.8 beta 800}
-
-test sasha_size-4.1 {the stage fit finds gm, Cpi and Cmu of a known stage} -body {
-    set fit [::sasha::size::fit_device $record [stage_of $known 137e-15] 137e-15 2.44e9]
-    list [near [dict get $fit gm] 0.050 1e-5] [near [dict get $fit cpi] 150e-15 1e-5] \
-        [near [dict get $fit cmu] 75e-15 1e-5] [expr {[dict get $fit residual] < 1e-3}]
+# With no pad or pin capacitance the pin sees the stage run's impedance
+# behind the wire, and all the current into the pin reaches the die:
+#   z = 40 - j30 + 1 + j w 1 nH = 41 - j14.669 ohm at 2.44 GHz.
+test sasha_size-4.1 {the stage run's impedance behind the RFIN wire alone} -body {
+    set design [dict create pad_c 0.0 pin_c 0.0 wire_r 1.0 wire_l 1e-9]
+    lassign [::sasha::size::PadToPin $design {40.0 -30.0} {2.0 1.0} 2.44e9] z load
+    list [near [lindex $z 0] 41.0 1e-9] [near [lindex $z 1] -14.66903 1e-5] \
+        [near [lindex $load 0] 2.0 1e-12] [near [lindex $load 1] 1.0 1e-12]
 } -result {1 1 1 1}
 
-test sasha_size-4.2 {a stage that the device network cannot follow is refused} -body {
-    set stage [stage_of $known 137e-15]
-    set z [dict get $stage z]
-    lset z 1 0 [expr {[lindex $z 1 0] + 40.0}]
-    dict set stage z $z
-    catch {::sasha::size::fit_device $record $stage 137e-15 2.44e9} message
-    set message
-} -match glob -result {the fitted device misses an impedance of the stage run by * ohm, more than 5.0 ohm}
+# A pad capacitance of 100 fF beside 50 ohm, with no wire and no pin:
+#   w C R = 2 pi 2.44 GHz 100 fF 50 ohm = 0.076655
+#   z = 50/(1 + j 0.076655) = 49.7079 - j3.81035 ohm
+# and the die takes z/50 of the current, so the load voltage scales so.
+test sasha_size-4.2 {the pad capacitance shunts the stage run's impedance} -body {
+    set design [dict create pad_c 100e-15 pin_c 0.0 wire_r 0.0 wire_l 0.0]
+    lassign [::sasha::size::PadToPin $design {50.0 0.0} {1.0 0.0} 2.44e9] z load
+    list [near [lindex $z 0] 49.7079 1e-5] [near [lindex $z 1] -3.81035 1e-5] \
+        [near [lindex $load 0] [expr {49.7079/50}] 1e-5] \
+        [near [lindex $load 1] [expr {-3.81035/50}] 1e-5]
+} -result {1 1 1 1}
 
 # ============================================================================
 # 5  Choices
