@@ -250,8 +250,9 @@ and writes no file.
 4.1 Runs
 --------
 
-For each corner of the spec file SASHA makes four ngspice runs on the
-kit's models, each in a run folder of its own with its deck ``deck.sp``, a
+For each corner of the spec file SASHA makes the op, ac and bias runs on the
+kit's models, and the stage run at the typical corner, each in a run
+folder of its own with its deck ``deck.sp``, a
 copy of the kit's ``.spiceinit`` and the output ``ngspice.out``. ngspice
 runs in batch mode with ``PDK=ihp-sg13g2`` and ``OMP_NUM_THREADS=1``. Each
 deck takes ``.lib cornerHBT.lib hbt_CORNER`` and the corner's temperature,
@@ -271,16 +272,15 @@ ac     Q1 alone at the VBE and VCE of the op run. The collector sits on a
        voltage source, an AC short. The base takes an AC current through a
        sense source, and a 1 H choke feeds its bias. The run writes abs(ic/ib)
        from 100 MHz to 1 THz at 20 points a decade to ``gain.txt``.
-stage  the input stage as the block builds it, in copies with an ideal
-       emitter inductance to the board's ground. Four block copies, of 1,
-       1.5, 2 and 4 nH, have the supply and GND through their bond wires, the
-       damped decoupling, Cin, RB and Cref, and take an AC current into the
-       RFIN pin. Three bare copies, of 1, 1.5 and 2 nH, have an ideal supply
-       and ground and take the current into the base. Each copy holds Q1 at
-       the VBE of the op run with Cex, Q2 with Rcas, Ccas and Rcasd, Ld, Cd,
-       Cout, Rout, the RFOUT lead into the load and the layout allowances.
-       The run prints the impedance and the load voltage at the band edges
-       and the centre of the band (section 6.4).
+stage  the input stage as the block builds it, in four copies of 1.2, 1.6,
+       2 and 4 nH of ideal emitter inductance to the board's ground, at the
+       typical corner only. Each copy has the supply and GND through their
+       bond wires, the damped decoupling, Cin, RB and Cref, Q1 at the VBE
+       of the op run with Cex, Q2 with Rcas, Ccas and Rcasd, Ld, Cd, Cout,
+       Rout, the RFOUT lead into the load and the layout allowances, and
+       takes an AC current into the RFIN pin. The run prints the impedance
+       and the load voltage at the band edges and the centre of the band. It
+       is a row of the comparison and no input of the sizing (section 6.4).
 bias   the bias path as the block builds it, in one copy for each of five
        PMOS ratios: IREF into the NMOS diode, the PMOS mirror, the reference
        with Rcomp, RB, Q1 with the DC resistance of Le and the GNDE wires, and
@@ -431,8 +431,9 @@ Procedure                                                     Result
 ``::sasha::spec::value KEY TEXT``                             TEXT checked against KEY and stored
 ``::sasha::spec::number TEXT UNIT``                           TEXT read with its prefix, UNIT {} for none
 ``::sasha::characterise::settings SPEC CORNER``               bias, devices, libraries and temperature of Q1
-``::sasha::characterise::input_device SETTINGS FOLDER``       the record of section 4.2, from the op and ac runs
-``::sasha::characterise::cascode SETTINGS FOLDER``            the collector capacitance of Q2 from the op run
+``::sasha::characterise::input_device SETTINGS FOLDER``       the record of Q1, section 4.2, from new op and ac runs
+``::sasha::characterise::read_device SETTINGS FOLDER``        the record of Q1 from op and ac runs already made
+``::sasha::characterise::cascode_device SETTINGS FOLDER``     the record of Q2 from the op run of Q1
 ``::sasha::characterise::input_stage SETTINGS STAGE FOLDER``  the impedances and load voltages of the stage run
 ``::sasha::characterise::bias_path SETTINGS BIAS FOLDER``     the currents of the bias run for each ratio
 ``::sasha::characterise::corners SPEC FOLDER``                a dict of records keyed by corner
@@ -443,7 +444,8 @@ Procedure                                                     Result
 ``::sasha::size::rppd_length R W NAME``                       the rppd length of R at width W
 ``::sasha::size::spiral_diameter L W S N``                    the inner diameter of an inductor2 spiral of L
 ``::sasha::size::tank VALUES``                                Cout and the Cd that tunes the tank
-``::sasha::size::fit_device DEVICE STAGE CEX FREQUENCY``      gm, Cpi and Cmu fitted to a bare stage
+``::sasha::size::design SPEC SIZES CORNER``                   the design dict of the equations at a corner
+``::sasha::size::predict SPEC SIZES CORNER Q1 Q2 BIAS``       the predictions of section 7.2 at a corner
 ``::sasha::size::sizes_text SIZES NAME SHOWN``                the text of ``sizes.tcl``
 ``::sasha::size::predicted_text NAME SECTIONS``               the text of ``predicted.txt``
 ``::sasha::wiring::read_netlist FILE``                        the wiring capacitors of an extracted netlist
@@ -464,34 +466,157 @@ started since the program began.
 procedures on dicts of plain SI numbers, with no file and no run. The
 thesis is "Bluetooth Low Energy RF Front-End for Low-Voltage Applications
 in CMOS Technology". Its procedure is written for a MOS input device, and
-each equation is recast for the HBT as the plan states. The table names
-each procedure and its source.
+each equation is recast for the HBT as the plan states.
 
-=====================  =====================================  ===============================================
-Figure                 Procedure                              Source
-=====================  =====================================  ===============================================
-Input impedance        ``ladder``, ``input_impedance``,       thesis 2.1.2, equation 2.1, recast for the
-                       ``s11_band``                           whole ladder from the board side of the pin
-Transit frequency      ``transit``                            thesis 2.1.8, equation 2.24, wT = gm/Ct with
-                                                              Ct = Cpi + Cmu + Cex
-Noise factor           ``noise``                              thesis 2.1.4, each source of the matched,
-                                                              degenerated HBT stage as its own term
-Gain                   ``gain``, ``tank_resistance``          thesis 2.1.5, equations 2.9 and 2.10, with
-                                                              Rp from ``models/spiral.tcl``
-Linearity              ``linearity``                          thesis 2.1.6, equations 2.11 to 2.17, as a
-                                                              Volterra series of the exponential law
-Stability              ``stability``,                         thesis 2.1.7, equations 2.20 and 2.21, with
-                       ``predicted_sparameters``              mu of Edwards and Sinsky
-Headroom               ``headroom``                           plan, section 3.3
-Bias and budget        ``bias``, ``budget``                   plan, section 3.2, and ``doc/lna_sizing.rst``,
-                                                              section 2
-=====================  =====================================  ===============================================
+Every figure of the stage comes from one small-signal network of the block
+on its board, built by ``network`` from the design dict of the corner and
+the records of Q1 and Q2 (section 4.2). No element is fitted to a run of
+the stage. The network is solved at each frequency by ``solve``, a nodal
+analysis with the current of each inductor as an unknown, so that it holds
+at DC as well. A term that the recast could drop is an element of the
+network with its own name, and the tables below name each.
 
-``tests/sasha_lna.test`` holds each of them against hand calculations.
-The sizing of section 6.3 takes the noise, linearity, headroom and bias
-terms from these equations, and the match and the gain from the ladder
-of section 6.4, which puts the stage run in the place of the equations'
-device network.
+The elements of the network are below. Node 0 is the board's ground and
+node ground the block's GND pad. Each MIM capacitor carries the 55 mohm of
+cap_cmim in series as ``NAME_loss``, and each spiral its series resistance
+as ``NAME_loss`` with half its oxide capacitance over its substrate
+resistance to ground at each end, from ``models/spiral.tcl`` at the
+corner's temperature.
+
+===============================  ===================  ==================================================
+Element                          Nodes                Value
+===============================  ===================  ==================================================
+``source``                       src, 0               source_resistance
+``lb``, ``lb_parallel``          src, pin             Lb with the series resistance of lb_q, and the
+                                                      capacitance of lb_srf across it
+``pin_c``                        pin, 0               pin_capacitance
+``wire``                         pin, pad             one bond wire
+``pad_c``                        pad, 0               pad_capacitance
+``wiring_rfin``                  pad, ground          layout allowance
+``cin``                          pad, base            Cin
+``bias_resistor``                base, refc           RB
+``cref``, ``reference``          refc, ground         Cref, and the reference's diode, the device ratio
+                                                      over gm of Q1
+``cex``                          base, e              Cex
+``wiring_base``                  base, ground         layout allowance
+``wiring_base_emitter``          base, e              layout allowance
+``q1_rb``                        base, q1_base        rb of the record of Q1
+``q1_cpi``, ``q1_rpi``           q1_base, q1_emitter  Cpi and beta/gm of Q1
+``q1_gm``                        mid to q1_emitter    gm of Q1 times the voltage across q1_cpi
+``q1_cmu``                       q1_base, mid         Cmu of Q1, to its collector node
+``q1_re``                        q1_emitter, e        re of Q1
+``q1_ccs``                       mid, ground          collector-substrate capacitance of Q1
+``wiring_emitter``               e, ground            layout allowance
+``wiring_emitter_mid``           e, mid               layout allowance
+``wiring_mid``                   mid, ground          layout allowance
+``le``                           e, gnde              the spiral Le
+``gnde_pad``                     gnde, 0              pad_capacitance
+``gnde_wire``                    gnde, 0              gnde_wires bond wires in parallel
+``gnde_extra``                   after ``gnde_wire``  an added inductance, zero but for wT
+``q2_*``                         cbase, tank, mid     the record of Q2 as for Q1, with its base at
+                                                      cbase, collector at tank and emitter at mid
+``rcas``                         vcc, cbase           Rcas
+``ccas``, ``rcasd``              cbase, ground        Ccas through Rcasd
+``tank``                         vcc, tank            the spiral Ld
+``cd``, ``wiring_tank``          tank, ground         Cd and the tank allowance
+``cout``                         tank, rfout          Cout
+``output_resistor``              rfout, ground        Rout
+``wiring_rfout``                 rfout, ground        layout allowance
+``rfout_pad``                    rfout, 0             pad_capacitance
+``rfout_wire``                   rfout, out           one bond wire
+``out_pin``, ``load``            out, 0               pin_capacitance and load_resistance
+``vcc_pad``, ``vcc_wire``        vcc, 0               pad_capacitance and one bond wire to the supply
+``cdec``, ``rdec``               vcc, ground          Cdec through Rdec
+``ground_pad``, ``ground_wire``  ground, 0            pad_capacitance and one bond wire
+===============================  ===================  ==================================================
+
+The figures and their procedures are below.
+
+=====================  ======================================  ================================================
+Figure                 Procedure and terms                     Source
+=====================  ======================================  ================================================
+Input impedance        ``input_impedance`` at the board side   thesis 2.1.2, equation 2.1, recast for the
+and S11                of Lb. ``pin_table`` solves the         whole ladder from the board side of the pin
+                       network from the pin without Lb, and
+                       ``Ladder`` adds Lb by hand, so that a
+                       search over Lb solves no network.
+                       ``band_match`` gives the worst S11.
+Transit frequency      ``transit``: wt, the rise of Re of      thesis 2.1.8, equation 2.24, recast. wt_plain
+                       ``base_impedance`` per henry when       is gm/(Cpi + Cex), the value with Cmu and the
+                       50 pH is added in ``gnde_extra``,       network left out
+                       with current into the RFIN pad and
+                       nothing outside it
+S-parameters           ``sparameters``: each port driven by    the reverse path runs through ``q1_cmu``,
+                       1 V behind its resistance, and the      ``q2_cmu``, the base network of Q2 and the
+                       Miller factor 1 - v(mid)/v(q1_base)     GND lead
+Noise factor           ``noise``, the terms below              HBT form of thesis 2.1.4
+Gain                   ``gain``: gm_stage, the collector       thesis 2.1.5, equations 2.9 and 2.10, with
+                       current of Q1 per volt of EMF, rp and   Rp from ``models/spiral.tcl``
+                       tank_q of ``tank_resistance``, tank_v
+Linearity              ``linearity``: two tones for IIP3 and   thesis 2.1.6, equations 2.11 to 2.17, as a
+                       one tone for P1dB, section 6.1.1        Volterra series of the exponential law
+Stability              ``stability`` on the S-parameters       thesis 2.1.7, equations 2.20 and 2.21, with
+                                                               mu of Edwards and Sinsky
+Headroom               ``headroom``, VCC less VBE of Q2 from   plan, section 3.3
+                       its record and the drops of Rcas and
+                       the emitter return
+Bias and budget        ``bias``, ``budget``                    plan, section 3.2, and ``doc/lna_sizing.rst``,
+                                                               section 2
+=====================  ======================================  ================================================
+
+Each noise term is the noise power at the load of one source over that of
+the source resistance at 290 K. The resistors are at the corner's
+temperature. The terms and their sources are below. The noise of Q2, Rcas,
+Rcasd, Rdec, Cref, the reference, the spiral Le's substrate and the leads
+of VCC, GND and RFOUT is left out, and the comparison lists it apart.
+
+=======================  ===================================================
+Term                     Source in the network
+=======================  ===================================================
+lb_loss                  ``lb_loss``
+wire_loss                ``wire_loss``
+cin_loss                 ``cin_loss``
+bias_resistor            ``bias_resistor``
+base_resistance          ``q1_rb``
+emitter_resistance       ``q1_re``
+base_shot                2 q Ic/beta from q1_base to q1_emitter
+collector_shot           2 q Ic from mid to q1_emitter
+le_spiral_loss           ``le_loss``
+gnde_wire_loss           ``gnde_wire_loss``
+tank                     ``tank_loss`` and the substrate resistances of Ld
+output_resistor          ``output_resistor``
+=======================  ===================================================
+
+The collector shot term is gm Rs/2 (w Ct/gm)^2 on a matched stage, with Ct
+the whole capacitance at the base. Cmu enters it through the Miller factor,
+so ``predicted.txt`` gives ct as Cpi + Cex + Cmu times the magnitude of
+the Miller factor beside the term.
+
+6.1.1 Linearity
+~~~~~~~~~~~~~~~
+
+The collector current of Q1 follows ic = Ic exp(vbe/(n VT)) with
+n VT = Ic/gm, and its base current the same law over beta. The second
+and third derivatives give g2 = gm^2/(2 Ic) and g3 = gm^3/(6 Ic^2). The
+nonlinear current of each order is injected from mid into q1_emitter,
+with its base share from q1_base, at the frequency of its mix, and the
+network returns it to the voltage across ``q1_cpi`` and to the load.
+
+For IIP3 the two tones lie tone_spacing apart about the design frequency.
+The second-order voltages at 2 f1 and f1 - f2 feed the third-order current
+at 2 f1 - f2 in three parts, cubic_part, difference_part and sum_part. The
+intercept is the available power of the source at which the product equals
+the fundamental, E^2 = 4/3 abs(H1/H3) for the EMF amplitude E.
+
+For P1dB one tone at the design frequency makes a second-order voltage at
+DC and at twice the frequency. The third-order term at the fundamental is
+then rho E^2 times the linear one, with rho complex, and only its part
+against the linear term compresses. The gain falls by 1 dB where
+abs(1 + rho E^2) = 10^(-1/20), solved as a quadratic in E^2.
+``predicted.txt`` gives the magnitude and phase of rho. A memoryless
+stage has rho real and negative, and its P1dB lies 9.64 dB below its IIP3.
+The charges of the devices, their Early effect, Q2 and self-heating are
+taken as linear.
 
 6.2 Kit parts
 -------------
@@ -546,28 +671,28 @@ SASHA with its reason, and no file is written.
    lengths at their widths, the counts and emitters of Q1, the reference
    and Q2, Ld, the mirror devices and the board part's Q and
    self-resonance.
-2. Q1 is characterised at ic_q1 at every corner (op and ac runs), with the
-   collector capacitance of Q2 from the op run.
+2. Q1 is characterised at ic_q1 at every corner (op and ac runs), and Q2
+   from the same op run, where it carries the collector current of Q1.
 3. The output network is solved at the typical corner with the network of
    ``OutputNetwork``: Ld from its model with both shunt branches, the
-   collector capacitance of Q2, the tank allowance, Cd, Cout with its
-   series resistance, Rout, the RFOUT lead into the load, and the VCC and
-   GND leads with the damped decoupling between them. Cout is the value
-   that delivers the most power from the collector current of Q2 into the
-   load, with Cd tuning the tank to the design frequency at each Cout
-   (plan, section 3.6).
+   collector capacitance of Q2 from its record, the tank allowance, Cd,
+   Cout with its series resistance, Rout, the RFOUT lead into the load,
+   and the VCC and GND leads with the damped decoupling between them.
+   Cout is the value that delivers the most power from the collector
+   current of Q2 into the load, with Cd tuning the tank to the design
+   frequency at each Cout (plan, section 3.6).
 4. The tank grid. Cd runs from the least MIM to the Cd that tunes the tank
-   in four steps. For each, the stage runs of every corner are made and Le
-   is chosen as in step 5, and the Cd whose least S21 over the corners at
-   the design frequency is largest is kept. The base of Q2 is held to GND
-   only through Rcasd, so the phase of the tank reaches the input through
-   the base-collector capacitance of Q1 and Cd moves the match as well as
-   the gain (section 6.4).
+   in four steps. For each, Le is chosen as in step 5, and the Cd whose
+   least S21 over the corners at the design frequency is largest is kept.
+   The base of Q2 is held to GND only through Rcasd, so the phase of the
+   tank reaches the input through the base-collector capacitance of Q1,
+   and Cd moves the match as well as the gain.
 5. Le is the least spiral whose worst S11 over the band and the corners,
    with Lb centred as in step 8, lies s11_margin below s11_max. A smaller
-   Le gives more gain. The search runs over the spirals whose total
-   emitter inductance lies inside the stage run's copies, in eight steps
-   and then by bisection. The spiral is drawn by its inner diameter.
+   Le gives more gain. The search runs from the least spiral of the spec's
+   width, spacing and turns to a total emitter inductance of 4 nH, in
+   eight steps and then by bisection. The spiral is drawn by its inner
+   diameter.
 6. Rcomp is drawn at the device ratio N times the drawn RB, so that the
    base currents of Q1 and the reference drop equal voltages (plan,
    section 3.2).
@@ -578,58 +703,39 @@ SASHA with its reason, and no file is written.
 8. Lb is centred for the drawn Le: the value with the least worst S11 over
    the band and the corners, by golden section from 0.6 to 1.4 times the
    Lb that tunes the typical corner, drawn on a 0.01 nH step.
-9. Every figure of section 7.2 is predicted at every corner, and S11, S21
-   and NF under the faults of section 6.7.
-10. The texts of the five files are made, ``sizes.tcl`` is written to the
+9. The stage run of section 6.4 is made at the typical corner.
+10. Every figure of section 7.2 is predicted at every corner, and S11, S21
+    and NF under the faults of section 6.7.
+11. The texts of the five files are made, ``sizes.tcl`` is written to the
     run folder and read back through ``sasha/schematic.tcl``, and the five
     files are written.
 
-6.4 The input stage
--------------------
+Steps 3 to 8 and 10 take the equations of section 6.1 alone. The bias runs
+of step 7 choose a whole PMOS ratio, and no run of the stage enters the
+sizing.
 
-At the first cut's drawn Le and Lb the equations predicted Zin of
-72.2 - j43.6 ohm with the device data of that time, where the schematic
-gave 55.1 - j17.6 ohm and the extracted netlist 41.7 + j2.1 ohm
-(``doc/lna_sizing.rst``, section 4). The stage runs of this work show two
-causes, neither of which the equations' device network holds.
+6.4 Stage run
+-------------
 
-- The cascode's emitter is no AC ground. Q2 carries the same current as
-  Q1, so the voltage at the collector of Q1 follows the base with a gain
-  near minus one, and the base network of Q2, Ccas through the 300 ohm of
-  Rcasd, lets it swing further. The base-collector capacitance of Q1 is
-  multiplied by the Miller effect. The bare copies of the stage run at
-  typical fit the equations' network with Cpi of 120 fF and Cmu of 78 fF
-  beside the record's 57 fF and 34 fF (``typical.stage_cpi`` and
-  ``typical.stage_cmu`` of ``predicted.txt``). The real part at the base
-  rises by 104 ohm per nH of emitter inductance (``typical.stage_wt``)
-  where gm/Ct gives 225 ohm per nH (``typical.wt``).
-- The GND of the block returns through one bond wire of 1 nH, and the
-  output current moves it. Cd, Rcasd, Rdec, Cref, the substrate of Q1 and
-  the wiring at the base return to that node, so the output reaches the
-  input through them. The block copies carry that wire, and with it the
-  predicted Zin lies within 2.5 ohm of the sign-off figures at every
-  corner (section 7.3).
+The stage run is a row of the comparison and no input of the sizing. It
+holds Q1 and Q2 as the kit's models at the VBE of the op run, with Cex,
+Cin, RB, Cref, the base network of Q2, Ld, Cd, Cout, Rout, the RFOUT lead
+into the load, the supply and GND leads with the damped decoupling, and
+the layout allowances, in four copies that differ only in an ideal
+emitter inductance to the board's ground, of 1.2, 1.6, 2 and 4 nH. An AC
+current into the RFIN pin, inside its pad, gives the impedance there and
+the load voltage per ampere at the two band edges and the centre. At each
+frequency both figures are polynomials in the emitter impedance through
+the four copies, and between the frequencies polynomials in frequency.
+The drawn Le with the GNDE wires enters as the complex emitter impedance
+of its series resistance and inductance. ``PadToPin`` adds the pad, the
+RFIN bond wire and the pin capacitance by hand, and ``Ladder`` adds Lb.
+The run gives stage_zin_re, stage_zin_im, stage_s21_db and
+stage_s11_max_db of the typical corner.
 
-SASHA therefore takes the match and the gain from the block copies. The
-stage run gives the impedance at the RFIN pin and the load voltage per
-ampere into it for four ideal emitter inductances at three frequencies
-over the band. At each frequency both are polynomials in the emitter
-impedance through the four copies, and between the frequencies
-polynomials in frequency. The emitter branch of a drawn Le is the spiral's
-series resistance at the corner's temperature with the GNDE wires, and its
-inductance, so the polynomial is taken at a complex emitter impedance. The
-ladder outside the pin, the pad, the bond wire, the pin and Lb, is
-written out in ``Ladder``. The bare copies give the fitted device that the
-noise and linearity equations take, and the equations' own ladder with
-it gives ``le_equation``, ``lb_equation`` and ``zin_equation`` for the
-comparison of issue 4, beside gm/Ct as ``wt``. At the drawn Le and Lb the
-equations with the fitted device give Zin of 45.1 + j1.5 ohm at typical,
-where the stage ladder gives 37.7 + j0.1 ohm.
-
-The stage run holds Q1 at the VBE of the op run, at ic_q1, where the bias
-run puts it 0.7 percent lower at typical (``typical.ic_q1_run``). The
-predicted S21 of the design of this commit lies 0.1 to 0.5 dB above the
-sign-off figures (section 7.3), a gap that this work leaves open.
+On the design of this work the stage run and the equations agree within
+0.3 ohm on Re Zin, 1.9 ohm on Im Zin and 0.07 dB on S21 at the typical
+corner, from ``sasha/bin/sasha size spec/lna.spec`` (``design/lna/predicted.txt``).
 
 6.5 Layout allowances
 ---------------------
@@ -687,19 +793,19 @@ and the least S21 of each Cd of the tank grid as ``tank_grid_*``.
 ----------
 
 SASHA predicts S11, S21 and NF under the three emitter faults of the plan,
-section 6.3, at every corner, and the margin by which each row is failed,
-positive where the fault is caught. The patches in ``tests/faults`` plant
-the same changes in a copy for signoff.
+section 6.3, at every corner from the equations, and the margin by which
+each row is failed, positive where the fault is caught. The patches in
+``tests/faults`` plant the same changes in a copy for signoff.
 
 ==========================  ==================================================================
 Fault                       Change and prediction
 ==========================  ==================================================================
 emitter_inductance_doubled  Le drawn at twice its inductance at its width, spacing and turns,
-                            and the GNDE lead with half its wires. The stage run of the design
-                            is taken at the doubled emitter branch, inside its 4 nH copy.
+                            and the GNDE lead with half its wires, on the records of the
+                            design.
 emitter_area_halved_gain    Q1 with half its emitters. The bias run gives the collector current
-                            at the design's PMOS ratio, and Q1 is characterised and its stage
-                            run made at that current.
+                            at the design's PMOS ratio, and Q1 and Q2 are characterised at that
+                            current.
 emitter_area_halved_nf      the same change, held against the nf row.
 ==========================  ==================================================================
 
@@ -736,32 +842,35 @@ check of ``signoff/lna.toml`` holds them equal to the committed ones.
 7.2 Predicted figures
 ---------------------
 
-The first sections of ``predicted.txt`` give the drawn parts at the
+The first section of ``predicted.txt`` gives the drawn parts at the
 typical corner (cin, cex, cd, cout, cref, ccas, cdec in farads, rb, rcomp,
 rout, rcas, rcasd, rdec in ohms, le_spiral, le, lb, ld in henries) with the
-terms of the solution, and the steps of the ladder at typical
-(``typical.step_STEP_re`` and ``_im``). The figures of each corner follow,
-named CORNER.NAME, in the groups below.
+terms of the solution and the tank grid of section 6.3. The figures of
+each corner follow, named CORNER.NAME, in the groups below.
 
 ==================================  ==============================================================
 Names                               Figures
 ==================================  ==============================================================
-device_ic to device_ft_ac           the record of section 4.2
-ct, wt, ft_stage, le_plain          Ct, gm/Ct, gm/(2 pi Ct) and Rs/wT from the record
-stage_wt, stage_gm, stage_cpi,      the slope of the real part of the bare copies, and the fitted
-stage_cmu, stage_ct, stage_wt_fit,  device with its largest miss in ohm
-stage_fit_miss
-emitter_r, emitter_l                the emitter branch of the drawn Le with the GNDE wires
-zin_re, zin_im, s11_max_db,         Zin at the design frequency, the worst S11 over the band and
-s11_worst_hz, s21_db                its frequency, S21, from the stage ladder
+device_ic to device_ft_ac           the record of Q1, section 4.2
+q2_ic to q2_beta                    the record of Q2
+wt, wt_plain, ft_stage, le_plain    the slope wT of ``transit``, gm/(Cpi + Cex), wT/(2 pi) and
+                                    Rs/wT
+zbase_re, zbase_im                  the impedance at the base per ampere into the RFIN pad, from
+                                    which wT is taken
+miller, ct                          the magnitude of the Miller factor, and Cpi + Cex + Cmu times it
+emitter_l                           the inductance of the drawn Le with the GNDE wires
+zin_re, zin_im, s11_re, s11_im      Zin and S11 at the design frequency
+s11_max_db, s11_worst_hz            the worst S11 over the band and its frequency
+s21_db, s12_db                      S21 and S12 at the design frequency
+s22_re, s22_im, s22_db              S22 at the design frequency
 noise_TERM, noise_factor, nf_db     each noise term of ``noise`` and the noise figure
-zin_equation_re, zin_equation_im,   Zin and the gain terms of the equations with the fitted device
-gain_*
-iip3_dbm, cubic_part,               IIP3 of ``linearity`` and its three parts
-difference_part, sum_part
-p1db_dbm                            P1dB taken from iip3_dbm by the cubic relation below, not
-                                    from a compression run
-s22_db, mu                          of ``predicted_sparameters`` and ``stability``
+gain_gm_stage, gain_rp,             the gain terms of ``gain``
+gain_tank_q, gain_tank_v
+iip3_dbm, cubic_part,               IIP3 of ``linearity`` and the three parts of its third-order
+difference_part, sum_part           current
+p1db_dbm, rho_magnitude,            P1dB of ``linearity`` and the single-tone coefficient rho of
+rho_phase_deg                       section 6.1.1 in 1/V2
+mu                                  mu at the design frequency of ``stability``
 vbe_q2, vce_q1, margin_low          ``headroom``, with the margin to the 0.4 V of the model card
 ic_q1_equation, ic_q1_run,          the collector current of the bias equation and of the bias run,
 supply_run, supply_with_spread,     the supply current of the run, and with mismatch_margin times
@@ -769,16 +878,9 @@ supply_sigma                        the sigma of ``budget``
 s21_margin_db, nf_margin_db,        the margin of each row, positive where it is met
 s11_margin_db, iip3_margin_db,
 supply_margin
+stage_zin_re, stage_zin_im,         the stage run of section 6.4, at the typical corner only
+stage_s21_db, stage_s11_max_db
 ==================================  ==============================================================
-
-SASHA runs no compression analysis. p1db_dbm assumes that the stage
-compresses through the same third-order term as its intercept. For
-y = a1 x + a3 x^3, one tone of amplitude X loses 1 dB of gain where
-3/4 abs(a3/a1) X^2 = 1 - 10^(-1/20) = 0.108749, against X^2 =
-4/3 abs(a1/a3) at the intercept. P1dB therefore lies 10 log10(0.108749) =
--9.64 dB from IIP3, both as available power of the 50 ohm source. On the
-present design the p1db bench put P1dB 7.4 dB below the ip3 bench's IIP3
-(``doc/sasha_comparison.rst``, section 5).
 
 Each fault then gives its change, s11_max_db, s21_db and nf_db at every
 corner, the margin of its catch at each corner and the largest of them,
@@ -842,7 +944,7 @@ characterisation, with stored ngspice outputs in
 and one whole ``sasha size``. ``tests/sasha_lna.test`` holds the equations
 by hand. ``tests/sasha_size.test`` holds the sizing: the MIM and rppd
 figures by hand and against the kit's models, the spiral inversion, the
-output network by hand, the stage fit on a known device, the choice of the
+output network by hand, the stage run's pad and pin by hand, the choice of the
 PMOS ratio in both orders and at the edge, the margins, the allowances of
 ``tests/cases/wiring_extracted.spice`` by hand, refused spec files that
 leave the output folder untouched, the first lines of the committed files,
