@@ -250,14 +250,14 @@ and writes no file.
 4.1 Runs
 --------
 
-For each corner of the spec file SASHA makes the op, ac and bias runs on the
-kit's models, and the stage run at the typical corner, each in a run
-folder of its own with its deck ``deck.sp``, a
-copy of the kit's ``.spiceinit`` and the output ``ngspice.out``. ngspice
-runs in batch mode with ``PDK=ihp-sg13g2`` and ``OMP_NUM_THREADS=1``. Each
-deck takes ``.lib cornerHBT.lib hbt_CORNER`` and the corner's temperature,
-and the stage and bias runs the corner's cap, res and mos libraries as
-well. Q1 is written as q1_count instances of npn13G2 with q1_emitters each.
+For each corner of the spec file SASHA makes the op, ac and bias runs on
+the kit's models, and the stage run at the typical corner, each in a run
+folder of its own with its deck ``deck.sp``, a copy of the kit's
+``.spiceinit`` and the output ``ngspice.out``. ngspice runs in batch mode
+with ``PDK=ihp-sg13g2`` and ``OMP_NUM_THREADS=1``. Each deck takes ``.lib
+cornerHBT.lib hbt_CORNER`` and the corner's temperature, and the stage and
+bias runs the corner's cap, res and mos libraries as well. Q1 is written as
+q1_count instances of npn13G2 with q1_emitters each.
 
 =====  ===========================================================================
 Run    Circuit and result
