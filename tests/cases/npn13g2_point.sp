@@ -9,8 +9,8 @@
 *
 *   ngspice -b npn13g2_point.sp
 *
-* tests/sasha_lna.test and tests/cases/lna_plan_point.tcl take the plan
-* point from it, and tests/cases/lna_first_cut.tcl the first cut.
+* The settings below are those of the plan's hand-built point at two
+* corners and of one instance of the first cut. The deck carries the first.
 *
 *   Setting                  nx   iemit      vce    library   .temp
 *   plan point, typical      4    1.5m       0.36   hbt_typ   27
