@@ -275,8 +275,9 @@ proc ::sasha::lna::solve {elements frequency sides} {
         }
     }
 
-    set index [dict create]
-    set size 0
+    # Unknowns in order of the elements that touch them, fewest first, so
+    # that the elimination makes little fill.
+    set degree [dict create]
     foreach element $elements {
         if {[llength $element] != ([lindex $element 0] eq "G" ? 7 : 5)} {
             error "network: '$element' is no element"
@@ -285,7 +286,7 @@ proc ::sasha::lna::solve {elements frequency sides} {
         if {$kind ni {R C L G}} {
             error "network: element $name is of the unknown kind $kind"
         }
-        if {![string is double -strict $value]} {
+        if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
             error "network: element $name has the value '$value'"
         }
         if {$kind in {R L} && $value <= 0.0} {
@@ -296,15 +297,24 @@ proc ::sasha::lna::solve {elements frequency sides} {
             lappend nodes $from $to
         }
         foreach node $nodes {
-            if {$node ne "0" && ![dict exists $index $node]} {
-                dict set index $node $size
-                incr size
+            if {$node ne "0"} {
+                dict incr degree $node
             }
         }
         if {$kind eq "L"} {
-            dict set index branch:$name $size
-            incr size
+            foreach node [list $a $b] {
+                if {$node ne "0"} {
+                    dict incr degree $node
+                }
+            }
+            dict set degree branch:$name 2
         }
+    }
+    set index [dict create]
+    set size 0
+    foreach {node count} [lsort -integer -stride 2 -index 1 $degree] {
+        dict set index $node $size
+        incr size
     }
     for {set r 0} {$r < $size} {incr r} {
         set row($r) [dict create]
@@ -386,6 +396,14 @@ proc ::sasha::lna::solve {elements frequency sides} {
         }
         if {$best < 0 || $largest == 0.0} {
             error "network: singular matrix at [format %.6g $frequency] Hz"
+        }
+        # The diagonal keeps the pivot while it is within a factor of ten
+        # of the largest, which keeps the order and so the fill.
+        if {$best != $p && [dict exists $row($p) $p]} {
+            lassign [dict get $row($p) $p] re im
+            if {hypot($re, $im) >= 0.1*$largest} {
+                set best $p
+            }
         }
         if {$best != $p} {
             set swap $row($p); set row($p) $row($best); set row($best) $swap
@@ -1135,7 +1153,7 @@ proc ::sasha::lna::headroom {design q1 q2} {
     lassign [Need design $design {vcc rcas emitter_return}] vcc rcas return
     lassign [Need q1 $q1 {vce ic beta}] characterised ic beta
     lassign [Need q2 $q2 {vbe beta}] vbe_q2 beta_q2
-    set drop    [expr {$ic/$beta_q2*$rcas}]
+    set drop    [expr {$ic/($beta_q2 + 1.0)*$rcas}]
     set emitter [expr {$ic*(1.0 + 1.0/$beta)*$return}]
     set vce     [expr {$vcc - $drop - $vbe_q2 - $emitter}]
     if {$vce < $vce_low} {
