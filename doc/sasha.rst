@@ -820,22 +820,95 @@ other suites.
 10 Comparison
 =============
 
+10.1 Rows
+---------
+
 ``sasha compare`` reads ``design/lna/predicted.txt`` and compares each
 figure of the typical corner with the one that ngspice gives on the sized
 design: fT of Q1 with the unity current gain frequency of the
-characterisation, gm/Ct with the real part at the base over the emitter
-inductance, Zin, each term of the noise equation with ngspice's output
-noise of the devices that make it, NF, S21, S11, S22 and mu with the sp
+characterisation, wT with the slope of the real part at the base of Q1,
+Zin of the equations and of the stage run, each term of the noise
+equation with ngspice's output noise of the devices that make it, NF, S21
+of the equations and of the stage run, S11, S12, S22 and mu with the sp
 bench, the supply current, the current, VBE and VCE of Q1 with the dc
 bench, and IIP3 and P1dB with the ip3 and p1db benches and their post
-scripts. Gains compare as power ratios, IIP3 and P1dB as ratios of their
-powers in mW, noise terms and factors as ratios of F - 1 and of the term,
-Im Zin as a difference over 50 ohm, and the rest as ratios. A ratio below 1.19 agrees, one from 1.19 to 1.68 is a small
-mismatch and one of 1.68 or more is gross. A gross mismatch that
-``sasha/known_mismatches.tcl`` does not list, or a figure that one side
-lacks, ends the command with status 1. ``doc/sasha_comparison.rst`` gives
-the runs, the rows, the placing of the noise sources, the table of the
-present design and the causes of its listed misses.
+scripts. S11, S12 and S22 are taken at the design frequency from the sp
+bench's band sweep, and the worst S11 over the band is a row of its own.
+
+The zin_base bench drives the RFIN pin with 1 A and reads the voltage at
+the base of Q1 in two AC runs of one deck. The first has 0 H in series
+with the GNDE return, and ngspice's ``alter`` sets it to 50 pH for the
+second. The simulated wT is the change of the real part at the base over
+50 pH, with nothing taken off, and the predicted ``wt`` is the same slope
+from the equations. On the schematic of ``make netlist`` the bench gave
+214.32 ohm and 220.55 ohm, a wT of 124.6 Grad/s.
+
+10.2 Classes
+------------
+
+Each row compares in the class of its figure, as the table below gives.
+
+========  ==========================  ======================================  ==========  ===============  ============
+Class     Figures                     Measure                                 Agrees      Small mismatch   Gross
+========  ==========================  ======================================  ==========  ===============  ============
+ratio     fT, wT, Re Zin, noise       the larger figure over the smaller      below 1.19  1.19 to 1.68     1.68 or more
+          terms, mu, currents,
+          voltages
+power     S21, S12, IIP3, P1dB        the ratio of their powers               below 1.19  1.19 to 1.68     1.68 or more
+F-1       NF and F                    the ratio of F - 1                      below 1.19  1.19 to 1.68     1.68 or more
+/50ohm    Im Zin                      the difference over 50 ohm              below 0.1   0.1 to 0.5       0.5 or more
+refl      S11 and S22 at the design   the magnitude of the difference of      below 0.05  0.05 to 0.3      0.3 or more
+          frequency                   the complex reflection coefficients
+\|refl|   worst S11 over the band     the difference of the magnitudes        below 0.05  0.05 to 0.3      0.3 or more
+                                      10^(dB/20)
+========  ==========================  ======================================  ==========  ===============  ============
+
+Reflections compare by their difference because a ratio of two deep
+reflections is large on a good match. Two reflections of equal magnitude
+and opposite phase are a gross mismatch from 0.15 each. A gross mismatch
+that is not listed, and a figure that one side lacks, end the command with
+status 1.
+
+10.3 Source of the prediction
+-----------------------------
+
+The Source column of the table names where each prediction comes from.
+
+==========  ==================================================================
+Source      Prediction
+==========  ==================================================================
+record      a figure of the characterisation record of Q1, fT and VBE
+equation    an equation on the device records
+stage run   a run of the stage, Zin and S21
+bias run    the bias run, the supply current and Ic of Q1
+==========  ==================================================================
+
+10.4 Listed misses
+------------------
+
+A gross mismatch whose cause lies outside SASHA may be listed in
+``sasha/known_mismatches.tcl`` by a line of the form below, with ROW the
+name of the row, NETLIST schematic or extracted and MEASURE the measure of
+the row on that netlist when it was listed.
+
+::
+
+    miss ROW {NETLIST MEASURE ?NETLIST MEASURE?} CAUSE
+
+A listed row prints as a listed miss with its cause while it is a gross
+mismatch and its measure lies within MEASURE/1.19 to MEASURE*1.19. A
+listed row that moved out of that band, agrees or is a small mismatch is
+an error, whose note gives the listed measure and the factor by which it
+moved. ROW must match a row exactly. A listed name that is only the start
+of a row, such as vce for vce_q1, covers no row and is an error. The
+reader refuses a missing or garbled measure, a measure that is not
+positive, a netlist given twice and any command but miss.
+
+``doc/sasha_comparison.rst`` gives the runs, the placing of the noise
+sources, the table of the design and the causes of its listed misses.
+
+10.5 Procedures
+---------------
 
 The procedures of ``sasha/compare.tcl`` are below.
 
@@ -845,10 +918,11 @@ Procedure                                              Result
 ``::sasha::compare::measure CLASS P S``                the measure of a pair in its class
 ``::sasha::compare::verdict CLASS M``                  agrees, small or gross
 ``::sasha::compare::read_predicted FILE``              the NAME = VALUE lines of ``predicted.txt``
-``::sasha::compare::read_known FILE``                  the listed misses as row, netlists and cause
+``::sasha::compare::read_known FILE``                  the listed misses as row, measure by netlist and cause
 ``::sasha::compare::judge P S FAILED C KNOWN KIND``    the rows with their verdicts
 ``::sasha::compare::table JUDGED LEFT``                the lines of the table and the failure count
-``::sasha::compare::simulate SPEC P NETLIST CFG DIR``  the simulated figures and the failed runs
+``::sasha::compare::simulate SPEC NETLIST CFG DIR``    the simulated figures and the failed runs
+``::sasha::compare::base_slope DIR``                   wT of a zin_base run
 ``::sasha::compare::netlist_parts FILE``               model and nets of each instance of lna
 ``::sasha::compare::noise_vectors DIR FREQUENCY``      the onoise vectors of a noise run
 ``::sasha::compare::noise_terms VECTORS PARTS``        output noise power by term and left-out group

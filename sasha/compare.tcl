@@ -7,7 +7,7 @@ package require Tcl 8.6
 namespace eval ::sasha::compare {
     namespace export measure verdict read_predicted read_known judge table \
         netlist_parts noise_vectors noise_terms noise_figures run bench_deck post post_figures \
-        simulate config
+        simulate base_slope config
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -15,62 +15,80 @@ namespace eval ::sasha::compare {
     # Classes of the plan, section 4.7
     # ------------------------------------------------------------------------
 
-    # A ratio below agree_ratio agrees, one below gross_ratio is a small
-    # mismatch and anything larger a gross one. Im Zin is compared as a
-    # difference over reference_ohm, with its own two limits.
-    variable agree_ratio      1.19
-    variable gross_ratio      1.68
-    variable agree_difference 0.19
-    variable gross_difference 0.5
-    variable reference_ohm    50.0
-
-    # The class of each kind of figure and the words the table gives it.
-    #   ratio       positive figures, the larger over the smaller
-    #   power_db    gains, reflections and intercepts in dB or dBm, as a
-    #               ratio of powers
-    #   noise_db    noise figures in dB, as a ratio of F - 1
-    #   factor      noise factors, as a ratio of F - 1
-    #   difference  reactances, the difference over reference_ohm
+    # Each class with the word that the table gives it and its two limits.
+    # A measure below the first agrees, one below the second is a small
+    # mismatch and any other a gross one.
+    #   ratio         positive figures, the larger over the smaller
+    #   power_db      gains, S12 and intercepts in dB or dBm, as a ratio
+    #                 of powers
+    #   noise_db      noise figures in dB, as a ratio of F - 1
+    #   factor        noise factors, as a ratio of F - 1
+    #   difference    reactances, the difference over reference_ohm
+    #   reflection    reflection coefficients as real and imaginary parts,
+    #                 the magnitude of their difference
+    #   magnitude_db  reflections in dB, the difference of their magnitudes
     variable classes {
-        ratio       ratio
-        power_db    power
-        noise_db    F-1
-        factor      F-1
-        difference  /50ohm
+        ratio         {ratio   1.19  1.68}
+        power_db      {power   1.19  1.68}
+        noise_db      {F-1     1.19  1.68}
+        factor        {F-1     1.19  1.68}
+        difference    {/50ohm  0.1   0.5}
+        reflection    {refl    0.05  0.3}
+        magnitude_db  {|refl|  0.05  0.3}
     }
+    variable reference_ohm 50.0
+
+    # A listed miss holds while its measure stays within this factor of the
+    # measure that the list gives, either way.
+    variable listed_band 1.19
 
     variable celsius_zero     273.15
     variable reference_kelvin 290.0
+
+    # Inductance that the second point of the zin_base run adds in series
+    # with the GNDE return, in henries.
+    variable added_inductance 50e-12
 
     # ------------------------------------------------------------------------
     # Rows
     # ------------------------------------------------------------------------
 
-    # Name, label, class, unit, predicted figure of the corner and simulated
-    # figure as BENCH.NAME. The noise terms follow the zin rows, one row for
-    # each term that either side names.
+    # Name, label, class, unit, source of the prediction, predicted figure
+    # of the corner and simulated figure as BENCH.NAME. A reflection row
+    # names the real and imaginary parts of its prediction. The noise terms
+    # follow the zin rows, one row for each term that either side names.
     variable rows {
-        ft              {fT of Q1}                 ratio      Hz     device_ft          characterise.ft_ac
-        wt              {wT of the input stage}    ratio      rad/s  wt                 zin_base.wt
-        zin_re          {Re Zin}                   ratio      ohm    zin_re             sp.zin_re
-        zin_im          {Im Zin}                   difference ohm    zin_im             sp.zin_im
-        zin_equation_re {Re Zin, equations}        ratio      ohm    zin_equation_re    sp.zin_re
-        zin_equation_im {Im Zin, equations}        difference ohm    zin_equation_im    sp.zin_im
-        NOISE           {}                         {}         {}     {}                 {}
-        noise_factor    {F, .noise}                factor     {}     noise_factor       noise.factor
-        nf              {NF}                       noise_db   dB     nf_db              sp.nf_db
-        s21             {S21}                      power_db   dB     s21_db             sp.s21_db
-        s21_equation    {S21, equations}           power_db   dB     gain_s21_db        sp.s21_db
-        s11             {S11, worst in the band}   power_db   dB     s11_max_db         sp.s11_max_db
-        s22             {S22}                      power_db   dB     s22_db             sp.s22_db
-        mu              {mu at the frequency}      ratio      {}     mu                 sp.mu
-        supply          {supply current}           ratio      A      supply_run         dc.supply
-        ic_q1           {Ic of Q1, bias run}       ratio      A      ic_q1_run          dc.ic_q1
-        ic_q1_equation  {Ic of Q1, bias equation}  ratio      A      ic_q1_equation     dc.ic_q1
-        vbe_q1          {VBE of Q1}                ratio      V      device_vbe         dc.vbe_q1
-        vce_q1          {VCE of Q1}                ratio      V      vce_q1             dc.vce_q1
-        iip3            {IIP3}                     power_db   dBm    iip3_dbm           ip3.iip3_dbm
-        p1db            {P1dB, from IIP3}          power_db   dBm    p1db_dbm           p1db.p1db_dbm
+        ft              {fT of Q1}                   ratio        Hz     record    device_ft        characterise.ft_ac
+        wt              {wT of the input stage}      ratio        rad/s  equation  wt               zin_base.wt
+        zin_re          {Re Zin}                     ratio        ohm    equation  zin_re           sp.zin_re
+        zin_im          {Im Zin}                     difference   ohm    equation  zin_im           sp.zin_im
+        zin_stage_re    {Re Zin, stage run}          ratio        ohm    stage     stage_zin_re     sp.zin_re
+        zin_stage_im    {Im Zin, stage run}          difference   ohm    stage     stage_zin_im     sp.zin_im
+        NOISE           {}                           {}           {}     {}        {}               {}
+        noise_factor    {F, .noise}                  factor       {}     equation  noise_factor     noise.factor
+        nf              {NF}                         noise_db     dB     equation  nf_db            sp.nf_db
+        s21             {S21}                        power_db     dB     equation  s21_db           sp.s21_db
+        s21_stage       {S21, stage run}             power_db     dB     stage     stage_s21_db     sp.s21_db
+        s11             {S11}                        reflection   {}     equation  {s11_re s11_im}  sp.s11
+        s11_band        {|S11|, worst in the band}   magnitude_db dB     equation  s11_max_db       sp.s11_max_db
+        s12             {S12}                        power_db     dB     equation  s12_db           sp.s12_db
+        s22             {S22}                        reflection   {}     equation  {s22_re s22_im}  sp.s22
+        mu              {mu at the frequency}        ratio        {}     equation  mu               sp.mu
+        supply          {supply current}             ratio        A      bias      supply_run       dc.supply
+        ic_q1           {Ic of Q1, bias run}         ratio        A      bias      ic_q1_run        dc.ic_q1
+        ic_q1_equation  {Ic of Q1, bias equation}    ratio        A      equation  ic_q1_equation   dc.ic_q1
+        vbe_q1          {VBE of Q1}                  ratio        V      record    device_vbe       dc.vbe_q1
+        vce_q1          {VCE of Q1}                  ratio        V      equation  vce_q1           dc.vce_q1
+        iip3            {IIP3}                       power_db     dBm    equation  iip3_dbm         ip3.iip3_dbm
+        p1db            {P1dB, from IIP3}            power_db     dBm    equation  p1db_dbm         p1db.p1db_dbm
+    }
+
+    # The words of the source column.
+    variable origins {
+        record    record
+        equation  equation
+        stage     {stage run}
+        bias      {bias run}
     }
 
     # The benches whose post scripts give figures, with the figures read.
@@ -131,16 +149,30 @@ namespace eval ::sasha::compare {
 # ============================================================================
 
 proc ::sasha::compare::Number {what value} {
-    if {![string is double -strict $value] || !(abs($value) <= 1.7976931348623157e308)} {
+    if {![string is double -strict $value]
+            || [catch {expr {abs(double($value)) <= 1.7976931348623157e308}} finite] || !$finite} {
         error "$what '$value' is not a number"
     }
     expr {double($value)}
 }
 
-# The measure of a pair in its class: a ratio of at least 1, or for the
-# difference class the difference over reference_ohm.
+# A reflection coefficient as a list of its real and imaginary parts.
+proc ::sasha::compare::Complex {what value} {
+    if {![string is list $value] || [llength $value] != 2} {
+        error "$what '$value' is no pair of real and imaginary parts"
+    }
+    lmap part $value {Number $what $part}
+}
+
+# The measure of a pair in its class: a ratio of at least 1, the
+# difference over reference_ohm, or the distance between two reflections.
 proc ::sasha::compare::measure {class predicted simulated} {
     variable reference_ohm
+    if {$class eq "reflection"} {
+        lassign [Complex predicted $predicted] p_re p_im
+        lassign [Complex simulated $simulated] s_re s_im
+        return [expr {hypot($p_re - $s_re, $p_im - $s_im)}]
+    }
     set p [Number predicted $predicted]
     set s [Number simulated $simulated]
     switch -- $class {
@@ -167,6 +199,9 @@ proc ::sasha::compare::measure {class predicted simulated} {
         difference {
             return [expr {abs($p - $s)/$reference_ohm}]
         }
+        magnitude_db {
+            return [expr {abs(10.0**($p/20.0) - 10.0**($s/20.0))}]
+        }
         default {
             error "no class $class"
         }
@@ -175,15 +210,11 @@ proc ::sasha::compare::measure {class predicted simulated} {
 
 # agrees, small or gross for a measure of a class.
 proc ::sasha::compare::verdict {class value} {
-    variable agree_ratio
-    variable gross_ratio
-    variable agree_difference
-    variable gross_difference
-    if {$class eq "difference"} {
-        lassign [list $agree_difference $gross_difference] agree gross
-    } else {
-        lassign [list $agree_ratio $gross_ratio] agree gross
+    variable classes
+    if {![dict exists $classes $class]} {
+        error "no class $class"
     }
+    lassign [dict get $classes $class] - agree gross
     if {$value < $agree} {
         return agrees
     }
@@ -228,9 +259,10 @@ proc ::sasha::compare::read_predicted {path} {
     return $result
 }
 
-# The known gross mismatches as a list of row, netlists and cause. The file
-# is read in a safe interpreter in which miss is the only command, so that
-# no line can run code.
+# The known gross mismatches as a list of row, measures and cause, where
+# measures is a dict of netlist to the measure at which the row was
+# listed. The file is read in a safe interpreter in which miss is the only
+# command, so that no line can run code.
 proc ::sasha::compare::read_known {path} {
     variable known
     set known {}
@@ -254,22 +286,34 @@ proc ::sasha::compare::read_known {path} {
     return $known
 }
 
+# miss ROW {NETLIST MEASURE ?NETLIST MEASURE?} CAUSE
 proc ::sasha::compare::Miss {args} {
     variable known
     if {[llength $args] != 3} {
-        error "miss takes a row, its netlists and a cause: miss $args"
+        error "miss takes a row, its netlists with their measures and a cause: miss $args"
     }
-    lassign $args row netlists cause
+    lassign $args row listing cause
     if {![regexp {^[a-z0-9_]+$} $row]} {
         error "'$row' is no row name"
     }
-    if {[llength $netlists] == 0} {
-        error "miss $row names no netlist"
+    if {![string is list $listing] || [llength $listing] == 0 || [llength $listing] % 2 != 0} {
+        error "miss $row takes pairs of netlist and measure, not '$listing'"
     }
-    foreach netlist $netlists {
+    set measures [dict create]
+    foreach {netlist value} $listing {
         if {$netlist ni {schematic extracted}} {
             error "miss $row names the netlist '$netlist', not schematic or extracted"
         }
+        if {[dict exists $measures $netlist]} {
+            error "miss $row names the $netlist netlist twice"
+        }
+        if {[catch {Number measure $value} value]} {
+            error "miss $row on the $netlist netlist: $value"
+        }
+        if {$value <= 0} {
+            error "miss $row on the $netlist netlist gives the measure [format %.6g $value], which is not positive"
+        }
+        dict set measures $netlist $value
     }
     if {[string trim $cause] eq ""} {
         error "miss $row gives no cause"
@@ -279,7 +323,7 @@ proc ::sasha::compare::Miss {args} {
             error "miss $row is given twice"
         }
     }
-    lappend known [list $row $netlists [string trim [regsub -all {\s+} $cause " "]]]
+    lappend known [list $row $measures [string trim [regsub -all {\s+} $cause " "]]]
     return
 }
 
@@ -290,46 +334,68 @@ proc ::sasha::compare::Miss {args} {
 # The rows of the table for the predicted dict, the simulated dict of
 # BENCH.NAME figures, the failed benches as a dict of bench and message,
 # the corner, the known misses and the netlist. Each row is a dict of name,
-# label, class, unit, predicted, simulated, measure, verdict and note. A
-# verdict is agrees, small, gross, listed or error.
+# label, class, unit, origin, predicted, simulated, measure, verdict and
+# note. A verdict is agrees, small, gross, listed or error.
 proc ::sasha::compare::judge {predicted simulated failed corner known netlist} {
     variable rows
-    variable noise_labels
+    variable listed_band
     set result {}
-    foreach {name label class unit key source} $rows {
+    foreach {name label class unit origin key source} $rows {
         if {$name eq "NOISE"} {
             foreach entry [NoiseRows $predicted $simulated $corner] {
                 lappend result [Row {*}$entry $predicted $simulated $failed $corner]
             }
             continue
         }
-        lappend result [Row $name $label $class $unit $key $source $predicted $simulated $failed $corner]
+        lappend result [Row $name $label $class $unit $origin $key $source $predicted $simulated $failed $corner]
     }
 
-    # Known misses: a listed row that is gross is listed, and a listed row
-    # that is not gross, or no row at all, is an error of the list.
+    # Known misses. A listed row is listed while it is gross and its
+    # measure lies within listed_band of the listed one. A listed row that
+    # moved out of that band or is no longer gross is an error, and so is
+    # a listed name that is no row.
     set names [lmap row $result {dict get $row name}]
     set errors {}
     foreach entry $known {
-        lassign $entry row netlists cause
-        if {$netlist ni $netlists} {
+        lassign $entry row measures cause
+        if {![dict exists $measures $netlist]} {
             continue
         }
+        set listed [dict get $measures $netlist]
         set index [lsearch -exact $names $row]
         if {$index < 0} {
             lappend errors "the known misses name the row $row, which the table does not hold"
             continue
         }
         set line [lindex $result $index]
+        set value [dict get $line measure]
+        set at "listed at [format %.3f $listed] on the $netlist netlist"
         switch -- [dict get $line verdict] {
-            gross {
-                dict set line verdict listed
-                dict set line note $cause
+            error {
+                continue
             }
-            error {}
-            default {
-                lappend errors "the known misses list $row as a gross mismatch on the $netlist netlist,\
-                    but it [expr {[dict get $line verdict] eq "agrees" ? "agrees" : "is a small mismatch"}]"
+            agrees {
+                dict set line note "$at as a gross mismatch, but it agrees"
+                dict set line verdict error
+            }
+            small {
+                dict set line note "$at as a gross mismatch, but it is a small mismatch"
+                dict set line verdict error
+            }
+            gross {
+                set moved [expr {$value/$listed}]
+                if {$moved > $listed_band} {
+                    dict set line note "$at, it moved [format %.3f $moved] times higher,\
+                        past [format %.3g $listed_band]"
+                    dict set line verdict error
+                } elseif {$moved < 1.0/$listed_band} {
+                    dict set line note "$at, it moved [format %.3f [expr {1.0/$moved}]] times lower,\
+                        past [format %.3g $listed_band]"
+                    dict set line verdict error
+                } else {
+                    dict set line note "$at: $cause"
+                    dict set line verdict listed
+                }
             }
         }
         lset result $index $line
@@ -337,17 +403,24 @@ proc ::sasha::compare::judge {predicted simulated failed corner known netlist} {
     dict create rows $result errors $errors
 }
 
-# One row with its verdict.
-proc ::sasha::compare::Row {name label class unit key source predicted simulated failed corner} {
-    set row [dict create name $name label $label class $class unit $unit \
+# One row with its verdict. key is the predicted name, or the names of
+# the real and imaginary parts of a reflection.
+proc ::sasha::compare::Row {name label class unit origin key source predicted simulated failed corner} {
+    set row [dict create name $name label $label class $class unit $unit origin $origin \
                  predicted {} simulated {} measure {} verdict error note {}]
-    set full $corner.$key
     lassign [split $source .] bench figure
     set notes {}
-    if {[dict exists $predicted $full]} {
-        dict set row predicted [dict get $predicted $full]
-    } else {
-        lappend notes "predicted.txt holds no $full"
+    set values {}
+    foreach part $key {
+        set full $corner.$part
+        if {[dict exists $predicted $full]} {
+            lappend values [dict get $predicted $full]
+        } else {
+            lappend notes "predicted.txt holds no $full"
+        }
+    }
+    if {[llength $notes] == 0} {
+        dict set row predicted [expr {[llength $key] == 1 ? [lindex $values 0] : $values}]
     }
     if {[dict exists $failed $bench]} {
         lappend notes "the $bench run failed: [dict get $failed $bench]"
@@ -402,7 +475,7 @@ proc ::sasha::compare::NoiseRows {predicted simulated corner} {
         if {[dict exists $noise_labels $term]} {
             set label [dict get $noise_labels $term]
         }
-        lappend result [list noise_$term "noise, $label" ratio {} noise_$term noise.$term]
+        lappend result [list noise_$term "noise, $label" ratio {} equation noise_$term noise.$term]
     }
     return $result
 }
@@ -429,13 +502,26 @@ proc ::sasha::compare::Engineering {value unit} {
     return [format "%.4g %s" $value $unit]
 }
 
+# A figure of the table, a reflection as its real and imaginary parts.
+proc ::sasha::compare::Shown {value class unit} {
+    if {$value eq ""} {
+        return -
+    }
+    if {$class eq "reflection" && ![catch {Complex figure $value} parts]} {
+        return [format "%.3f%+.3fj" {*}$parts]
+    }
+    Engineering $value $unit
+}
+
 # The lines of the table, its lists and its closing line.
 proc ::sasha::compare::table {judged left_out} {
     variable classes
+    variable origins
     variable left_out_labels
     set words {agrees agrees small {small mismatch} gross {gross mismatch} listed {listed miss} error error}
+    set layout "%-34s %-9s %13s %13s  %-7s %8s  %s"
     set lines {}
-    lappend lines [format "%-34s %13s %13s  %-7s %8s  %s" Row Predicted Simulated Class Measure Verdict]
+    lappend lines [format $layout Row Source Predicted Simulated Class Measure Verdict]
     set counts [dict create agrees 0 small 0 gross 0 listed 0 error 0]
     foreach row [dict get $judged rows] {
         dict with row {}
@@ -443,10 +529,9 @@ proc ::sasha::compare::table {judged left_out} {
         if {$measure ne ""} {
             set shown [format %.3f $measure]
         }
-        lappend lines [format "%-34s %13s %13s  %-7s %8s  %s" $label \
-            [expr {$predicted eq "" ? "-" : [Engineering $predicted $unit]}] \
-            [expr {$simulated eq "" ? "-" : [Engineering $simulated $unit]}] \
-            [dict get $classes $class] $shown [dict get $words $verdict]]
+        lappend lines [format $layout $label [dict get $origins $origin] \
+            [Shown $predicted $class $unit] [Shown $simulated $class $unit] \
+            [lindex [dict get $classes $class] 0] $shown [dict get $words $verdict]]
         dict incr counts $verdict
     }
 
@@ -1004,7 +1089,7 @@ proc ::sasha::compare::post_figures {path names} {
 # Runs the characterisation and the benches at the typical corner of the
 # spec on one netlist. Returns a dict of simulated figures as BENCH.NAME,
 # the failed benches with their messages and the left-out noise groups.
-proc ::sasha::compare::simulate {spec predicted netlist config folder} {
+proc ::sasha::compare::simulate {spec netlist config folder} {
     variable root
     variable post_benches
     set corner   typical
@@ -1047,13 +1132,11 @@ proc ::sasha::compare::simulate {spec predicted netlist config folder} {
         dict set failed dc $message
     }
 
-    # Impedance at the base: Q1 with RB taken off, less the series
-    # resistances of the predictions, over the emitter inductance.
+    # Slope of the real part at the base
     if {[catch {
         set run [file join $folder zin_base]
         run $run [bench_deck [file join $root benches zin_base.sp] $settings] $init
-        set figures [::sasha::characterise::figures $run {zbase_re zbase_im}]
-        dict set simulated zin_base.wt [StageTransit $figures $predicted $corner]
+        dict set simulated zin_base.wt [base_slope $run]
     } message]} {
         dict set failed zin_base $message
     }
@@ -1069,7 +1152,10 @@ proc ::sasha::compare::simulate {spec predicted netlist config folder} {
             dict set simulated sp.$name $value
         }
         lassign [::sparam::row_at $band $frequency] - s11 s21 s12 s22
-        dict set simulated sp.mu [::sparam::mu $s11 $s21 $s12 $s22]
+        dict set simulated sp.s11    $s11
+        dict set simulated sp.s12_db [::sparam::decibel $s12]
+        dict set simulated sp.s22    $s22
+        dict set simulated sp.mu     [::sparam::mu $s11 $s21 $s12 $s22]
     } message]} {
         dict set failed sp $message
     }
@@ -1106,28 +1192,22 @@ proc ::sasha::compare::simulate {spec predicted netlist config folder} {
     dict create simulated $simulated failed $failed left $left
 }
 
-# wT of the stage from the impedance at the base: RB is taken off in
-# parallel, and rb, re and the emitter branch's resistance in series, as
-# SASHA predicts them, and the real part left over is divided by the
-# emitter inductance.
-proc ::sasha::compare::StageTransit {figures predicted corner} {
-    foreach {name key} [list rb_bias rb rb_base $corner.device_rb re $corner.device_re \
-                            r_emit $corner.emitter_r l_emit $corner.emitter_l] {
-        if {![dict exists $predicted $key]} {
-            error "predicted.txt holds no $key, which wT of the stage needs"
-        }
-        set $name [Number $key [dict get $predicted $key]]
+# wT of the stage from the two points of a zin_base run: the change of
+# Re zbase from the first point, with nothing in series with GNDE, to the
+# second, with added_inductance, over that inductance. Nothing is taken
+# off, so that the slope is held against the same slope of the equations.
+proc ::sasha::compare::base_slope {folder} {
+    variable added_inductance
+    set figures [::sasha::characterise::figures $folder {plain_l zbase_re added_l zadded_re}]
+    dict with figures {}
+    if {$plain_l != 0.0} {
+        error "$folder: the first point holds [format %.6g $plain_l] H in series with GNDE, not 0"
     }
-    set re_z [dict get $figures zbase_re]
-    set im_z [dict get $figures zbase_im]
-    set m [expr {$re_z*$re_z + $im_z*$im_z}]
-    if {$m == 0 || $l_emit <= 0 || $rb_bias <= 0} {
-        error "the base impedance, RB or the emitter inductance is zero"
+    if {abs($added_l/$added_inductance - 1.0) > 1e-6} {
+        error "$folder: the second point holds [format %.6g $added_l] H in series with GNDE,\
+            not [format %.6g $added_inductance]"
     }
-    set g [expr {$re_z/$m - 1.0/$rb_bias}]
-    set b [expr {-$im_z/$m}]
-    set q1_re [expr {$g/($g*$g + $b*$b)}]
-    expr {($q1_re - $rb_base - $re - $r_emit)/$l_emit}
+    expr {($zadded_re - $zbase_re)/$added_l}
 }
 
 # ============================================================================

@@ -48,8 +48,9 @@ proc ::sasha::help {} {
         "  compare SPEC    runs the characterisation and the dc, zin_base, sp, noise," \
         "                  ip3 and p1db benches on the sized LNA at the typical corner" \
         "                  and prints each predicted figure beside the simulated one." \
-        "                  A gross mismatch that the known misses do not list, or a" \
-        "                  figure that either side lacks, ends it with exit status 1." \
+        "                  A gross mismatch that the known misses do not list, a" \
+        "                  listed row that moved or is no longer gross, or a figure" \
+        "                  that either side lacks, ends it with exit status 1." \
         "  datasheet LIMITS writes the CACE datasheet lna.yaml with the rows and corners" \
         "                  of the locked limits file LIMITS, its templates and its" \
         "                  corner files to cace/ or the folder of --out." \
@@ -260,7 +261,7 @@ proc ::sasha::compare {arguments} {
     puts "sasha: runs under [SpecName $folder]"
     puts ""
 
-    set result [::sasha::compare::simulate $spec $predicted $netlist $config $folder]
+    set result [::sasha::compare::simulate $spec $netlist $config $folder]
     set judged [::sasha::compare::judge $predicted [dict get $result simulated] \
                     [dict get $result failed] typical $known $kind]
     set table  [::sasha::compare::table $judged [dict get $result left]]

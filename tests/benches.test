@@ -721,15 +721,20 @@ proc netlist_variant {name edits} {
 
 # w = 2 pi 2.44 GHz = 1.533097e10 1/s. On the passive stand-in, with ideal
 # leads, the base sees 100 ohm and 1 nH to ground and RFIN adds 1 pF:
-#   zbase = 100 + j w 1 nH                 = 100 + j15.331 ohm
-#   zrfin = zbase - j / (w 1 pF)           = 100 + j15.331 - j65.227
+#   zbase  = 100 + j w 1 nH                = 100 + j15.331 ohm
+#   zrfin  = zbase - j / (w 1 pF)          = 100 + j15.331 - j65.227
 #                                          = 100 - j49.896 ohm
+#   zadded = 100 + j w 1.05 nH             = 100 + j16.098 ohm
+# The second point adds 50 pH in series with GNDE and leaves the real
+# part where it was.
 test benches-11.1 {zin_base on a passive stand-in gives the hand values} -body {
     set folder [bench_run zin_passive benches/zin_base.sp tests/cases/bench_zin_passive.spice $ideal 27]
     set figures [log_figures $folder]
     list [figure $figures zbase_re 3] [figure $figures zbase_im 3] \
-         [figure $figures zrfin_re 3] [figure $figures zrfin_im 3]
-} -result {100.000 15.331 100.000 -49.896}
+         [figure $figures zrfin_re 3] [figure $figures zrfin_im 3] \
+         [figure $figures zadded_re 3] [figure $figures zadded_im 3] \
+         [expr {[dict get $figures plain_l]}] [expr {[dict get $figures added_l]}]
+} -result {100.000 15.331 100.000 -49.896 100.000 16.098 0.0 5e-11}
 
 test benches-11.2 {zin_base on a cell without a base node fails} -body {
     set folder [file join $root build tests benches zin_no_base_cell]

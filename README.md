@@ -129,8 +129,9 @@ every figure that SASHA predicts in `design/lna/predicted.txt` beside the
 one that ngspice gives on the extracted netlist at the typical corner.
 `doc/sasha_comparison.rst` gives the table, the classes and the listed
 misses. CI runs it after `make all`. A gross mismatch that
-`sasha/known_mismatches.tcl` does not list, or a figure that either side
-lacks, fails CI.
+`sasha/known_mismatches.tcl` does not list, a listed row that moved more
+than 1.19 times from its listed measure or is no longer gross, or a figure
+that either side lacks, fails CI.
 
 `tclsh sasha/bin/sasha datasheet signoff/lna.limits.toml` writes the CACE
 datasheet `cace/lna.yaml` with its templates and corner files. CI makes a
