@@ -11,7 +11,9 @@ it, its severity, the fix or the reason for none, and the test or run in this
 repository that covers it. The severity is the one that the plan's design
 review gave, high or medium. A covering test or bench that is not in the
 repository yet is marked "not built yet", with the part of the work that
-brings it. Section 4 holds the cases of a second review of the plan.
+brings it. Section 4 holds the cases of a second review of the plan, and
+section 5 the faults of the review of the changes made to the plan after
+the first SASHA design.
 
 2 Faults of the plan's design review
 ====================================
@@ -247,3 +249,89 @@ mixer, which is not built yet.
      - The mixer's pending row carries the rule. The mixer holds its own
        input bias resistor and bias pin, and every mixer bench couples its
        source through a capacitor.
+
+5 Faults of the review of the changes after the first SASHA design
+==================================================================
+
+The plan was changed after commit 47ecb9a, and one reviewer worked cases
+through the changes. The table below holds one row per fault of that
+review, in its order. The frozen case is ``tests/cases/compare_frozen``
+with its cases in section 9 of ``tests/sasha_compare.test``. The
+comparison rows are those of ``sasha compare`` at the typical corner,
+whose tables ``doc/sasha_comparison.rst`` gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 31 26 22
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1 Collector noise term without its capacitance
+     - high
+     - With gm of 34.3 mS, Cpi and Cex of 137 fF, Cmu of 60 fF and an
+       ideal matched ladder, the exact collector term of F - 1 is 0.00662.
+       Ct without Cmu gives 0.00322, and Ct taken from the slope wT gives
+       0.01366, each 2.06 times off.
+     - The noise of each source is taken through the whole network of
+       ``sasha/lna.tcl``, with ``q1_cmu`` to the collector node of Q1, so
+       the collector term holds Cmu with its Miller part. ``predicted.txt``
+       gives ct, Cpi + Cex + Cmu times the Miller factor, beside it. The
+       slope wT sets Le alone.
+     - The noise_collector_shot row of the comparison on both netlists, and
+       case sasha_compare-9.3, where a doubled Cmu of the record fails the
+       frozen case. Case lna-noise-1.1 of ``tests/sasha_lna.test`` holds
+       the term at an input Q of 1 by hand.
+   * - 3.2 The wT row held a slope against a secant
+     - high
+     - The prediction became dRe Zin/dLe, 120 Grad/s, while the simulated
+       figure stayed Rs over Le. With four 1 nH GNDE wires the spiral is at
+       most 0.17 nH, so Rs over the spiral is at least 300 Grad/s, a ratio
+       of 2.5 on a correct design.
+     - The simulated wT is the change of Re Zin at the base when 50 pH is
+       added in series with GNDE, from two AC runs of
+       ``benches/zin_base.sp``, over 50 pH. The predicted wT is the same
+       change in the network of the equations.
+     - The wt row of the comparison on both netlists. Case
+       sasha_compare-9.2, where a doubled wT in the equations fails the
+       frozen case on its wT row, and cases sasha_compare-8.1 and 8.2 on
+       the arithmetic of the bench.
+   * - 3.3 S11 as a power ratio misjudged a good match and an Im Zin error
+     - high
+     - A prediction of 50 + j0 ohm against a simulated 59 + j24 ohm agreed
+       on Re Zin (1.18) and passed Im Zin under the old gross limit, with
+       S11 at -12.8 dB against a prediction below -30 dB. The other way,
+       48.4 ohm against 50 ohm is -35.7 against -40 dB of S11, a power
+       ratio of 2.7, gross on a good match.
+     - S11 and S22 are compared as the magnitude of the difference of the
+       reflection coefficients, agreeing below 0.05 and gross from 0.3. Im
+       Zin is small from 0.1 of 50 ohm.
+     - Cases sasha_compare-1.7 and 1.9 to 1.11 at each class edge, and the
+       s11, s11_band and s22 rows of the comparison.
+   * - 3.4 A ratio band cannot tell a redesign from a new error
+     - medium
+     - A row listed at 1.80 for a cause outside SASHA moves to 2.20 when
+       the design study moves the bias, 1.22 times the listed value, and
+       CI fails with SASHA unchanged. Listing it again would also list any
+       error that came in the same change.
+     - Each listed miss carries its measure, and the comparison fails when
+       the measure leaves 1/1.19 to 1.19 times it. The frozen case holds a
+       spec, stored runs and simulated figures that never follow the
+       design, and the planted wT, Cmu and fT patches must fail there.
+     - Cases sasha_compare-3.11 and 3.12 on the band and on exact names,
+       and sasha_compare-9.1 to 9.4 on the frozen case.
+   * - 3.5 The CI budget had no room for the mixer
+     - high
+     - .ci/run took 48 minutes on two cores on commit 47ecb9a, 12 of them
+       for the spec rows and 13 for the faults. Four mixer transient rows
+       at five corners and 30 feedthrough seeds add about 90 runs of about
+       12 s, or 9 minutes on two cores, before the mixer's noise bench.
+     - No check simulates again what signoff has simulated. The wiring
+       check and the comparison take signoff's figures from its
+       report.json, CACE runs at typical in CI, and .ci/run prints the time
+       of each stage.
+     - Not built yet. The change of the checks is the work of the issue on
+       checks that can fail and the CI budget. This work adds one AC run of
+       the zin_base bench to the comparison and no sign-off run.

@@ -566,8 +566,8 @@ Bias and budget        ``bias``, ``budget``                    plan, section 3.2
 
 Each noise term is the noise power at the load of one source over that of
 the source resistance at 290 K. The resistors are at the corner's
-temperature. The terms and their sources are below. The noise of Q2, Rcas,
-Rcasd, Rdec, Cref, the reference, the spiral Le's substrate and the leads
+temperature. The terms and their sources are below. The noise of Rdec,
+Cref, the reference, the mirror, the spiral Le's substrate and the leads
 of VCC, GND and RFOUT is left out, and the comparison lists it apart.
 
 =======================  ===================================================
@@ -583,6 +583,9 @@ base_shot                2 q Ic/beta from q1_base to q1_emitter
 collector_shot           2 q Ic from mid to q1_emitter
 le_spiral_loss           ``le_loss``
 gnde_wire_loss           ``gnde_wire_loss``
+cascode                  ``q2_rb``, ``q2_re`` and the two shot noises of Q2
+cascode_resistor         ``rcas``
+cascode_damping          ``rcasd``
 tank                     ``tank_loss`` and the substrate resistances of Ld
 output_resistor          ``output_resistor``
 =======================  ===================================================

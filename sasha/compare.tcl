@@ -109,6 +109,9 @@ namespace eval ::sasha::compare {
         collector_shot      {collector shot noise}
         le_spiral_loss      {Le spiral loss}
         gnde_wire_loss      {GNDE bond wires}
+        cascode             {Q2}
+        cascode_resistor    {Rcas}
+        cascode_damping     {Rcasd}
         tank                {tank Ld}
         output_resistor     {Rout}
     }
@@ -117,11 +120,8 @@ namespace eval ::sasha::compare {
     variable left_out_labels {
         q1_other      {Q1, other generators and substrate}
         le_substrate  {Le substrate}
-        q2            {Q2}
         reference     {bias reference}
         rcomp         {Rcomp}
-        rcas          {Rcas}
-        rcasd         {Rcasd}
         rdec          {Rdec}
         mim           {MIM losses of Cex, Cref, Ccas, Cdec, Cd and Cout}
         mirror        {PMOS and NMOS mirror}
@@ -780,8 +780,11 @@ proc ::sasha::compare::Place {path generator parts} {
             }
             return left:q1_other
         }
-        rb   { return bias_resistor }
-        rout { return output_resistor }
+        rb    { return bias_resistor }
+        rout  { return output_resistor }
+        q2    { return cascode }
+        rcas  { return cascode_resistor }
+        rcasd { return cascode_damping }
         cin  { return cin_loss }
         ld   { return tank }
         le {
@@ -1250,4 +1253,85 @@ proc ::sasha::compare::config {path} {
     dict set result includes $includes
     dict set result init [expr {[dict exists $spice init] ? [dict get $spice init] : {}}]
     return $result
+}
+
+# ============================================================================
+# Frozen case
+# ============================================================================
+
+# The simulated figures of a frozen case as NAME = VALUE lines, a complex
+# figure as its real and imaginary parts. Comments and blank lines are
+# skipped, and any other line, a name given twice or a value that is not
+# a number stops the read.
+proc ::sasha::compare::read_simulated {path} {
+    if {[catch {open $path r} channel]} {
+        error "$path: the simulated figures cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_.]+)\s*=\s*(\S+)(?:\s+(\S+))?$} $line -> name first second]} {
+            error "$path:$number: '$line' is no NAME = VALUE line"
+        }
+        set value [list [Number "$path:$number: $name" $first]]
+        if {$second ne ""} {
+            lappend value [Number "$path:$number: $name" $second]
+        }
+        if {[dict exists $result $name]} {
+            error "$path:$number: $name is given twice"
+        }
+        dict set result $name [expr {[llength $value] == 1 ? [lindex $value 0] : $value}]
+    }
+    if {[dict size $result] == 0} {
+        error "$path: no simulated figure in the file"
+    }
+    return $result
+}
+
+# The comparison of a frozen case: its spec lna.spec and sizes.tcl, the
+# stored op and ac runs of typical/, the netlist and the figures of its
+# bias and stage runs in runs.txt, the simulated figures of that netlist
+# in simulated.txt and its own known misses in known.tcl. The predictions
+# are made afresh from the stored runs, so that a change of SASHA's
+# equations or of its reading of the records shows against figures that
+# never follow the design.
+proc ::sasha::compare::frozen {folder} {
+    set spec     [::sasha::spec::read [file join $folder lna.spec]]
+    set sizes    [::sasha::schematic::read_sizes [file join $folder sizes.tcl]]
+    set settings [::sasha::characterise::settings $spec typical]
+    set q1       [::sasha::characterise::read_device $settings [file join $folder typical]]
+    set q2       [::sasha::characterise::cascode_device $settings [file join $folder typical op]]
+    set runs     [read_predicted [file join $folder runs.txt]]
+    foreach name {bias.ic bias.supply stage.stage_zin_re stage.stage_zin_im
+                  stage.stage_s21_db stage.stage_s11_max_db} {
+        if {![dict exists $runs $name]} {
+            error "[file join $folder runs.txt]: no $name"
+        }
+        set $name [Number $name [dict get $runs $name]]
+    }
+    set kind [expr {[dict exists $runs netlist] ? [dict get $runs netlist] : ""}]
+    if {$kind ni {schematic extracted}} {
+        error "[file join $folder runs.txt]: the netlist is '$kind', not schematic or extracted"
+    }
+    set bias [dict create ic ${bias.ic} supply ${bias.supply}]
+    set figures [::sasha::size::predict $spec $sizes typical $q1 $q2 $bias]
+    foreach name {stage_zin_re stage_zin_im stage_s21_db stage_s11_max_db} {
+        lappend figures $name [set stage.$name]
+    }
+    set predicted [dict create]
+    foreach {name value} $figures {
+        dict set predicted typical.$name $value
+    }
+    set simulated [read_simulated [file join $folder simulated.txt]]
+    set known     [read_known [file join $folder known.tcl]]
+    set judged    [judge $predicted $simulated {} typical $known $kind]
+    set table     [table $judged {}]
+    dict create judged $judged table $table predicted $predicted
 }

@@ -875,10 +875,11 @@ proc ::sasha::lna::sparameters {design q1 q2 lb frequency} {
 
 # Each term is the noise of one source at the load over that of the source
 # resistance at 290 K. Resistors are at the circuit temperature. A term
-# takes the thermal noise of the named resistors of the network, or the
-# shot noise of a current between two nodes. Q2, its base network, the
-# supply and ground leads and the mirror are left out, as thesis 2.1.4
-# argues for the cascode, and the comparison lists them apart.
+# takes the thermal noise of named resistors of the network and the shot
+# noise of currents between two nodes. The cascode term holds rb, re and
+# the two shot noises of Q2. Cref, the reference, the mirror, the
+# substrate of Le and the leads of VCC, GND and RFOUT are left out, and the
+# comparison lists them apart.
 proc ::sasha::lna::noise {design q1 q2 lb} {
     variable boltzmann
     variable charge
@@ -886,6 +887,7 @@ proc ::sasha::lna::noise {design q1 q2 lb} {
     variable reference_temperature
     lassign [Need design $design {frequency rs temperature}] frequency rs temperature
     lassign [Need q1 $q1 {ic beta}] ic beta
+    lassign [Need q2 $q2 {ic beta}] ic2 beta2
     set kelvin [expr {$temperature + $celsius_zero}]
     set elements [network $design $q1 $q2 $lb]
     set resistors [dict create]
@@ -895,39 +897,41 @@ proc ::sasha::lna::noise {design q1 q2 lb} {
         }
     }
 
-    # terms by their resistors or currents
-    set terms {
-        lb_loss             {resistor lb_loss}
-        wire_loss           {resistor wire_loss}
-        cin_loss            {resistor cin_loss}
-        bias_resistor       {resistor bias_resistor}
-        base_resistance     {resistor q1_rb}
-        emitter_resistance  {resistor q1_re}
-        base_shot           {shot q1_base q1_emitter base}
-        collector_shot      {shot mid q1_emitter collector}
-        le_spiral_loss      {resistor le_loss}
-        gnde_wire_loss      {resistor gnde_wire_loss}
-        tank                {resistor tank_loss tank_substrate_a tank_substrate_b}
-        output_resistor     {resistor output_resistor}
-    }
+    # Terms by their resistors and shot currents
+    set terms [list \
+        lb_loss             {{resistor lb_loss}} \
+        wire_loss           {{resistor wire_loss}} \
+        cin_loss            {{resistor cin_loss}} \
+        bias_resistor       {{resistor bias_resistor}} \
+        base_resistance     {{resistor q1_rb}} \
+        emitter_resistance  {{resistor q1_re}} \
+        base_shot           [list [list shot q1_base q1_emitter [expr {$ic/$beta}]]] \
+        collector_shot      [list [list shot mid q1_emitter $ic]] \
+        le_spiral_loss      {{resistor le_loss}} \
+        gnde_wire_loss      {{resistor gnde_wire_loss}} \
+        cascode             [list {resistor q2_rb} {resistor q2_re} \
+                                 [list shot q2_base q2_emitter [expr {$ic2/$beta2}]] \
+                                 [list shot tank q2_emitter $ic2]] \
+        cascode_resistor    {{resistor rcas}} \
+        cascode_damping     {{resistor rcasd}} \
+        tank                {{resistor tank_loss} {resistor tank_substrate_a} {resistor tank_substrate_b}} \
+        output_resistor     {{resistor output_resistor}}]
     set sources {}
     lappend sources source [expr {4*$boltzmann*$reference_temperature/$rs}] [dict create src {1.0 0.0}]
-    foreach {term how} $terms {
-        set rest [lassign $how kind]
-        if {$kind eq "shot"} {
-            lassign $rest a b which
-            set current [expr {$which eq "base" ? $ic/$beta : $ic}]
-            lappend sources $term [expr {2*$charge*$current}] [dict create $a {1.0 0.0} $b {-1.0 0.0}]
-            continue
-        }
-        foreach name $rest {
-            if {![dict exists $resistors $name]} {
+    foreach {term parts} $terms {
+        foreach part $parts {
+            lassign $part kind a b current
+            if {$kind eq "shot"} {
+                lappend sources $term [expr {2*$charge*$current}] [dict create $a {1.0 0.0} $b {-1.0 0.0}]
                 continue
             }
-            lassign [dict get $resistors $name] a b r
-            set side [dict create $a {1.0 0.0}]
-            if {$b ne "0"} {
-                dict set side $b {-1.0 0.0}
+            if {![dict exists $resistors $a]} {
+                continue
+            }
+            lassign [dict get $resistors $a] from to r
+            set side [dict create $from {1.0 0.0}]
+            if {$to ne "0"} {
+                dict set side $to {-1.0 0.0}
             }
             lappend sources $term [expr {4*$boltzmann*$kelvin/$r}] $side
         }
@@ -952,7 +956,7 @@ proc ::sasha::lna::noise {design q1 q2 lb} {
     }
     set result [dict create]
     set added 0.0
-    foreach {term how} $terms {
+    foreach {term parts} $terms {
         set value [expr {[dict exists $power $term] ? [dict get $power $term]/$reference : 0.0}]
         dict set result $term $value
         set added [expr {$added + $value}]

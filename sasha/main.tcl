@@ -29,6 +29,7 @@ proc ::sasha::usage {} {
         "       sasha wiring NETLIST"
         "       sasha compare SPEC [--netlist schematic|extracted] [--design FOLDER]"
         "                          [--build FOLDER] [--known FILE] [--config FILE]"
+        "       sasha compare --frozen FOLDER"
         "       sasha datasheet LIMITS [--config FILE] [--out FOLDER]"
         "       sasha help"
     } \n]
@@ -71,6 +72,9 @@ proc ::sasha::help {} {
         "                  by default." \
         "  --known FILE    the known gross mismatches, sasha/known_mismatches.tcl." \
         "  --config FILE   the sign-off configuration, signoff/lna.toml." \
+        "  --frozen FOLDER compares the frozen case in FOLDER with no run: its spec," \
+        "                  sizes and stored records, predicted afresh, against its" \
+        "                  stored simulated figures and its own known misses." \
         "" \
         "A spec file that is refused, or a run that fails, stops SASHA with the" \
         "reason on stderr and exit status 1, and no design file is written." \
@@ -224,6 +228,22 @@ proc ::sasha::compare {arguments} {
         known   [file join $root sasha known_mismatches.tcl] \
         config  [file join $root signoff lna.toml]]
     set spec_file ""
+    if {[lindex $arguments 0] eq "--frozen"} {
+        if {[llength $arguments] != 2} {
+            error "--frozen takes one folder and nothing else" {} {SASHA USAGE}
+        }
+        set folder [lindex $arguments 1]
+        puts "sasha: the frozen case [SpecName $folder] at the typical corner"
+        puts ""
+        set result [::sasha::compare::frozen $folder]
+        set table [dict get $result table]
+        puts [join [dict get $table lines] \n]
+        if {[dict get $table failures] > 0} {
+            error "the comparison of the frozen case failed with [dict get $table failures] row(s) or\
+                   entries past its limits, see the table above"
+        }
+        return [dict get $result judged]
+    }
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {$word in {--netlist --design --build --known --config}} {
