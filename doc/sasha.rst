@@ -817,6 +817,33 @@ the read-back of ``sizes.tcl``, a ``sasha size`` that writes the committed
 files exactly, and the fault patches. ``make test`` runs them with the
 other suites.
 
+``tests/sasha_linearity.test`` holds the Volterra linearity against
+ngspice on stages written as element lists. ``tests/linearity_spice.tcl``
+writes a list as a deck, with the source as an EMF behind RS and Q1 as the
+exponential law in B sources, runs it through
+``::sasha::characterise::run`` and takes IIP3 and P1dB from the records
+with the procedures of ``benches/spectrum.tcl`` and
+``benches/twotone.tcl``. Until the element-list equations land in
+``sasha/lna.tcl``, the suite holds the reference calculation of
+``tests/linearity_volterra.tcl``. The table gives its figures at the
+typical device of the record beside those of ngspice, in dBm.
+
+===============================  ==========  =======  ===========
+Figure                           Calculated  ngspice  Difference
+===============================  ==========  =======  ===========
+Memoryless stage, IIP3 by hand   -3.934      -3.946   +0.012
+Stage, IIP3                      -16.992     -16.971  -0.022
+Stage, P1dB                      -28.461     -28.339  -0.122
+Stage fed through 20 kohm, IIP3  -14.220     -14.129  -0.091
+Stage fed through 20 kohm, P1dB  -23.031     none     listed miss
+===============================  ==========  =======  ===========
+
+The tolerances are 0.3 dB on IIP3 and 0.5 dB on P1dB. The fault
+linearity_difference_conjugate moves the stage's IIP3 0.72 dB from
+ngspice, and linearity_p1db_exponent moves its P1dB 2.65 dB from it, so
+both fail. Through 20 kohm the gain in ngspice fell at most 0.80 dB up to
+-8 dBm, and the suite lists that stage's P1dB as a known miss.
+
 10 Comparison
 =============
 
