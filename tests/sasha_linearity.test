@@ -132,7 +132,8 @@ proc without_element {elements name} {
 
 # Levels of the two-tone runs, 35 to 25 dB below each intercept, and steps
 # of the single-tone runs, two in the small-signal region and then 1 or
-# 2 dB apart up to 6 dB past the third-order compression point.
+# 2 dB apart, up to 6.5 dB past the third-order compression point of the
+# stage and 15 dB past that of the stage fed through 20 kohm.
 set stage_levels {-52 -47 -42}
 set stage_steps  {-48 -44 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22}
 set stiff_levels {-49 -44 -39}
