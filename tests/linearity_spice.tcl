@@ -9,7 +9,7 @@ source [file join $::linearity_spice_root benches twotone.tcl]
 source [file join $::linearity_spice_root sasha characterise.tcl]
 
 namespace eval ::linearity_spice {
-    # Fields of each element kind after its name
+    # Fields of an element of each kind, the kind and name included
     variable fields {R 5 C 5 L 5 G 7}
 
     # Nodes that the deck adds for the EMF
@@ -396,7 +396,8 @@ proc ::linearity_spice::compression_point {steps} {
 
 # Runs a deck in an emptied folder through the characterisation's run. An
 # error line in the output fails the run as a bad exit does, since ngspice
-# goes on through its control block after a failed transient.
+# went on through its control block and wrote every record after its
+# operating point had found a singular matrix.
 proc ::linearity_spice::run {folder deck} {
     set output [::sasha::characterise::run $folder $deck]
     set channel [open $output r]

@@ -7,7 +7,7 @@ package require Tcl 8.6
 namespace eval ::linearity_volterra {
     variable pi 3.14159265358979323846
 
-    # Fields of each element kind after its name
+    # Fields of an element of each kind, the kind and name included
     variable fields {R 5 C 5 L 5 G 7}
 }
 
