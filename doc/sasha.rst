@@ -955,16 +955,17 @@ the read-back of ``sizes.tcl``, a ``sasha size`` that writes the committed
 files exactly, and the fault patches. ``make test`` runs them with the
 other suites.
 
-``tests/sasha_linearity.test`` holds the Volterra linearity against
-ngspice on stages written as element lists. ``tests/linearity_spice.tcl``
-writes a list as a deck, with the source as an EMF behind RS and Q1 as the
-exponential law in B sources, runs it through
-``::sasha::characterise::run`` and takes IIP3 and P1dB from the records
-with the procedures of ``benches/spectrum.tcl`` and
-``benches/twotone.tcl``. Until the element-list equations land in
-``sasha/lna.tcl``, the suite holds the reference calculation of
-``tests/linearity_volterra.tcl``. The table gives its figures at the
-typical device of the record beside those of ngspice, in dBm.
+``tests/sasha_linearity.test`` holds the Volterra series of
+``::sasha::lna::volterra`` against ngspice, a second simulation of the same
+network. ``tests/linearity_spice.tcl`` writes an element list as a deck,
+with the source as an EMF behind RS and Q1 as the exponential law in B
+sources, runs it through ``::sasha::characterise::run`` and takes IIP3 and
+P1dB from the records with the procedures of ``benches/spectrum.tcl`` and
+``benches/twotone.tcl``. The stages are a hand-written cascode stage with
+nonzero Cpi, Cex, Le and Lb, fed through 1 Mohm or 20 kohm, and the whole
+network of the LNA that ``network`` builds at the typical corner of the
+frozen case of section 10. The table gives the figures of the suite's run
+in dBm at the typical device of the record.
 
 ===============================  ==========  =======  ===========
 Figure                           Calculated  ngspice  Difference
@@ -974,13 +975,21 @@ Stage, IIP3                      -16.992     -16.971  -0.022
 Stage, P1dB                      -28.461     -28.339  -0.122
 Stage fed through 20 kohm, IIP3  -14.220     -14.129  -0.091
 Stage fed through 20 kohm, P1dB  -23.031     none     listed miss
+LNA network, IIP3                -11.234     -11.150  -0.084
+LNA network, P1dB                -20.170     none     listed miss
 ===============================  ==========  =======  ===========
 
 The tolerances are 0.3 dB on IIP3 and 0.5 dB on P1dB. The fault
 linearity_difference_conjugate moves the stage's IIP3 0.72 dB from
 ngspice, and linearity_p1db_exponent moves its P1dB 2.65 dB from it, so
-both fail. Through 20 kohm the gain in ngspice fell at most 0.80 dB up to
--8 dBm, and the suite lists that stage's P1dB as a known miss.
+both fail. Where the base is held stiffly at DC, through 20 kohm or
+through RB and the reference's diode in the LNA, the exponential law alone
+does not compress the gain by 1 dB. The gain through 20 kohm fell at most
+0.80 dB up to -8 dBm, and the LNA's network kept its gain up to 0 dBm,
+where it had risen by 0.38 dB. The suite lists both P1dB cases as known
+misses. The P1dB that the p1db bench gives on the kit's models therefore
+comes from what the equations leave out, and its row in the comparison
+agrees with the prediction for that reason alone.
 
 10 Comparison
 =============

@@ -17,7 +17,7 @@ package require math::complexnumbers
 source [file join [file dirname [file dirname [file normalize [info script]]]] models spiral.tcl]
 
 namespace eval ::sasha::lna {
-    namespace export network solve base_impedance input_impedance sparameters s11_band \
+    namespace export network solve base_impedance input_impedance sparameters s11_band volterra \
         worst transit noise tank_resistance gain linearity stability headroom bias budget
 
     # ------------------------------------------------------------------------
@@ -1026,31 +1026,50 @@ proc ::sasha::lna::gain {design q1 q2 lb} {
 # the frequency, so the coefficient rho over H1 is complex, and the gain
 # falls by 1 dB where abs(1 + rho E^2) = 10^(-1/20), E being the EMF.
 proc ::sasha::lna::linearity {design q1 q2 lb} {
-    lassign [Need design $design {frequency tone_spacing rs}] frequency spacing rs
-    lassign [Need q1 $q1 {gm ic beta}] gm ic beta
-    set elements [network $design $q1 $q2 $lb]
+    lassign [Need design $design {frequency tone_spacing}] frequency spacing
+    volterra [network $design $q1 $q2 $lb] $q1 $frequency $spacing
+}
+
+# The same on any network of elements: its source is R source, its load
+# R load, and Q1 is the pair G q1_gm and R q1_rpi, whose nodes give the
+# inner base and emitter and the collector.
+proc ::sasha::lna::volterra {elements device frequency spacing} {
+    lassign [Need q1 $device {gm ic beta}] gm ic beta
+    foreach {kind name} {R source R load G q1_gm R q1_rpi} {
+        set found [lsearch -inline -index 1 $elements $name]
+        if {$found eq "" || [lindex $found 0] ne $kind} {
+            error "linearity: the network has no element $kind $name"
+        }
+        set element($name) $found
+    }
+    lassign $element(source) - - src - rs
+    lassign $element(load) - - load
+    lassign $element(q1_gm) - - bi ei - collector into
+    if {[lrange $element(q1_rpi) 2 3] ne [list $bi $ei] || $into ne $ei} {
+        error "linearity: G q1_gm must take v($bi) - v($ei) and feed $ei, where R q1_rpi sits"
+    }
     set g2 [expr {$gm*$gm/(2*$ic)}]
     set g3 [expr {$gm*$gm*$gm/(6*$ic*$ic)}]
     set f1 [expr {$frequency - $spacing/2.0}]
     set f2 [expr {$frequency + $spacing/2.0}]
 
     # first order: v_pi and load voltage per volt of EMF
-    set drive [dict create src [Complex [expr {1.0/$rs}]]]
+    set drive [dict create $src [Complex [expr {1.0/$rs}]]]
     foreach {name f} [list one $f1 two $f2 single $frequency] {
         set solution [lindex [solve $elements $f [list $drive]] 0]
-        set h1($name) [Sub [dict get $solution q1_base] [dict get $solution q1_emitter]]
-        set out($name) [dict get $solution out]
+        set h1($name) [Sub [dict get $solution $bi] [dict get $solution $ei]]
+        set out($name) [dict get $solution $load]
     }
 
     # v_pi and load voltage per unit of nonlinear collector current, with
     # its base current over beta
-    set injection [dict create mid {-1.0 0.0} q1_base [Complex [expr {-1.0/$beta}]] \
-                       q1_emitter [Complex [expr {1.0 + 1.0/$beta}]]]
+    set injection [dict create $collector {-1.0 0.0} $bi [Complex [expr {-1.0/$beta}]] \
+                       $ei [Complex [expr {1.0 + 1.0/$beta}]]]
     foreach {name f} [list sum [expr {2*$f1}] difference [expr {$f2 - $f1}] im3 [expr {2*$f1 - $f2}] \
                            dc 0.0 double [expr {2*$frequency}] single $frequency] {
         set solution [lindex [solve $elements $f [list $injection]] 0]
-        set back($name) [Sub [dict get $solution q1_base] [dict get $solution q1_emitter]]
-        set through($name) [dict get $solution out]
+        set back($name) [Sub [dict get $solution $bi] [dict get $solution $ei]]
+        set through($name) [dict get $solution $load]
     }
     # The difference frequency is f1 - f2, the conjugate of f2 - f1.
     set back(difference) [Conj $back(difference)]
@@ -1079,8 +1098,8 @@ proc ::sasha::lna::linearity {design q1 q2 lb} {
     set target [expr {10.0**(-1.0/20.0)}]
     set discriminant [expr {$rho_re*$rho_re - $rho2*(1.0 - $target*$target)}]
     if {$rho_re >= 0.0 || $discriminant < 0.0} {
-        error "linearity: the third-order term does not compress the gain by 1 dB\
-               (rho [format %.4g $rho_re] [format %+.4g $rho_im]j per V2)"
+        error [format "linearity: the third-order term rho = %.6g%+.6gj V^-2 never takes the gain 1 dB down" \
+                   $rho_re $rho_im]
     }
     set emf2 [expr {(-$rho_re - sqrt($discriminant))/$rho2}]
     set compression [expr {$emf2/(8*$rs)}]

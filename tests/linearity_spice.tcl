@@ -10,7 +10,7 @@ source [file join $::linearity_spice_root sasha characterise.tcl]
 
 namespace eval ::linearity_spice {
     # Fields of an element of each kind, the kind and name included
-    variable fields {R 5 C 5 L 5 G 7}
+    variable fields {R 5 C 5 L 5 G 7 S 4}
 
     # Nodes that the deck adds for the EMF
     variable reserved {^(source_emf|tone_sum[0-9]+)$}
@@ -93,6 +93,9 @@ proc ::linearity_spice::check_network {elements} {
             }
             dict set nodes $folded $node
         }
+        if {$kind eq "S"} {
+            continue
+        }
         if {![string is double -strict $value] || !(abs($value) < Inf)} {
             error "element $name has the value '$value', not a number"
         }
@@ -163,7 +166,9 @@ proc ::linearity_spice::deck {elements device tones emfs plan stem} {
                    "* Written by tests/linearity_spice.tcl" "" ".param tone_emf = 0" ""]
     foreach element $elements {
         lassign $element kind name a b value from to
-        set value [format %.12g $value]
+        if {$kind ne "S"} {
+            set value [format %.12g $value]
+        }
         switch -- $kind/$name {
             R/source {
                 lappend lines "rsource $a source_emf $value"
@@ -177,7 +182,9 @@ proc ::linearity_spice::deck {elements device tones emfs plan stem} {
                                    $from $to $ic $a $b $thermal]
             }
             default {
-                if {$kind eq "G"} {
+                if {$kind eq "S"} {
+                    lappend lines "v$name $a $b 0"
+                } elseif {$kind eq "G"} {
                     lappend lines "g$name $from $to $a $b $value"
                 } else {
                     lappend lines "[string tolower $kind]$name $a $b $value"

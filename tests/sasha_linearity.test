@@ -8,7 +8,6 @@ namespace import ::tcltest::*
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests linearity]
 source [file join $root tests linearity_spice.tcl]
-source [file join $root tests linearity_volterra.tcl]
 
 set pi 3.14159265358979323846
 
@@ -16,13 +15,18 @@ set pi 3.14159265358979323846
 # Calculation under test
 # ----------------------------------------------------------------------------
 
-# The calculation takes the element list, the device dict and a dict of
-# frequency and tone_spacing, and returns iip3_dbm and p1db_dbm. It is the
-# reference of tests/linearity_volterra.tcl until the element-list
-# linearity of sasha/lna.tcl takes its place. The fault patches apply to a
-# copy of calculation_file.
-set calculation      ::linearity_volterra::linearity
-set calculation_file tests/linearity_volterra.tcl
+# The Volterra series of sasha/lna.tcl on an element list, with the device
+# dict and a dict of frequency and tone_spacing. The fault patches apply
+# to a copy of the calculation files.
+source [file join $root sasha spec.tcl]
+source [file join $root sasha characterise.tcl]
+source [file join $root sasha size.tcl]
+proc calculate {elements device frequencies} {
+    ::sasha::lna::volterra $elements $device [dict get $frequencies frequency] \
+        [dict get $frequencies tone_spacing]
+}
+set calculation       calculate
+set calculation_files {sasha/lna.tcl models/spiral.tcl}
 
 # ----------------------------------------------------------------------------
 # Tolerances
@@ -139,10 +143,39 @@ set stage_steps  {-48 -44 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -2
 set stiff_levels {-49 -44 -39}
 set stiff_steps  {-48 -44 -30 -28 -26 -24 -22 -20 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8}
 
+# The whole network of the LNA that sasha/lna.tcl builds, at the typical
+# corner of the frozen comparison case, with Q1 and Q2 from its stored
+# records and the board part Lb of its sizes.
+proc lna_parts {} {
+    global root
+    set folder   [file join $root tests cases compare_frozen]
+    set spec     [::sasha::spec::read [file join $folder lna.spec]]
+    set sizes    [::sasha::schematic::read_sizes [file join $folder sizes.tcl]]
+    set settings [::sasha::characterise::settings $spec typical]
+    set q1       [::sasha::characterise::read_device $settings [file join $folder typical]]
+    set q2       [::sasha::characterise::cascode_device $settings [file join $folder typical op]]
+    list [::sasha::size::design $spec $sizes typical] $q1 $q2 [dict get $sizes lb]
+}
+
+proc lna_network {} {
+    lassign [lna_parts] design q1 q2 lb
+    ::sasha::lna::network $design $q1 $q2 $lb
+}
+
+proc lna_device {} {
+    lindex [lna_parts] 1
+}
+
+# Levels of the LNA, 35 to 25 dB below its intercept, and steps from the
+# small-signal region to 0 dBm, 20 dB past its third-order compression
+# point
+set lna_levels {-46 -41 -36}
+set lna_steps  {-48 -44 -30 -26 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0}
+
 # ngspice figures of one run, each run once and kept for the tests that
 # read it.
 proc measured {name} {
-    global scratch device frequencies stage_levels stage_steps stiff_levels stiff_steps measured_runs
+    global scratch device frequencies stage_levels stage_steps stiff_levels stiff_steps lna_levels lna_steps measured_runs
     if {![info exists measured_runs($name)]} {
         set folder [file join $scratch $name]
         switch -- $name {
@@ -150,6 +183,8 @@ proc measured {name} {
             stage_p1db      { set figures [linearity_spice::p1db [stage] $device $frequencies $stage_steps $folder] }
             stiff_iip3      { set figures [linearity_spice::iip3 [stage 20e3] $device $frequencies $stiff_levels $folder] }
             stiff_p1db      { set figures [linearity_spice::p1db [stage 20e3] $device $frequencies $stiff_steps $folder] }
+            lna_iip3        { set figures [linearity_spice::iip3 [lna_network] [lna_device] $frequencies $lna_levels $folder] }
+            lna_p1db        { set figures [linearity_spice::p1db [lna_network] [lna_device] $frequencies $lna_steps $folder] }
             memoryless_iip3 {
                 set figures [linearity_spice::iip3 [memoryless 2] [memoryless_device] $frequencies \
                                  {-39 -34 -29} $folder]
@@ -239,20 +274,23 @@ proc cubic_steps {point_dbm {second_db 0.0}} {
     }
 }
 
-# Copies the calculation file under build/, applies a fault patch to the
+# Copies the calculation files under build/, applies a fault patch to the
 # copy and runs the copy's calculation in a child interpreter. A patch
 # that does not apply is an error of the test.
 proc faulted {name elements} {
-    global root scratch calculation calculation_file device frequencies
+    global root scratch calculation_files device frequencies
     set folder [file join $scratch fault_$name]
     file delete -force $folder
-    file mkdir [file join $folder [file dirname $calculation_file]]
-    file copy [file join $root $calculation_file] [file join $folder $calculation_file]
+    foreach path $calculation_files {
+        file mkdir [file join $folder [file dirname $path]]
+        file copy [file join $root $path] [file join $folder $path]
+    }
     exec patch -p1 -s -d $folder -i [file join $root tests faults $name.patch]
     set child [interp create]
     try {
-        $child eval [list source [file join $folder $calculation_file]]
-        $child eval [list $calculation $elements $device $frequencies]
+        $child eval [list source [file join $folder [lindex $calculation_files 0]]]
+        $child eval [list ::sasha::lna::volterra $elements $device [dict get $frequencies frequency] \
+                         [dict get $frequencies tone_spacing]]
     } finally {
         interp delete $child
     }
@@ -557,6 +595,33 @@ test sasha_linearity-5.7 {the calculated P1dB of the stage fed through 20 kohm a
     set figures [measured stiff_p1db]
     report "20 kohm stage P1dB" $calculated [dict get $figures p1db_dbm]
     agree "20 kohm stage P1dB" $calculated [dict get $figures p1db_dbm] $p1db_tolerance
+} -result ok
+
+# The network of the drawn LNA holds the whole block on its board, Q2 and
+# the base network of Q2 among it, so the linearity of the product is held
+# on the stage that it predicts, against the same stage in ngspice.
+test sasha_linearity-5.8 {the calculated IIP3 of the LNA's network agrees with ngspice} -body {
+    set figures [measured lna_iip3]
+    set calculated [dict get [$calculation [lna_network] [lna_device] $frequencies] iip3_dbm]
+    report "LNA IIP3" $calculated [dict get $figures iip3_low_dbm]
+    agree "LNA IIP3" $calculated [dict get $figures iip3_low_dbm] $iip3_tolerance
+} -result ok
+
+# The third-order term puts the 1 dB point of the LNA's network at
+# -20.17 dBm. With the exponential law alone the network did not compress
+# by 1 dB up to 0 dBm in ngspice, and its gain rose by 0.38 dB there,
+# since RB and the reference's diode hold the base stiffly at DC and the
+# rectified current raises the bias. The P1dB that the p1db bench gives
+# on the kit's models, -19.27 dBm on the extracted netlist, comes from
+# what the equations leave out, such as the collector of Q1 at 0.36 V and
+# Q2 at the tank's swing.
+test sasha_linearity-5.9 {the calculated P1dB of the LNA's network agrees with ngspice} -constraints {
+    knownMiss
+} -body {
+    set figures [measured lna_p1db]
+    set calculated [dict get [$calculation [lna_network] [lna_device] $frequencies] p1db_dbm]
+    report "LNA P1dB" $calculated [dict get $figures p1db_dbm]
+    agree "LNA P1dB" $calculated [dict get $figures p1db_dbm] $p1db_tolerance
 } -result ok
 
 # ============================================================================
