@@ -988,8 +988,8 @@ does not compress the gain by 1 dB. The gain through 20 kohm fell at most
 0.80 dB up to -8 dBm, and the LNA's network kept its gain up to 0 dBm,
 where it had risen by 0.38 dB. The suite lists both P1dB cases as known
 misses. The P1dB that the p1db bench gives on the kit's models therefore
-comes from what the equations leave out, and its row in the comparison
-agrees with the prediction for that reason alone.
+comes from what the equations leave out, and the p1db row of the
+comparison does not show that the third-order term is right.
 
 10 Comparison
 =============
