@@ -80,7 +80,7 @@ namespace eval ::sasha::compare {
         vbe_q1          {VBE of Q1}                  ratio        V      record    device_vbe       dc.vbe_q1
         vce_q1          {VCE of Q1}                  ratio        V      equation  vce_q1           dc.vce_q1
         iip3            {IIP3}                       power_db     dBm    equation  iip3_dbm         ip3.iip3_dbm
-        p1db            {P1dB, from IIP3}            power_db     dBm    equation  p1db_dbm         p1db.p1db_dbm
+        p1db            {P1dB}                       power_db     dBm    equation  p1db_dbm         p1db.p1db_dbm
     }
 
     # The words of the source column.
