@@ -10,8 +10,9 @@ that ngspice gives on the sized design at the typical corner, as the plan
 asks in section 4.7. It holds the terms of its equations as well as their
 totals, so that a wrong term shows on its own row whatever its weight in
 the total. This document gives the command, the rows and their classes,
-the table of the present design on both netlists, its small mismatches and
-the causes of its listed misses.
+the table of the present design on both netlists, its small mismatches,
+the causes of its listed misses, and the frozen case that holds SASHA on
+figures that never follow the design.
 
 2 Command
 =========
@@ -35,6 +36,8 @@ Option              Effect
 ``--build DIR``     the root of the run folders, ``build/sasha`` by default
 ``--known FILE``    the known gross mismatches, ``sasha/known_mismatches.tcl``
 ``--config FILE``   the sign-off configuration, ``signoff/lna.toml``
+``--frozen DIR``    the frozen case of section 9 in DIR, with no run, in place of
+                    SPEC and the other options
 ==================  ===============================================================
 
 The runs are the following. Each bench deck gets the corner's kit
@@ -129,15 +132,15 @@ VBE of Q1                   device_vbe              record     dc bench
 VCE of Q1                   vce_q1                  equation   dc bench
 IIP3                        iip3_dbm                equation   ip3 bench, the lesser intercept of the two third-order
                                                                products
-P1dB, from IIP3             p1db_dbm, iip3_dbm      equation   p1db bench
-                            less 9.64 dB
+P1dB                        p1db_dbm                equation   p1db bench
 ==========================  ======================  =========  =====================================================
 
 A noise term that only one side names is an error, and so is any other
-figure that one side lacks. The predicted P1dB is no figure of its own.
-It holds the relation of a stage that compresses through the third-order
-term of its intercept, ``doc/sasha.rst`` section 7.2, so its row shows
-how far the block departs from that relation.
+figure that one side lacks. The predicted P1dB solves the 1 dB point of
+the complex single-tone coefficient of ``doc/sasha.rst`` section 6.1.1.
+With the exponential law alone the network of the LNA does not compress
+by 1 dB, as ``tests/sasha_linearity.test`` shows, so the p1db row holds a
+figure whose compression comes from what the equations leave out.
 
 4 Noise terms
 =============
@@ -171,100 +174,104 @@ base_shot            the ib generator of Q1
 collector_shot       the ic generator of Q1
 le_spiral_loss       the metal and skin resistors of the Le spiral
 gnde_wire_loss       the GNDE bond wires
+cascode              every generator of Q2
+cascode_resistor     the rppd from VCC to the base of Q2, Rcas
+cascode_damping      the rppd from Ccas to GND, Rcasd
 tank                 every resistor of the Ld spiral, substrate included
 output_resistor      the rppd from RFOUT to GND, Rout
 ===================  ============================================================
 
 The equations leave out the other noise of the block, and the table
 prints it below itself by group as a share of the source's noise. Q1's
-other generators and substrate, the Le substrate, Q2, the bias reference,
-Rcomp, Rcas, Rcasd, Rdec, the other MIM losses, the mirror, the on-chip
-wiring of the extraction and the other leads make 0.065 on the schematic
-and 0.072 on the extracted netlist, of which Rcasd is 0.034 and 0.036. A
-device that fits none of these stops the reading.
+other generators and substrate, the Le substrate, the bias reference,
+Rcomp, Rdec, the other MIM losses, the mirror, the on-chip wiring of the
+extraction and the other leads make 0.016 on the schematic and 0.019 on
+the extracted netlist in the runs of section 5. A device that fits none of
+these stops the reading.
 
 5 Results at the typical corner
 ===============================
 
 The table gives the comparison of the design and predictions of commit
-5addff2, run with ``sasha compare spec/lna.spec --netlist schematic`` and
+COMMIT, run with ``sasha compare spec/lna.spec --netlist schematic`` and
 ``--netlist extracted`` on the netlists of ``make netlist`` and
-``make extract``. The extracted run of the rows above IIP3 is that of
-commit a8bdf21, whose sizes and predictions equal those of 5addff2 but for
-the P1dB lines, and its IIP3 and P1dB rows come from the run of commit
-c041af6 on the same sizes. M is the measure of the class. Both runs ended
-with ``COMPARE PASS``.
+``make extract``. M is the measure of the class. Both runs ended with
+``COMPARE PASS`` once the known misses of section 7 were listed.
 
-=========================  ============  ============  =====  ============  =====  ==========
-Row                        Predicted     Schematic     M      Extracted     M      Verdicts
-=========================  ============  ============  =====  ============  =====  ==========
-fT of Q1                   90.10 GHz     95.94 GHz     1.065  95.94 GHz     1.065  agree
-wT of the input stage      225.1 Grad/s  120.1 Grad/s  1.875  82.05 Grad/s  2.744  listed
-Re Zin                     44.45 ohm     52.56 ohm     1.182  43.47 ohm     1.023  agree
-Im Zin                     0.56 ohm      -12.51 ohm    0.261  0.91 ohm      0.007  small, agree
-Re Zin, equations          50.65 ohm     52.56 ohm     1.038  43.47 ohm     1.165  agree
-Im Zin, equations          1.08 ohm      -12.51 ohm    0.272  0.91 ohm      0.003  small, agree
-noise, Lb loss             0.08345       0.08345       1.000  0.08345       1.000  agree
-noise, RFIN bond wire      0.01187       0.01187       1.000  0.01187       1.000  agree
-noise, Cin loss            0.000293      0.000302      1.031  0.000291      1.005  agree
-noise, RB                  0.09834       0.09776       1.006  0.09969       1.014  agree
-noise, rb of Q1            0.01676       0.01657       1.011  0.01939       1.157  agree
-noise, re of Q1            0.005218      0.004884      1.068  0.005999      1.150  agree
-noise, base shot noise     0.01894       0.01916       1.011  0.01885       1.005  agree
-noise, collector shot      0.07575       0.03709       2.042  0.05146       1.472  listed, small
-noise, Le spiral loss      0.009117      0.01218       1.336  0.01042       1.143  small, agree
-noise, GNDE bond wires     0.000866      0.001173      1.354  0.001005      1.161  small, agree
-noise, tank Ld             0.01266       0.01072       1.181  0.01188       1.066  agree
-noise, Rout                0.000746      0.000999      1.338  0.000318      2.348  small, listed
-F, .noise                  1.334         1.370         1.109  1.397         1.188  agree
-NF                         1.252 dB      1.368 dB      1.109  1.451 dB      1.188  agree
-S21                        18.23 dB      17.58 dB      1.162  18.14 dB      1.022  agree
-S21, equations             18.86 dB      17.58 dB      1.344  18.14 dB      1.182  small, agree
-S11, worst in the band     -19.69 dB     -14.69 dB     3.166  -18.81 dB     1.223  listed, small
-S22                        -16.87 dB     -6.447 dB     11.03  -9.444 dB     5.534  listed
-mu at the frequency        6.978         1.914         3.645  2.305         3.027  listed
-supply current             1.619 mA      1.619 mA      1.000  1.610 mA      1.006  agree
-Ic of Q1, bias run         1.385 mA      1.385 mA      1.000  1.377 mA      1.006  agree
-Ic of Q1, bias equation    1.418 mA      1.385 mA      1.023  1.377 mA      1.030  agree
-VBE of Q1                  786.8 mV      786.4 mV      1.000  786.2 mV      1.001  agree
-VCE of Q1                  367.4 mV      360.2 mV      1.020  358.7 mV      1.024  agree
-IIP3                       -11.40 dBm    -11.14 dBm    1.063  -11.89 dBm    1.119  agree
-P1dB, from IIP3            -21.03 dBm    -18.55 dBm    1.772  -19.28 dBm    1.499  listed, small
-=========================  ============  ============  =====  ============  =====  ==========
+=============================  ==============  ==============  =====  ==============  =====  ==============
+Row                            Predicted       Schematic       M      Extracted       M      Verdicts
+=============================  ==============  ==============  =====  ==============  =====  ==============
+fT of Q1                       90.10 GHz       95.94 GHz       1.065  95.94 GHz       1.065  agree
+wT of the input stage          94.12 Grad/s    124.5 Grad/s    1.323  91.33 Grad/s    1.031  small, agree
+Re Zin                         44.27 ohm       52.69 ohm       1.190  43.59 ohm       1.016  small, agree
+Im Zin                         0.77 ohm        -10.41 ohm      0.223  3.03 ohm        0.045  small, agree
+Re Zin, stage run              44.57 ohm       52.69 ohm       1.182  43.59 ohm       1.023  agree
+Im Zin, stage run              2.67 ohm        -10.41 ohm      0.262  3.03 ohm        0.007  small, agree
+noise, Lb loss                 0.08459         0.08459         1.000  0.08459         1.000  agree
+noise, RFIN bond wire          0.01177         0.01177         1.000  0.01177         1.000  agree
+noise, Cin loss                0.000285        0.000295        1.032  0.000284        1.005  agree
+noise, RB                      0.1013          0.1008          1.005  0.1028          1.015  agree
+noise, rb of Q1                0.01757         0.01626         1.080  0.01949         1.110  agree
+noise, re of Q1                0.005971        0.004818        1.239  0.006063        1.015  small, agree
+noise, base shot noise         0.01966         0.01967         1.000  0.01935         1.016  agree
+noise, collector shot          0.05231         0.03749         1.395  0.05283         1.010  small, agree
+noise, Le spiral loss          0.01005         0.01186         1.180  0.01010         1.006  agree
+noise, GNDE bond wires         0.000967        0.001140        1.178  0.000973        1.006  agree
+noise, Q2                      0.01063         0.01177         1.107  0.01361         1.281  agree, small
+noise, Rcas                    0.008248        0.007387        1.117  0.008701        1.055  agree
+noise, Rcasd                   0.04313         0.04012         1.075  0.04257         1.013  agree
+noise, tank Ld                 0.01156         0.01072         1.078  0.01196         1.034  agree
+noise, Rout                    0.000361        0.000990        2.745  0.000311        1.158  listed, agree
+F, .noise                      1.378           1.376           1.006  1.404           1.068  agree
+NF                             1.394 dB        1.386 dB        1.006  1.475 dB        1.068  agree
+S21                            18.28 dB        17.58 dB        1.175  18.11 dB        1.039  agree
+S21, stage run                 18.21 dB        17.58 dB        1.156  18.11 dB        1.023  agree
+S11                            -0.061+0.009j   0.036-0.098j    0.144  -0.067+0.035j   0.027  small, agree
+\|S11|, worst in the band      -19.35 dB       -15.62 dB       0.058  -17.59 dB       0.024  small, agree
+S12                            -39.50 dB       -43.23 dB       2.362  -38.85 dB       1.160  listed, agree
+S22                            -0.318-0.136j   -0.311-0.359j   0.224  -0.314-0.119j   0.018  small, agree
+mu at the frequency            2.293           1.915           1.197  2.307           1.006  small, agree
+supply current                 1.618 mA        1.618 mA        1.000  1.609 mA        1.006  agree
+Ic of Q1, bias run             1.385 mA        1.385 mA        1.000  1.377 mA        1.006  agree
+Ic of Q1, bias equation        1.417 mA        1.385 mA        1.023  1.377 mA        1.030  agree
+VBE of Q1                      786.8 mV        786.4 mV        1.000  786.2 mV        1.001  agree
+VCE of Q1                      361.3 mV        360.2 mV        1.003  358.7 mV        1.007  agree
+IIP3                           -11.23 dBm      -11.19 dBm      1.010  -11.92 dBm      1.172  agree
+P1dB                           -20.17 dBm      -18.56 dBm      1.450  -19.27 dBm      1.229  small, small
+=============================  ==============  ==============  =====  ==============  =====  ==============
 
 F of the noise run and the NF of the sp bench agree within 2e-6 on both
 netlists, which holds the noise reading against ngspice's own two-port
-noise figure. The schematic has no layout wiring, where the predictions
-carry the allowances of the spec, so its Zin and S11 lie further from them
-than the extracted netlist's. Both IIP3 figures refer to the available
-power per tone of the 50 ohm source. The p1db bench put P1dB 7.4 dB below
-the simulated IIP3 on both netlists, not the 9.64 dB of the prediction.
+noise figure. The predictions carry the layout allowances of the spec and
+the schematic has no wiring, so the schematic's input and output lie
+further from them than the extracted netlist's. With every allowance set
+to zero in a scratch run of the equations, Zin was 52.76 - j12.71 ohm, S12
+-42.78 dB, S22 -0.315 - j0.358, the Rout term 0.00095, the collector shot
+term 0.0371, wT 129.9 Grad/s and mu 1.898, each within the agreement class
+of the schematic's figure. Both IIP3 figures refer to the available power
+per tone of the 50 ohm source.
 
 6 Small mismatches
 ==================
 
-The table lists the small mismatches of the runs of section 5, with the
-commit of the design and predictions that made them.
+The table lists the small mismatches of the runs of section 5.
 
-==========================  =========  =====  ========  ===========================================================
-Row                         Netlist    M      Commit    Cause
-==========================  =========  =====  ========  ===========================================================
-zin_im, zin_equation_im     schematic  0.261  5addff2   the schematic lacks the wiring capacitance that the spec's
-                                       0.272            layout allowances put into the predictions
-s21_equation                schematic  1.344  5addff2   the equations' gain with the tuned tank, against a
-                                                        schematic without the wiring of the tank
-noise_le_spiral_loss,       schematic  1.336  5addff2   both sit in the emitter branch, whose noise reaches the
-noise_gnde_wire_loss                   1.354            output 1.3 times as strongly as the equations have it on
-                                                        the schematic, and within 1.17 on the extracted netlist
-noise_output_resistor       schematic  1.338  5addff2   the output network of the equations, as for the listed
-                                                        miss of Rout in section 7
-noise_collector_shot        extracted  1.472  a8bdf21   the fitted Ct of section 7
-s11                         extracted  1.223  a8bdf21   both figures lie far inside the -10 dB limit, where a small
-                                                        shift of the match moves the reflected power by a large
-                                                        ratio
-p1db                        extracted  1.499  c041af6   the 9.64 dB relation of a stage that compresses through its
-                                                        third-order term alone, as for the listed miss of section 7
-==========================  =========  =====  ========  ===========================================================
+==========================  =========  =====  ===========================================================
+Row                         Netlist    M      Cause
+==========================  =========  =====  ===========================================================
+wt, zin_re, zin_im,         schematic  1.323  the schematic lacks the wiring capacitance that the spec's
+zin_stage_im, s11,                     to     layout allowances put into the predictions, section 5
+s11_band, s22, mu,                     1.395
+noise_collector_shot,
+noise_emitter_resistance
+noise_cascode               extracted  1.281  the term holds rb, re and the two shot noises of Q2, where
+                                              the VBIC device adds its intrinsic base, collector and
+                                              substrate generators
+p1db                        both       1.450  the exponential law alone does not compress the LNA's
+                                       1.229  network, so the predicted third-order point and the
+                                              bench's compression rest on different mechanisms,
+                                              ``doc/sasha.rst`` section 9
+==========================  =========  =====  ===========================================================
 
 7 Listed misses
 ===============
@@ -277,48 +284,28 @@ does not fail on it while its measure lies within 1.19 times the listed
 one either way. It fails on a listed row that moved further, or that
 agrees or is only small on that netlist, so that a new factor on a listed
 row shows and an entry goes once its cause is mended. The measures below
-are those of section 5, taken in the classes of that run, where S11 and
-S22 compared as ratios of powers.
+are those of section 5.
 
-==========================  ====================  =====  =====
-Row                         Netlists              M sch  M ext
-==========================  ====================  =====  =====
-wt                          schematic, extracted  1.875  2.744
-noise_collector_shot        schematic             2.042
-noise_output_resistor       extracted                    2.348
-s11                         schematic             3.166
-s22                         schematic, extracted  11.03  5.534
-mu                          schematic, extracted  3.645  3.027
-p1db                        schematic             1.772
-==========================  ====================  =====  =====
+==========================  ==========  =====  =====
+Row                         Netlists    M sch  M ext
+==========================  ==========  =====  =====
+noise_output_resistor       schematic   2.745
+s12                         schematic   2.362
+==========================  ==========  =====  =====
 
-The causes are these.
+Both causes lie outside SASHA. The equations carry the layout allowances
+of the spec, 42.9 fF on the tank, 10.4 fF on RFOUT and 11.1 fF from the
+emitter to the collector of Q1 among them, and the schematic has no
+wiring. With every allowance set to zero the equations give 0.00095 for
+the Rout term and -42.78 dB for S12, against the schematic's 0.00099 and
+-43.23 dB. Both rows agree on the extracted netlist.
 
-- wt. gm/Ct of the record leaves out the Miller multiplication of Cmu,
-  since the emitter of Q2 is no AC ground, and on the extracted netlist the
-  base wiring of the layout as well. The real part at the base therefore
-  rises by far less per henry of emitter inductance than gm/Ct, and the
-  sizing takes the match from the stage run (doc/sasha.rst, section 6.4).
-- noise_collector_shot. The noise equation takes the device fitted to the
-  stage run, whose Ct holds the Miller part of Cmu, and the collector term
-  grows with Ct squared. With the record's Ct the term would be about half
-  as large.
-- noise_output_resistor. The equations refer the noise of Rout to the tank
-  through Cout with the tank tuned and the load alone at RFOUT, where the
-  block has the RFOUT lead with its pad and pin. The term is under 0.1
-  percent of F - 1.
-- s11. SASHA sizes Le and Lb with the wiring capacitance of the extracted
-  layout, which the spec states as layout allowances and the schematic
-  lacks, so the schematic's match sits off the centre that the sizing
-  chose. Both figures lie far inside the -10 dB limit.
-- s22. ``predicted_sparameters`` takes the tank as tuned at the design
-  frequency and leaves out the RFOUT lead with its pad and pin and the GND
-  wire, which the output network of the sizing holds.
-- mu. The equations carry no reverse path, S12 = 0, so the predicted mu is
-  1/abs(S22) and follows the predicted S22.
-- p1db. P1dB is predicted 9.64 dB below the predicted IIP3, as for a stage
-  that compresses through its third-order term alone, while the p1db bench
-  put it 7.4 dB below the simulated IIP3.
+The seven misses listed before this work, wt, noise_collector_shot,
+noise_output_resistor on the extracted netlist, s11, s22, mu and p1db,
+came from the device fitted to the stage run, from gm/Ct without the
+Miller part of Cmu, from the missing reverse path and output lead, and from
+a P1dB taken 9.64 dB below IIP3. Their causes lay in SASHA and were
+mended, and each entry left the list.
 
 8 The fault sasha_ft_factor_two
 ===============================
@@ -327,16 +314,35 @@ The causes are these.
 fT = gm/(2 pi (Cpi + Cmu)) in the record of ``sasha/characterise.tcl``.
 The ``[[fault]]`` entry of ``signoff/lna.toml`` plants it in a copy, runs
 ``sasha size`` again and runs the comparison on the extracted netlist,
-which must print ``gross mismatch``. In a copy patched by hand, ``sasha
-size`` changed only the five ``device_ft`` lines of ``predicted.txt``. In
-``signoff run signoff/lna.toml --only faults`` the clean copy ended with
-``COMPARE PASS`` and the planted one with the fT row at 180.2 GHz against
-95.94 GHz, a ratio of 1.878, and ``COMPARE FAIL ... 1 gross mismatch not
-listed``, so the fault was caught. Every other row kept its verdict, as the
-design review's fault 1.2 foresaw: fT enters no other figure.
+which must print ``gross mismatch``. FTFAULT
 
-9 Tests
-=======
+9 Frozen case
+=============
+
+``tests/cases/compare_frozen`` holds a spec, sizes, the stored op and ac
+runs of Q1 with Q2 at the typical corner, the figures of the bias and
+stage runs and the simulated figures of the extracted netlist, written
+once by its ``freeze.tcl`` from the sizes of commit 9de0888 and never
+renewed with the design. ``sasha compare --frozen tests/cases/compare_frozen``
+reads the records from the stored runs, predicts afresh with the
+equations of the program as it stands, and judges against the stored
+figures with the case's own known misses, of which there are none.
+Section 9 of ``tests/sasha_compare.test`` applies each patch below to a
+copy of the program and holds the comparison of the frozen case.
+
+===========================  ================================  ==========================================
+Patch of ``tests/faults``    Planted change                    Frozen comparison
+===========================  ================================  ==========================================
+none                         none                              COMPARE PASS, 35 rows agree, 2 small
+sasha_wt_doubled             wT of the equations doubled, the  COMPARE FAIL, wt gross at 2.06, fT agrees
+                             fT row untouched
+sasha_cmu_doubled            Cmu of the record doubled         COMPARE FAIL, S12 gross at 2.02 and the
+                                                               noise of Q2, Rcas and Rcasd gross
+sasha_ft_factor_two          fT of the record doubled          COMPARE FAIL, fT gross at 1.878
+===========================  ================================  ==========================================
+
+10 Tests
+========
 
 ``tests/sasha_compare.test`` holds each class just below and just past
 each limit in both orders, with the reciprocal ratios, reflections moved
@@ -346,22 +352,17 @@ reflection missing on either side, a failed run, garbled predictions,
 known misses and noise outputs, and a listed row inside its band, just
 past 1.19 times above and below it, a listed row that became small or
 agrees, and listed names that are only the prefix of a row. The judgement
-tests take predictions made up in the test file, since the committed
-``predicted.txt`` carries no stage, S11, S12 and S22 names yet. The suite
-holds fT doubled and halved from the stored record of
-``tests/cases/characterise``, the fault patch on that record, the noise
-terms of a resistive stand-in worked by hand with 4kTR, the placing of the
-devices of an extracted netlist, wT of the stored zin_base output of
+tests take predictions made up in the test file, so that they do not
+follow the design. The suite holds fT doubled and halved from the stored
+record of ``tests/cases/characterise``, the noise terms of a resistive
+stand-in worked by hand with 4kTR, the placing of the devices of an
+extracted netlist, wT of the stored zin_base output of
 ``tests/cases/compare`` against a hand calculation with its refusals, and
 the whole command on the schematic, with a garbled dc output, a missing
-figure and a netlist that ngspice cannot run. The run of the whole command
-that must pass carries the constraint knownMiss until ``predicted.txt``
-carries the new names. It holds the 9.64 dB between the predicted IIP3 and
-P1dB by hand at every corner, the IIP3 and P1dB rows just past each limit
-with the simulated figure above and below the predicted one, and garbled,
-missing and failed outputs of the ip3 and p1db post scripts, read from the
-stored outputs of ``tests/cases/compare``. Apart from the first run of the
-whole command, which runs both benches, the command's tests put the stored
-outputs in place of the ip3 and p1db runs. ``tests/sasha_datasheet.test``
-holds the CACE datasheet of ``sasha datasheet``, whose run README section 6
-describes.
+figure and a netlist that ngspice cannot run. It holds the predicted P1dB
+of every corner against the 1 dB point of its rho worked by hand, the IIP3
+and P1dB rows just past each limit with the simulated figure above and
+below the predicted one, garbled, missing and failed outputs of the ip3
+and p1db post scripts, and the frozen case of section 9 with its patches
+and its garbled inputs. ``tests/sasha_datasheet.test`` holds the CACE
+datasheet of ``sasha datasheet``, whose run README section 6 describes.
