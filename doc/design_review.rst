@@ -131,10 +131,14 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
        -2.4 dB. The whole ladder gives 0.81 nH and 7.8 nH with S11 of
        -16.7 dB or better.
      - SASHA solves the whole input ladder from the board side of the pin.
-     - Hand ladder in ``doc/lna_sizing.rst``. sp bench, row s11. Case
-       lna-ladder-1.6 of ``tests/sasha_lna.test`` solves the review's ladder
-       and holds 0.81 nH and 7.8 nH within 10 percent. SASHA sizes Le and Lb
-       from the whole ladder with its stage run inside the pin.
+     - Hand ladder in ``doc/lna_sizing.rst``. sp bench, row s11. SASHA
+       sizes Le and Lb on the network of the whole block from the board
+       side of the pin, with the pin and pad capacitances in it. Cases
+       lna-network-2.3 and 3.1 of ``tests/sasha_lna.test`` hold the real
+       part and the resonance of a near-ideal stage by hand and the input
+       impedance of the pin table with Lb against that of the whole
+       network. The review's own ladder of 0.81 nH and 7.8 nH is no case of
+       the suite since the network replaced the ladder equations.
    * - 1.10 Supply current failed over mismatch
      - high
      - With a 10 percent area sigma per instance and single instances at
@@ -156,10 +160,10 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
        spiral model, and linearity from a Volterra series. The trade is set
        around S21 at slow_hot.
      - sp bench, row s21. ip3 bench, row iip3, at every corner. Cases
-       lna-gain-1.2 and lna-linearity-1.1 and 1.2 of
-       ``tests/sasha_lna.test`` hold Gm, S21 and the Volterra IIP3 by hand.
-       The S21 and IIP3 comparison rows are not built yet (SASHA
-       comparison).
+       lna-gain-1.2 and lna-linearity-1.2 to 1.5 of
+       ``tests/sasha_lna.test`` hold Gm, S21 and the Volterra IIP3 by hand,
+       and ``tests/sasha_linearity.test`` holds the IIP3 against ngspice on
+       the network of the LNA. The S21 and IIP3 rows of the comparison.
    * - 1.12 NF fault cannot be caught
      - medium
      - Halving the emitter count of Q1 moved NF by 0.36 to 0.61 dB at the
