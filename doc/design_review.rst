@@ -174,8 +174,9 @@ review. The sp bench is ``benches/sp.sp`` with ``benches/sp_post.tcl``, run by
      - The [[fault]] entries emitter_area_halved_gain and
        emitter_area_halved_nf of ``signoff/lna.toml``. Sign-off catches the
        first on the s21 row at fast_hot and misses the second, which stands
-       on the pending list with the worst NF under the fault, 1.87 dB in
-       sign-off and 1.74 dB in SASHA's prediction, both at slow_hot.
+       on the pending list with the worst NF under the fault, 1.90 dB in
+       sign-off and 1.80 dB in SASHA's prediction, both at slow_hot, from
+       the sign-off run of the sizes of commit 9de0888.
 
 3 Observations without a fault
 ==============================
