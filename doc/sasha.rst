@@ -930,12 +930,15 @@ emitter_area_halved_nf      nf         -1.76 at slow_hot   -1.63 at slow_hot
 ``sh perf/sasha_size.sh`` runs ``sasha size spec/lna.spec`` on one
 processor with one ngspice thread, with the files written to its build
 folder, and prints the wall time and the count of ngspice runs. It judges
-nothing. The aim is a whole run under 30 seconds. A run makes 55 ngspice
-runs: the op and ac runs of the five corners, the stage runs of the four
-Cd of the tank grid at the five corners, the bias runs of the five
-corners, and the op, ac, stage and bias runs of the halved emitter area
-at the five corners. Two runs of the script on this machine, an 8-core
-Xeon shared with other work, printed 29.12 and 28.97 s for the 55 runs.
+nothing. The aim is a whole run under 30 seconds. A run makes 31 ngspice
+runs: the op and ac runs of the five corners, the bias runs of the five
+corners, the stage run at the typical corner, and the op, ac and bias runs
+of the halved emitter area at the five corners. The rest is the network
+of section 6.1, solved about 2000 times by the searches of section 6.3 and
+the predictions. A run of the script on this machine, an 8-core Xeon
+shared with other work, printed 22.10 s for the 31 runs. Before the solver
+ordered its unknowns by the count of their elements, two runs printed
+78.65 and 98.86 s.
 
 9 Tests
 =======
