@@ -934,7 +934,7 @@ nothing. The aim is a whole run under 30 seconds. A run makes 31 ngspice
 runs: the op and ac runs of the five corners, the bias runs of the five
 corners, the stage run at the typical corner, and the op, ac and bias runs
 of the halved emitter area at the five corners. The rest is the network
-of section 6.1, solved about 2000 times by the searches of section 6.3 and
+of section 6.1, solved 2610 times by the searches of section 6.3 and
 the predictions. A run of the script on this machine, an 8-core Xeon
 shared with other work, printed 22.10 s for the 31 runs. Before the solver
 ordered its unknowns by the count of their elements, two runs printed
