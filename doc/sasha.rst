@@ -736,9 +736,10 @@ RFIN bond wire and the pin capacitance by hand, and ``Ladder`` adds Lb.
 The run gives stage_zin_re, stage_zin_im, stage_s21_db and
 stage_s11_max_db of the typical corner.
 
-On the design of this work the stage run and the equations agree within
-0.3 ohm on Re Zin, 1.9 ohm on Im Zin and 0.07 dB on S21 at the typical
-corner, from ``sasha/bin/sasha size spec/lna.spec`` (``design/lna/predicted.txt``).
+In ``design/lna/predicted.txt`` of commit bdc5fa1, written by
+``sasha/bin/sasha size spec/lna.spec``, the stage run and the equations
+agree within 0.3 ohm on Re Zin, 1.9 ohm on Im Zin and 0.07 dB on S21 at
+the typical corner.
 
 6.5 Layout allowances
 ---------------------
