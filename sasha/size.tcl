@@ -869,6 +869,7 @@ proc ::sasha::size::FixedSizes {spec} {
 # Sizes the LNA. Returns a dict of sizes, the records and the terms of the
 # solution. Every run goes under folder.
 proc ::sasha::size::sizes {spec folder} {
+    variable search_points
     set sizes   [FixedSizes $spec]
     set corners [::sasha::spec::corners $spec]
 
@@ -952,7 +953,6 @@ proc ::sasha::size::sizes {spec folder} {
     }
 
     # Lb centred over the corners for the drawn Le
-    variable search_points
     set designs [Designs $spec $sizes]
     set lb_tuned [TunedLb $designs $records]
     lassign [CentreLb $designs [Tables $designs $records $search_points] $lb_tuned] lb worst
