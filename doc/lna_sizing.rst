@@ -202,27 +202,30 @@ each other. It costs about 0.1 dB of S21 at slow_hot.
 =========================
 
 The table gives the figures of ``signoff run signoff/lna.toml`` on the
-extracted netlist, from ``.ci/run`` on a clean clone of commit dc0a93d, with
-the sizes that SASHA wrote and the floor plan of section 11. Its verdict was
-SIGNOFF OPEN. The iip3 row was open because its bench was not merged yet,
-and the fault emitter_area_halved_nf stood on the pending list as design
-review fault 1.12 expects. Zin is the post script's figure of the same run,
-from ``build/signoff/lna/spec/sp/CORNER/post.log``.
+extracted netlist, from ``.ci/run`` on a clean clone of commit 189e064,
+with the sizes that SASHA wrote from its record equations in commit
+9de0888 and the floor plan of section 11. Its verdict was SIGNOFF OPEN,
+with the fault emitter_area_halved_nf on the pending list as design review
+fault 1.12 expects. Zin is the post script's figure of the same run, from
+``build/signoff/lna/spec/sp/CORNER/post.log``.
 
 =========  ========  =======  ========  =====  ==========  ===========
 Corner     S21 (dB)  NF (dB)  S11 (dB)  mu     Zin (ohm)   Supply (mA)
 =========  ========  =======  ========  =====  ==========  ===========
-typical    18.14     1.45     -18.82    1.100  43.5+j0.9   1.610
-slow_cold  18.98     1.22     -17.69    1.092  46.7+j5.0   1.552
-slow_hot   16.73     2.00     -11.64    1.092  41.2+j15.9  1.601
-fast_cold  19.02     1.03     -12.07    1.109  45.6-j17.8  1.606
-fast_hot   17.03     1.62     -16.07    1.109  41.1-j5.4   1.659
+typical    18.11     1.47     -17.59    1.100  43.6+j3.0   1.609
+slow_cold  18.95     1.24     -16.42    1.092  46.8+j7.1   1.552
+slow_hot   16.67     2.03     -11.02    1.092  41.3+j18.1  1.601
+fast_cold  19.03     1.04     -12.79    1.109  45.7-j15.7  1.606
+fast_hot   17.02     1.64     -17.16    1.109  41.2-j3.3   1.659
 =========  ========  =======  ========  =====  ==========  ===========
 
 The limits are at least 15 dB of S21, at most 3.5 dB of NF, at most -10 dB of
 S11 over 2.4 to 2.4835 GHz, mu of at least 1 from 0.1 to 10 GHz and at most
 2.0 mA of supply current. S21 at slow_hot binds with 1.7 dB of margin, and
-S11 at slow_hot follows with 1.6 dB.
+S11 at slow_hot follows with 1.0 dB. The sizes of commit 9de0888 differ
+from the earlier ones of this note in Le, 1.386 nH in place of 1.382 nH,
+and Lb, 8.90 nH in place of 8.78 nH, and the match moved 2 to 4 ohm
+towards the inductive side at every corner.
 
 The dc bench of the same run gave the operating point of Q1 below. ic_q1 is
 the current of the GNDE return, which is the emitter current of Q1 and
@@ -242,28 +245,27 @@ VCE of Q1 lies below the 0.4 V at which the npn13G2 model card's valid range
 starts, at every corner but fast_hot. The figures there rest on the VBIC
 model outside its measured range, as the plan states in section 3.3.
 
-The stretch rows of the same run gave 16.54 dB of S21 and 2.05 dB of NF at
-slow_hot with a supply of 1.14 V, both met. The area is 289096 um2, which
+The stretch rows of the same run gave 16.48 dB of S21 and 2.08 dB of NF at
+slow_hot with a supply of 1.14 V, both met. The area is 306758 um2, which
 misses the 150000 um2 stretch goal, since the two spirals side by side span
 over 700 um.
 
-The ip3 and p1db benches ran in ``.ci/run`` on commit e0a4e5b, whose sizes
-and layout equal those of commit dc0a93d. The table gives their figures on
-the extracted netlist. IIP3 is the lesser of the intercepts of the two
-third-order products, each taken against the tone beside it, and it refers
-to the available power per tone of the 50 ohm source. The slopes are those
-of the tone and of the product on the side that gives the lesser intercept,
-over the three input levels.
-The peak VCE of Q2 is taken at the largest step of the p1db bench, -14 dBm.
+The ip3 and p1db benches ran in the same run. The table gives their
+figures on the extracted netlist. IIP3 is the lesser of the intercepts of
+the two third-order products, each taken against the tone beside it, and
+it refers to the available power per tone of the 50 ohm source. The slopes
+are those of the tone and of the product on the side that gives the lesser
+intercept, over the three input levels. The peak VCE of Q2 is taken at the
+largest step of the p1db bench, -14 dBm.
 
 =========  ===========  ==========  ==========  ===========  ===============
 Corner     IIP3 (dBm)   Fund slope  IM3 slope   P1dB (dBm)   VCE of Q2 (V)
 =========  ===========  ==========  ==========  ===========  ===============
-typical    -11.89       0.977       2.894       -19.28       1.674
-slow_cold  -12.78       0.965       2.948       -20.09       1.643
-slow_hot   -12.18       0.971       2.908       -19.35       1.502
-fast_cold  -11.51       0.979       2.911       -19.95       1.840
-fast_hot   -10.76       0.988       2.913       -18.36       1.704
+typical    -11.92       0.977       2.891       -19.27       1.673
+slow_cold  -12.81       0.965       2.945       -20.13       1.642
+slow_hot   -12.19       0.971       2.907       -19.34       1.500
+fast_cold  -11.59       0.979       2.910       -19.98       1.839
+fast_hot   -10.80       0.988       2.912       -18.37       1.702
 =========  ===========  ==========  ==========  ===========  ===============
 
 IIP3 meets its limit of at least -18 dBm at every corner with 5.2 dB of
@@ -288,15 +290,22 @@ are below.
 ================================  ==========  ==================  ===========
 Row                               Worst       Where               Limit
 ================================  ==========  ==================  ===========
-s21_mismatch                      16.43 dB    slow_hot sample 6   at least 15
-nf_mismatch                       2.03 dB     slow_hot sample 11  at most 3.5
-s11_mismatch                      -10.74 dB   fast_cold sample 3  at most -10
-supply_current_mismatch           1.813 mA    typical sample 3    at most 2.0
-supply_current_mismatch_corners   1.874 mA    fast_hot sample 19  at most 2.0
+s21_mismatch                      16.33 dB    slow_hot sample 7   at least 15
+nf_mismatch                       2.08 dB     slow_hot sample 7   at most 3.5
+s11_mismatch                      -10.24 dB   slow_hot sample 7   at most -10
+supply_current_mismatch           1.848 mA    typical sample 18   at most 2.0
+supply_current_mismatch_corners   1.919 mA    fast_hot sample 18  at most 2.0
 ================================  ==========  ==================  ===========
 
-S11 of the worst sample keeps 0.74 dB of margin, the least of any row. The
-dc bench with 20 samples on the schematic of the same commit, run as
+S11 of the worst sample keeps 0.24 dB of margin, the least of any row. With
+the hand Lb of 8.82 nH of section 7 the worst sample lay at fast_cold with
+0.74 dB of margin, in ``.ci/run`` on commit dc0a93d. SASHA centres Lb on
+the predicted worst S11 of the five corners without the samples, and its
+prediction at slow_hot, -12.01 dB, lay 1.0 dB below the sign-off figure,
+so Lb of 8.90 nH moved the worst sample to slow_hot. The s11_margin of the
+spec is the design margin for that error and the samples together. The dc
+bench with 20 samples on the schematic of commit dc0a93d, whose bias parts
+equal those of this design, run as
 ``signoff sim signoff/lna.toml dc --schematic --samples 20 --corner CORNER``,
 gave the supply current statistics below. Sigma is the sample standard
 deviation of the 20 samples in ``spec/values.csv`` of each run.
@@ -375,7 +384,7 @@ vcc         Ld to the strap                   19.1         12.0        0.0062   
 strap       strap to Cdec                     67.3         10.1        0.0397    0.121
 tank        tank lead of Ld to Cout           21.7         12.4        0.0066    0.018
 rfin        RFIN pin to Cin                   1.3          9.7         0.0003    0.003
-tank_line   collectors of Q2 to Ld            326.1        6.9         0.3027    0.959
+tank_line   collectors of Q2 to Ld            326.4        6.9         0.3030    0.959
 ==========  ================================  ===========  ==========  ========  ========
 
 The lengths count the climb between metals, 5.3 um on GNDE and 16.8 um on
@@ -386,7 +395,7 @@ The next table gives the figures of ``make wiring`` with and without the
 wires, from one run each. The first floor plan, with Ld above Le, ran on
 commit a9f1b4f, where the sizes were still the hand sizes of the first
 cut. The floor plan of section 11.1 ran in ``.ci/run`` on commit dc0a93d,
-with the sizes that SASHA writes. Over the 20 samples each figure is the
+with the sizes that SASHA wrote from its stage runs. Over the 20 samples each figure is the
 worst sample. Each cell gives the figure without the wires first.
 
 =======================  =================  ===============  =================  ===============
@@ -404,13 +413,22 @@ slow_hot                 16.73 / 16.67      2.000 / 2.003    -11.64 / -11.89    
 slow_hot, 20 samples     16.43 / 16.37      2.035 / 2.038    -10.92 / -11.15    1.089 / 1.089
 fast_cold                19.02 / 18.93      1.028 / 1.030    -12.07 / -11.89    1.109 / 1.109
 fast_cold, 20 samples    18.71 / 18.62      1.040 / 1.042    -10.74 / -10.58    1.106 / 1.106
+record equations
+typical                  18.11 / 18.04      1.475 / 1.477    -17.59 / -18.10    1.100 / 1.100
+slow_hot                 16.67 / 16.62      2.033 / 2.036    -11.02 / -11.25    1.092 / 1.092
+slow_hot, 20 samples     16.33 / 16.27      2.076 / 2.079    -10.24 / -10.44    1.088 / 1.088
+fast_cold                19.03 / 18.94      1.045 / 1.047    -12.79 / -12.59    1.109 / 1.109
+fast_cold, 20 samples    18.62 / 18.53      1.056 / 1.058    -11.26 / -11.09    1.104 / 1.104
 =======================  =================  ===============  =================  ===============
 
 On the first floor plan the wires took 0.48 to 0.63 dB of S21 and moved the
 worst S11 of the fast_cold samples by 0.55 dB towards the limit. On the
 floor plan of section 11.1 they take 0.06 to 0.09 dB of S21 and move that
-S11 by 0.16 dB, to -10.58 dB, 0.42 dB inside the limit. Every locked row
-holds with the wires at the three corners and the mismatch samples.
+S11 by 0.16 dB, to -10.58 dB, 0.42 dB inside the limit. The rows marked
+record equations ran in ``.ci/run`` on commit 189e064, with the sizes of
+section 8, where the worst sample lies at slow_hot and the wires move its
+S11 by 0.21 dB away from the limit, to -10.44 dB. Every locked row holds
+with the wires at the three corners and the mismatch samples.
 
 11.3 Fill
 ---------
@@ -451,31 +469,35 @@ and its Ld, and takes the wiring capacitance of the floor plan of section
 11 as stated allowances. The table compares the parts that SASHA solves
 with those of the first cut.
 
-=====================  =================  ==================
-Part                   First cut          SASHA
-=====================  =================  ==================
-Le, inner diameter     170 um, 1.50 nH    158.27 um, 1.38 nH
-Lb                     8.55 nH            8.78 nH
-Cd                     3 um, 14 fF        2.4 um, 9.0 fF
-Cout                   17 um, 0.44 pF     15.84 um, 0.38 pF
-RB                     9.62 um            9.77 um, 5.10 kohm
-Rcomp                  76.92 um           80.09 um, 40.8 kohm
-PMOS ratio             10                 10
-=====================  =================  ==================
+=====================  =================  ====================  ====================
+Part                   First cut          SASHA, stage runs     SASHA, records
+=====================  =================  ====================  ====================
+Le, inner diameter     170 um, 1.50 nH    158.27 um, 1.38 nH    158.71 um, 1.39 nH
+Lb                     8.55 nH            8.78 nH               8.90 nH
+Cd                     3 um, 14 fF        2.4 um, 9.0 fF        2.4 um, 9.0 fF
+Cout                   17 um, 0.44 pF     15.84 um, 0.38 pF     15.84 um, 0.38 pF
+RB                     9.62 um            9.77 um, 5.10 kohm    9.77 um, 5.10 kohm
+Rcomp                  76.92 um           80.09 um, 40.8 kohm   80.09 um, 40.8 kohm
+PMOS ratio             10                 10                    10
+=====================  =================  ====================  ====================
 
-The table gives SASHA's predicted figures from ``design/lna/predicted.txt``
-beside those of the sign-off run of section 8, at three corners. Each pair
-gives SASHA's figure first and sign-off's second, Zin in ohm and the rest
-in dB.
+The column SASHA, stage runs holds the sizes that SASHA solved on
+interpolations of ngspice runs of the stage, up to commit 47ecb9a. The
+column SASHA, records holds those of commit 9de0888, solved on the
+network of the device records alone (``doc/sasha.rst``, section 6.1). No
+size moved by more than 5 percent. The table gives SASHA's predicted
+figures from ``design/lna/predicted.txt`` of the records beside those of
+the sign-off run of section 8, at three corners. Each pair gives SASHA's
+figure first and sign-off's second, Zin in ohm and the rest in dB.
 
 =========  ==============  ==============  ===============  ==============  =============
 Corner     Zin SASHA       Zin sign-off    S11              S21             NF
 =========  ==============  ==============  ===============  ==============  =============
-typical    44.4 + j0.6     43.5 + j0.9     -19.69 / -18.82  18.23 / 18.14   1.25 / 1.45
-slow_hot   42.2 + j15.5    41.2 + j15.9    -12.01 / -11.64  16.88 / 16.73   1.71 / 2.00
-fast_cold  46.5 - j18.4    45.6 - j17.8    -12.01 / -12.07  19.10 / 19.02   0.88 / 1.03
+typical    44.3 + j0.8     43.6 + j3.0     -19.35 / -17.59  18.28 / 18.11   1.39 / 1.47
+slow_hot   42.3 + j15.4    41.3 + j18.1    -12.01 / -11.02  16.94 / 16.67   1.92 / 2.03
+fast_cold  46.0 - j18.1    45.7 - j15.7    -12.03 / -12.79  19.15 / 19.03   0.97 / 1.04
 =========  ==============  ==============  ===============  ==============  =============
 
-SASHA predicts the supply current at typical as 1.619 mA from its bias run,
-where sign-off gave 1.610 mA, and VCE of Q1 as 0.367 V, where the dc bench
+SASHA predicts the supply current at typical as 1.618 mA from its bias run,
+where sign-off gave 1.609 mA, and VCE of Q1 as 0.361 V, where the dc bench
 gave 0.359 V.
