@@ -895,34 +895,34 @@ the corner of that largest margin and whether the prediction catches it.
 
 The table gives the figures of ``design/lna/predicted.txt`` beside those of
 ``signoff run signoff/lna.toml`` on the extracted netlist of the same sizes,
-from ``.ci/run`` on commit dc0a93d (``doc/lna_sizing.rst``, section 8). Zin
+from ``.ci/run`` on commit 189e064 (``doc/lna_sizing.rst``, section 8). Zin
 is in ohm and the rest in dB. Each pair gives SASHA's figure first and
 sign-off's second.
 
 =========  ==============  ==============  ===============  ===============  ============
 Corner     Zin SASHA       Zin sign-off    S11              S21              NF
 =========  ==============  ==============  ===============  ===============  ============
-typical    44.4 + j0.6     43.5 + j0.9     -19.69 / -18.82  18.23 / 18.14    1.25 / 1.45
-slow_cold  48.1 + j3.3     46.7 + j5.0     -19.29 / -17.69  19.24 / 18.98    1.00 / 1.22
-slow_hot   42.2 + j15.5    41.2 + j15.9    -12.01 / -11.64  16.88 / 16.73    1.71 / 2.00
-fast_cold  46.5 - j18.4    45.6 - j17.8    -12.01 / -12.07  19.10 / 19.02    0.88 / 1.03
-fast_hot   41.5 - j4.8     41.1 - j5.4     -16.56 / -16.07  16.96 / 17.03    1.44 / 1.62
+typical    44.3 + j0.8     43.6 + j3.0     -19.35 / -17.59  18.28 / 18.11    1.39 / 1.47
+slow_cold  47.7 + j3.1     46.8 + j7.1     -19.28 / -16.42  19.33 / 18.95    1.14 / 1.24
+slow_hot   42.3 + j15.4    41.3 + j18.1    -12.01 / -11.02  16.94 / 16.67    1.92 / 2.03
+fast_cold  46.0 - j18.1    45.7 - j15.7    -12.03 / -12.79  19.15 / 19.03    0.97 / 1.04
+fast_hot   41.5 - j4.1     41.2 - j3.3     -16.86 / -17.16  16.98 / 17.02    1.57 / 1.64
 =========  ==============  ==============  ===============  ===============  ============
 
-The prediction puts S11 up to 1.6 dB below the sign-off figure and within
-0.1 dB of it at fast_cold, S21 up to 0.26 dB above it and NF 0.15 to 0.29 dB
-below it. The noise equations leave out Q2, the mirror, Rcasd and the GND
-wire, as ``sasha compare`` lists them. The faults were predicted and run as
-below, each margin being the distance past the limit at the corner named,
-positive where the row fails. The sign-off figures come from ``.ci/run`` on
-commit e0a4e5b, with the same sizes.
+The prediction puts Im Zin 0.8 to 4.0 ohm below the sign-off figure at
+every corner, Re Zin within 1 ohm of it, S21 up to 0.38 dB above it and NF
+0.07 to 0.11 dB below it. The noise that the equations leave out, section
+6.1, is 0.019 of F - 1 on the extracted netlist at typical. The faults
+were predicted and run as below, each margin being the distance past the
+limit at the corner named, positive where the row fails, from the same
+run.
 
 ==========================  =========  ==================  ==================
 Fault                       Row        SASHA               Sign-off
 ==========================  =========  ==================  ==================
-emitter_inductance_doubled  s11        +3.58 at fast_cold  +3.23 at fast_cold
+emitter_inductance_doubled  s11        +3.58 at fast_cold  +2.95 at fast_cold
 emitter_area_halved_gain    s21        +0.23 at fast_hot   +0.13 at fast_hot
-emitter_area_halved_nf      nf         -1.76 at slow_hot   -1.63 at slow_hot
+emitter_area_halved_nf      nf         -1.70 at slow_hot   -1.60 at slow_hot
 ==========================  =========  ==================  ==================
 
 8 Time of a run
