@@ -150,5 +150,6 @@ machine with CACE 2.13.0.
 CACE exits with the status of the last parameter that did not pass, so an
 error in one row can stand behind a spec failure of a later one. CI
 therefore also fails on any `ERROR` line of its log. On the schematic the
-s11 row misses at fast_cold, -8.93 dB, since the schematic has no layout
-wiring, and signoff holds that row on the extracted netlist.
+s11 row misses at fast_cold, -9.50 dB in the run of commit 189e064, since
+the schematic has no layout wiring, and signoff holds that row on the
+extracted netlist.
