@@ -193,7 +193,7 @@ these stops the reading.
 ===============================
 
 The table gives the comparison of the design and predictions of commit
-COMMIT, run with ``sasha compare spec/lna.spec --netlist schematic`` and
+189e064, run with ``sasha compare spec/lna.spec --netlist schematic`` and
 ``--netlist extracted`` on the netlists of ``make netlist`` and
 ``make extract``. M is the measure of the class. Both runs ended with
 ``COMPARE PASS`` once the known misses of section 7 were listed.
@@ -314,7 +314,12 @@ mended, and each entry left the list.
 fT = gm/(2 pi (Cpi + Cmu)) in the record of ``sasha/characterise.tcl``.
 The ``[[fault]]`` entry of ``signoff/lna.toml`` plants it in a copy, runs
 ``sasha size`` again and runs the comparison on the extracted netlist,
-which must print ``gross mismatch``. FTFAULT
+which must print ``gross mismatch``. In the sign-off run of ``.ci/run`` on
+commit 189e064 the clean copy ended with ``COMPARE PASS`` and the planted
+one with the fT row at 180.2 GHz against 95.94 GHz, a ratio of 1.878, and
+``COMPARE FAIL ... 1 gross mismatch not listed``, so the fault was caught.
+Every other row kept its verdict, since fT enters no other figure. The
+frozen case of section 9 holds the same patch without a run.
 
 9 Frozen case
 =============
