@@ -52,8 +52,6 @@ proc compression::step {record} {
 # whatever the order of the records.
 proc compression::figures {records} {
     variable step_count
-    variable point_db
-    variable small_signal_db
     if {[llength $records] != $step_count} {
         error "the bench gives [llength $records] steps, not $step_count"
     }
@@ -61,6 +59,16 @@ proc compression::figures {records} {
         set step [step $record]
         list [dict get $step path] [dict get $step input] [dict get $step gain] [dict get $step vce_peak]
     }]]
+    set found [point [lmap step $steps {lrange $step 0 2}]]
+    lassign [lindex $steps end] - - - vce_peak
+    list p1db_dbm [dict get $found p1db_dbm] vce_q2_peak $vce_peak gain_db [dict get $found gain_db]
+}
+
+# The 1 dB compression point of steps of path, input in dBm and gain in
+# dB, sorted by input, as a dict of p1db_dbm and the small-signal gain_db.
+proc compression::point {steps} {
+    variable point_db
+    variable small_signal_db
     set previous ""
     foreach step $steps {
         lassign $step path input
@@ -83,7 +91,6 @@ proc compression::figures {records} {
     # amplitude gain of a cubic falls linearly with input power in W, so
     # the interpolation is linear in both.
     set target [expr {10.0 ** (-$point_db / 20.0)}]
-    set point ""
     for {set index 1} {$index < [llength $steps]} {incr index} {
         lassign [lindex $steps $index] path input gain
         if {$small_signal - $gain >= $point_db} {
@@ -94,15 +101,11 @@ proc compression::figures {records} {
             set ratio_above [expr {10.0 ** (($gain - $small_signal) / 20.0)}]
             set power [expr {$power_below + ($power_above - $power_below)
                              * ($ratio_below - $target) / ($ratio_below - $ratio_above)}]
-            set point [expr {10.0 * log10($power)}]
-            break
+            return [dict create p1db_dbm [expr {10.0 * log10($power)}] gain_db $small_signal]
         }
     }
-    lassign [lindex $steps end] largest_path largest_input largest_gain vce_peak
-    if {$point eq ""} {
-        error [format "%s: the gain is %.4f dB below its small-signal value at the largest step of\
-                       %.4f dBm, short of %g dB" \
-                   $largest_path [expr {$small_signal - $largest_gain}] $largest_input $point_db]
-    }
-    list p1db_dbm $point vce_q2_peak $vce_peak gain_db $small_signal
+    lassign [lindex $steps end] largest_path largest_input largest_gain
+    error [format "%s: the gain is %.4f dB below its small-signal value at the largest step of\
+                   %.4f dBm, short of %g dB" \
+               $largest_path [expr {$small_signal - $largest_gain}] $largest_input $point_db]
 }

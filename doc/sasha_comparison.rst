@@ -196,7 +196,7 @@ The table gives the comparison of the design and predictions of commit
 189e064, run with ``sasha compare spec/lna.spec --netlist schematic`` and
 ``--netlist extracted`` on the netlists of ``make netlist`` and
 ``make extract``. M is the measure of the class. Both runs ended with
-``COMPARE PASS`` once the known misses of section 7 were listed.
+``COMPARE PASS``, the schematic with the two listed misses of section 7.
 
 =============================  ==============  ==============  =====  ==============  =====  ==============
 Row                            Predicted       Schematic       M      Extracted       M      Verdicts

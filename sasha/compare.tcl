@@ -228,23 +228,32 @@ proc ::sasha::compare::verdict {class value} {
 # Predictions and the list of known misses
 # ============================================================================
 
-# NAME = VALUE lines of predicted.txt. Comments and blank lines are skipped.
-# Any other line, a name given twice or a value that is neither a number
-# nor a single word stops the read.
-proc ::sasha::compare::read_predicted {path} {
+# The lines of a file that are neither blank nor comments, each with its
+# number, trimmed.
+proc ::sasha::compare::Lines {path what} {
     if {[catch {open $path r} channel]} {
-        error "$path: the predictions cannot be read"
+        error "$path: the $what cannot be read"
     }
     set text [read $channel]
     close $channel
-    set result [dict create]
+    set result {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result $number $line
         }
+    }
+    return $result
+}
+
+# NAME = VALUE lines of predicted.txt. Comments and blank lines are skipped.
+# Any other line, a name given twice or a value that is neither a number
+# nor a single word stops the read.
+proc ::sasha::compare::read_predicted {path} {
+    set result [dict create]
+    foreach {number line} [Lines $path predictions] {
         if {![regexp {^([A-Za-z0-9_.]+)\s*=\s*(\S+)$} $line -> name value]} {
             error "$path:$number: '$line' is no NAME = VALUE line"
         }
@@ -1264,19 +1273,8 @@ proc ::sasha::compare::config {path} {
 # skipped, and any other line, a name given twice or a value that is not
 # a number stops the read.
 proc ::sasha::compare::read_simulated {path} {
-    if {[catch {open $path r} channel]} {
-        error "$path: the simulated figures cannot be read"
-    }
-    set text [read $channel]
-    close $channel
     set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [Lines $path "simulated figures"] {
         if {![regexp {^([A-Za-z0-9_.]+)\s*=\s*(\S+)(?:\s+(\S+))?$} $line -> name first second]} {
             error "$path:$number: '$line' is no NAME = VALUE line"
         }

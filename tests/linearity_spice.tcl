@@ -6,6 +6,7 @@ package require Tcl 8.6
 
 set ::linearity_spice_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::linearity_spice_root benches twotone.tcl]
+source [file join $::linearity_spice_root benches compression.tcl]
 source [file join $::linearity_spice_root sasha characterise.tcl]
 
 namespace eval ::linearity_spice {
@@ -43,10 +44,6 @@ namespace eval ::linearity_spice {
     # A source level read from the record must lie this close, in dB, to
     # the level the deck asked for.
     variable level_tolerance 0.01
-
-    # Compression, as benches/compression.tcl takes it
-    variable point_db        1.0
-    variable small_signal_db 0.1
 }
 
 # ============================================================================
@@ -351,50 +348,15 @@ proc ::linearity_spice::compression_step {record plan frequency output rs dbm} {
     dict create path [dict get $record path] input $input gain $gain
 }
 
-# 1 dB compression point of the steps as benches/compression.tcl takes it.
-# The two lowest steps must agree within small_signal_db. The point is
-# interpolated between the first step past it and the step below, linear
-# in power in W and in amplitude gain, as for a cubic.
+# 1 dB compression point of the steps, sorted by input, by the procedure
+# of benches/compression.tcl.
 proc ::linearity_spice::compression_point {steps} {
-    variable point_db
-    variable small_signal_db
     if {[llength $steps] < 3} {
         error "a compression point needs three steps or more, not [llength $steps]"
     }
-    set steps [lsort -real -index 1 [lmap step $steps {
+    compression::point [lsort -real -index 1 [lmap step $steps {
         list [dict get $step path] [dict get $step input] [dict get $step gain]
     }]]
-    set previous ""
-    foreach step $steps {
-        if {$previous ne "" && [lindex $step 1] - [lindex $previous 1] < 0.01} {
-            error [format "%s and %s: two steps at %.4f dBm" [lindex $previous 0] [lindex $step 0] [lindex $step 1]]
-        }
-        set previous $step
-    }
-    lassign [lindex $steps 0] lowest_path lowest_input small_signal
-    lassign [lindex $steps 1] next_path next_input next_gain
-    if {abs($next_gain - $small_signal) > $small_signal_db} {
-        error [format "%s: the gain of %.4f dB at %.4f dBm differs from %.4f dB at %.4f dBm\
-                       by more than %g dB, so the lowest step is not small-signal" \
-                   $next_path $next_gain $next_input $small_signal $lowest_input $small_signal_db]
-    }
-    set target [expr {10.0**(-$point_db/20.0)}]
-    for {set index 1} {$index < [llength $steps]} {incr index} {
-        lassign [lindex $steps $index] path input gain
-        if {$small_signal - $gain >= $point_db} {
-            lassign [lindex $steps $index-1] - below_input below_gain
-            set power_below [expr {10.0**($below_input/10.0)}]
-            set power_above [expr {10.0**($input/10.0)}]
-            set ratio_below [expr {10.0**(($below_gain - $small_signal)/20.0)}]
-            set ratio_above [expr {10.0**(($gain - $small_signal)/20.0)}]
-            set power [expr {$power_below + ($power_above - $power_below)
-                             *($ratio_below - $target)/($ratio_below - $ratio_above)}]
-            return [dict create p1db_dbm [expr {10.0*log10($power)}] gain_db $small_signal]
-        }
-    }
-    lassign [lindex $steps end] path input gain
-    error [format "%s: the gain is %.4f dB below its small-signal value at the largest step of\
-                   %.4f dBm, short of %g dB" $path [expr {$small_signal - $gain}] $input $point_db]
 }
 
 # ============================================================================
