@@ -37,6 +37,8 @@ Command                                Action
                                        (section 10)
 ``sasha compare SPEC --netlist X``     the same on the netlist X, schematic or
                                        extracted
+``sasha compare --frozen DIR``         compares the frozen case in DIR with no
+                                       run (section 10.5)
 ``sasha datasheet LIMITS``             writes the CACE datasheet of the limits
                                        file to ``cace`` (section 11)
 ``sasha help``                         prints the usage
@@ -46,9 +48,8 @@ Command                                Action
 predicted catch of each fault, the count of ngspice runs and the files
 written. The run folders go to ``build/sasha/NAME`` in the repository, where
 NAME is the spec file name without its extension: ``design/CORNER/op``,
-``ac`` and ``bias`` for the design, ``design/cd_K/CORNER/stage`` for the
-stage runs of the tank grid, and ``faults/area_halved/CORNER`` for the
-fault of section 6.7.
+``ac`` and ``bias`` for the design, ``design/typical/stage`` for the stage
+run, and ``faults/area_halved/CORNER`` for the fault of section 6.7.
 
 A refused spec file or a failed run prints one line on stderr that starts
 with ``sasha:``. No design file is written then, since every file is made in
@@ -1085,7 +1086,31 @@ positive, a netlist given twice and any command but miss.
 ``doc/sasha_comparison.rst`` gives the runs, the placing of the noise
 sources, the table of the design and the causes of its listed misses.
 
-10.5 Procedures
+10.5 Frozen case
+----------------
+
+``sasha compare --frozen DIR`` compares a frozen case with no ngspice run.
+DIR holds the files below, which ``tests/cases/compare_frozen/freeze.tcl``
+writes once and which never follow the design. The predictions are made
+afresh by ``::sasha::size::predict`` from the stored runs of Q1 and Q2,
+so that an error planted in the equations or in the reading of the record
+shows against figures that stay put.
+
+=================  ================================================================
+File               Content
+=================  ================================================================
+``lna.spec``       a frozen copy of the spec
+``sizes.tcl``      a frozen copy of the sizes
+``typical/op``     ``ngspice.out`` of the op run of Q1 and Q2 at the typical corner
+``typical/ac``     ``ngspice.out`` and ``gain.txt`` of the ac run of Q1
+``runs.txt``       the netlist of the simulated figures, the figures of the bias run
+                   and those of the stage run
+``simulated.txt``  the simulated figures as BENCH.NAME = VALUE, a reflection as its
+                   real and imaginary parts
+``known.tcl``      the listed misses of the case
+=================  ================================================================
+
+10.6 Procedures
 ---------------
 
 The procedures of ``sasha/compare.tcl`` are below.
@@ -1109,6 +1134,8 @@ Procedure                                              Result
 ``::sasha::compare::bench_deck FILE SETTINGS``         a bench deck with the corner and the netlist
 ``::sasha::compare::post DIR SCRIPT``                  runs a post script on a run folder, as signoff
 ``::sasha::compare::post_figures FILE NAMES``          the named figures of a post script's output
+``::sasha::compare::read_simulated FILE``              the simulated figures of a frozen case
+``::sasha::compare::frozen DIR``                       the judged rows and the table of a frozen case
 =====================================================  ================================================
 
 11 CACE datasheet
