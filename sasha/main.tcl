@@ -43,9 +43,9 @@ proc ::sasha::help {} {
         "  size SPEC       reads the spec file SPEC, characterises Q1, Q2 and the bias" \
         "                  path with ngspice at every corner, solves the LNA" \
         "                  equations on the device records, runs the input stage" \
-        "                  once at typical for the comparison, and then" \
-        "                  writes sizes.tcl, lna.sch, lna.sym, board.spice and" \
-        "                  predicted.txt." \
+        "                  once at typical for the comparison. It then" \
+        "                  writes sizes.tcl, lna.sch, lna.sym," \
+        "                  board.spice and predicted.txt." \
         "  wiring NETLIST  prints the layout allowances of the spec file, summed from" \
         "                  the wiring capacitors of an extracted netlist." \
         "  compare SPEC    runs the characterisation and the dc, zin_base, sp, noise," \
