@@ -679,9 +679,11 @@ SASHA with its reason, and no file is written.
    from the same op run, where it carries the collector current of Q1.
 3. The output network is solved at the typical corner with the network of
    ``OutputNetwork``: Ld from its model with both shunt branches, the
-   collector capacitance of Q2 from its record, the tank allowance, Cd,
-   Cout with its series resistance, Rout, the RFOUT lead into the load,
-   and the VCC and GND leads with the damped decoupling between them.
+   collector capacitance of Q2 from its record, the tank allowance, Cd
+   and Cout with their series resistance, Rout, the RFOUT lead into the
+   load, and the VCC and GND leads with the damped decoupling between
+   them. These are the elements of the equations' network from the tank
+   outward, taken from ``::sasha::lna::Output``.
    Cout is the value that delivers the most power from the collector
    current of Q2 into the load, with Cd tuning the tank to the design
    frequency at each Cout (plan, section 3.6).

@@ -60,7 +60,7 @@ namespace eval ::sasha::lna {
         mim_r                  {nonnegative  1e3}
         pin_c                  {nonnegative  1e-6}
         pad_c                  {nonnegative  1e-6}
-        wire_l                 {positive     1e-6}
+        wire_l                 {nonnegative  1e-6}
         wire_r                 {nonnegative  1e3}
         gnde_wires             {count        64}
         gnde_extra             {nonnegative  1e-6}
@@ -80,7 +80,7 @@ namespace eval ::sasha::lna {
         ld_nr                  {count        10}
         bias_resistor          {positive     1e18}
         cref                   {positive     10}
-        cd                     {positive     10}
+        cd                     {nonnegative  10}
         cout                   {positive     10}
         rout                   {positive     1e18}
         rcas                   {positive     1e9}
@@ -590,16 +590,14 @@ proc ::sasha::lna::Device {prefix record base collector emitter} {
 # The reference device at refc is its diode, 1/gm of Q1 times the device
 # ratio, since it carries the current of Q1 over that ratio.
 proc ::sasha::lna::network {design q1 q2 lb {input board}} {
-    lassign [Need design $design {rs rl cin mim_r pin_c pad_c wire_l wire_r gnde_wires gnde_extra
+    lassign [Need design $design {rs cin mim_r pin_c pad_c wire_l wire_r gnde_wires gnde_extra
                                   bias_resistor cref cex device_ratio}] \
-        rs rl cin mim_r pin_c pad_c wire_l wire_r wires gnde_extra bias cref cex ratio
-    lassign [Need design $design {le_l le_r le_oxide le_substrate ld_l ld_r ld_oxide ld_substrate
-                                  cd cout rout rcas ccas rcasd cdec rdec}] \
-        le_l le_r le_oxide le_substrate ld_l ld_r ld_oxide ld_substrate \
-        cd cout rout rcas ccas rcasd cdec rdec
+        rs cin mim_r pin_c pad_c wire_l wire_r wires gnde_extra bias cref cex ratio
+    lassign [Need design $design {le_l le_r le_oxide le_substrate rcas ccas rcasd}] \
+        le_l le_r le_oxide le_substrate rcas ccas rcasd
     lassign [Need design $design {wiring_rfin wiring_base wiring_base_emitter wiring_emitter
-                                  wiring_emitter_mid wiring_mid wiring_tank wiring_rfout}] \
-        w_rfin w_base w_base_emitter w_emitter w_emitter_mid w_mid w_tank w_rfout
+                                  wiring_emitter_mid wiring_mid}] \
+        w_rfin w_base w_base_emitter w_emitter w_emitter_mid w_mid
     lassign [Need q1 $q1 {gm}] gm
     NeedNumber lb $lb
     set elements {}
@@ -660,8 +658,19 @@ proc ::sasha::lna::network {design q1 q2 lb {input board}} {
         {*}[Mim ccas cbase cdamp $ccas $mim_r] \
         [list R rcasd cdamp ground $rcasd]
 
-    # Tank and output
-    lappend elements \
+    lappend elements {*}[Output $design]
+    return $elements
+}
+
+# The tank, the output into the load and the supply with its decoupling
+# and leads, from the tank node outward. The sizing's output network takes
+# the same elements.
+proc ::sasha::lna::Output {design} {
+    lassign [Need design $design {rl mim_r pin_c pad_c wire_l wire_r ld_l ld_r ld_oxide ld_substrate
+                                  cd cout rout cdec rdec wiring_tank wiring_rfout}] \
+        rl mim_r pin_c pad_c wire_l wire_r ld_l ld_r ld_oxide ld_substrate \
+        cd cout rout cdec rdec w_tank w_rfout
+    list \
         {*}[Spiral tank vcc tank $ld_l $ld_r $ld_oxide $ld_substrate] \
         {*}[Mim cd tank ground $cd $mim_r] \
         {*}[Shunt wiring_tank tank ground $w_tank] \
@@ -671,17 +680,13 @@ proc ::sasha::lna::network {design q1 q2 lb {input board}} {
         {*}[Shunt rfout_pad rfout 0 $pad_c] \
         {*}[Series rfout_wire rfout out $wire_r $wire_l] \
         {*}[Shunt out_pin out 0 $pin_c] \
-        [list R load out 0 $rl]
-
-    # Supply, decoupling and ground
-    lappend elements \
+        [list R load out 0 $rl] \
         {*}[Shunt vcc_pad vcc 0 $pad_c] \
         {*}[Series vcc_wire vcc 0 $wire_r $wire_l] \
         {*}[Mim cdec vcc ddamp $cdec $mim_r] \
         [list R rdec ddamp ground $rdec] \
         {*}[Shunt ground_pad ground 0 $pad_c] \
         {*}[Series ground_wire ground 0 $wire_r $wire_l]
-    return $elements
 }
 
 # ============================================================================

@@ -165,33 +165,22 @@ proc ::sasha::size::spiral_diameter {l w s n} {
 # Output network
 # ============================================================================
 
-# The tank and the output as a network of sasha/lna.tcl: Ld from the
-# spiral model with its shunt branches, the collector capacitance of Q2,
-# the wiring, Cd, Cout, Rout, the RFOUT lead into the load, and the VCC
-# and GND leads with the damped decoupling between them. Node 0 is the
-# board's ground, to which the collector current of Q2 returns through Q1
-# and the emitter.
+# The tank and the output as the network of sasha/lna.tcl builds them
+# from the tank node outward: Ld from the spiral model with its shunt
+# branches, Cd, the wiring, Cout, Rout, the RFOUT lead into the load, and
+# the VCC and GND leads with the damped decoupling between them, with the
+# collector capacitance of Q2 at the tank. Node 0 is the board's ground,
+# to which the collector current of Q2 returns through Q1 and the emitter.
 proc ::sasha::size::OutputNetwork {values cd cout} {
     variable mim_series
     dict with values {}
     set figures [::spiral::figures $ld_w $ld_s $ld_d $ld_nr 27.0]
-    list \
-        {*}[::sasha::lna::Spiral tank vcc tank [dict get $figures inductance] \
-                [dict get $figures resistance] [dict get $figures oxide] [dict get $figures substrate_end]] \
-        {*}[::sasha::lna::Shunt tank_c tank ground [expr {$cascode_c + $wiring_tank + $cd}]] \
-        {*}[::sasha::lna::Mim cout tank rfout $cout $mim_series] \
-        [list R output_resistor rfout ground $rout] \
-        {*}[::sasha::lna::Shunt wiring_rfout rfout ground $wiring_rfout] \
-        {*}[::sasha::lna::Shunt rfout_pad rfout 0 $pad_c] \
-        {*}[::sasha::lna::Series rfout_wire rfout out $wire_r $wire_l] \
-        {*}[::sasha::lna::Shunt out_pin out 0 $pin_c] \
-        [list R load out 0 $load] \
-        {*}[::sasha::lna::Shunt vcc_pad vcc 0 $pad_c] \
-        {*}[::sasha::lna::Series vcc_wire vcc 0 $wire_r $wire_l] \
-        {*}[::sasha::lna::Mim cdec vcc ddamp $cdec $mim_series] \
-        [list R rdec ddamp ground $cdec_r] \
-        {*}[::sasha::lna::Shunt ground_pad ground 0 $pad_c] \
-        {*}[::sasha::lna::Series ground_wire ground 0 $wire_r $wire_l]
+    set design [dict create rl $load mim_r $mim_series pin_c $pin_c pad_c $pad_c \
+        wire_l $wire_l wire_r $wire_r ld_l [dict get $figures inductance] \
+        ld_r [dict get $figures resistance] ld_oxide [dict get $figures oxide] \
+        ld_substrate [dict get $figures substrate_end] cd $cd cout $cout rout $rout \
+        cdec $cdec rdec $cdec_r wiring_tank $wiring_tank wiring_rfout $wiring_rfout]
+    list {*}[::sasha::lna::Output $design] {*}[::sasha::lna::Shunt cascode_c tank ground $cascode_c]
 }
 
 # Tank and load voltages for 1 A into the tank.

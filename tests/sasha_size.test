@@ -189,17 +189,21 @@ test sasha_size-2.2 {an inductance outside the cell's diameters is refused} -bod
 # ============================================================================
 
 # A load of 50 ohm straight at RFOUT, with Rout, the leads and the wiring
-# taken away, so that VCC and GND are the board's ground. Cout, with the
-# 55 mohm of cap_cmim in series, R = 50.055 ohm, brings the most power into
-# the load where it shows the tank the parallel loss resistance Rp of Ld:
+# taken away, so that VCC and GND are the board's ground, and the MIMs
+# without their series resistance. Cout, with R = 50 ohm, brings the most
+# power into the load where it shows the tank the parallel loss
+# resistance Rp of Ld:
 #   R/(R^2 + X^2) = 1/Rp,  X = sqrt(R Rp - R^2),  Cout = 1/(w X),
 # and its parallel capacitance at the tank is Im Y/w = X/(R Rp w). Cd is
 # what Ld asks less that, the 11 fF of Q2 and the 9 fF of wiring.
-test sasha_size-3.1 {Cout matches the load to Rp of Ld and Cd tunes the tank} -body {
+test sasha_size-3.1 {Cout matches the load to Rp of Ld and Cd tunes the tank} -setup {
+    set kept $::sasha::size::mim_series
+    set ::sasha::size::mim_series 0.0
+} -body {
     set omega [expr {2*3.14159265358979*2.44e9}]
     set ld [::sasha::lna::tank_resistance 12e-6 2.1e-6 220e-6 4 27.0 2.44e9]
     set rp [dict get $ld rp]
-    set r  50.055
+    set r  50.0
     set x  [expr {sqrt($r*$rp - $r*$r)}]
     set ld_c [expr {1.0/($omega*$omega*[dict get $ld l_parallel])}]
     set cd [expr {$ld_c - $x/($r*$rp*$omega) - 11e-15 - 9e-15}]
@@ -208,6 +212,8 @@ test sasha_size-3.1 {Cout matches the load to Rp of Ld and Cd tunes the tank} -b
         wiring_rfout 0 pad_c 0 pin_c 0 wire_l 0 wire_r 0 load 50 cascode_c 11e-15]]
     list [near [dict get $tank cout] [expr {1.0/($omega*$x)}] 1e-3] \
         [near [dict get $tank cd] $cd 1e-3] [near $rp 827.76 1e-4]
+} -cleanup {
+    set ::sasha::size::mim_series $kept
 } -result {1 1 1}
 
 # With the VCC and GND wires of 1 nH and 1 ohm and the damped decoupling
