@@ -222,10 +222,11 @@ fast_hot   17.02     1.64     -17.16    1.109  41.2-j3.3   1.659
 The limits are at least 15 dB of S21, at most 3.5 dB of NF, at most -10 dB of
 S11 over 2.4 to 2.4835 GHz, mu of at least 1 from 0.1 to 10 GHz and at most
 2.0 mA of supply current. S21 at slow_hot binds with 1.7 dB of margin, and
-S11 at slow_hot follows with 1.0 dB. The sizes of commit 9de0888 differ
-from the earlier ones of this note in Le, 1.386 nH in place of 1.382 nH,
-and Lb, 8.90 nH in place of 8.78 nH, and the match moved 2 to 4 ohm
-towards the inductive side at every corner.
+S11 at slow_hot follows with 1.0 dB. The figures hold with Lb within +/-2
+percent of 8.9 nH, at the Q and self-resonance of ``board.spice``. The sizes
+of commit 9de0888 differ from the earlier ones of this note in Le, 1.386 nH
+in place of 1.382 nH, and Lb, 8.90 nH in place of 8.78 nH, and the match
+moved 2 to 4 ohm towards the inductive side at every corner.
 
 The dc bench of the same run gave the operating point of Q1 below. ic_q1 is
 the current of the GNDE return, which is the emitter current of Q1 and
