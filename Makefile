@@ -16,7 +16,7 @@ SPEC        := spec/lna.spec
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views schematic netlist layout extract guard_ring signoff wiring test clean
+.PHONY: all views schematic netlist layout extract guard_ring wide_space signoff wiring test clean
 
 # ----------------------------------------------------------------------------
 # Everything
@@ -24,7 +24,7 @@ export OMP_NUM_THREADS := 1
 
 all: views signoff
 
-views: netlist layout extract guard_ring
+views: netlist layout extract guard_ring wide_space
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -63,6 +63,11 @@ $(BUILD)/lna_extracted.spice: $(BUILD)/lna.gds layout/extract.sh \
 
 guard_ring: $(BUILD)/lna.gds
 	$(PYTHON_EXE) rules/guard_ring.py $(BUILD)/lna.gds --top lna
+
+# The kit's deck misses two wide lines too close together, so the space
+# rules beside wide lines of Metal1 to Metal5 run again here.
+wide_space: $(BUILD)/lna.gds
+	$(PYTHON_EXE) rules/wide_space.py $(BUILD)/lna.gds --top lna
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -165,6 +165,7 @@ set space(rows)     0.5     ;# between the rows of Q1 and Q2
 set space(spirals)  70.0    ;# between the spiral markers
 set space(tank)     8.0     ;# tank plate to the emitter tower
 set space(fill)     20.0    ;# metal fill blocking above the lead line
+set space(metal2)   0.3     ;# between wide Metal2 lines, over M2.e
 set ring(width)     1.0
 set ring(margin)    2.5     ;# device outline to the ring's inner edge
 set reach           2.55    ;# base and collector rails, from the emitter line
@@ -518,8 +519,12 @@ set cbase_rail     [rail $row(q2) $q2_y $base(q2)      below]
 set tank_rail      [rail $row(q2) $q2_y $collector(q2) above]
 
 # The base rail of Q1 is doubled on Metal2, which carries it out of the ring.
-via 1 {*}[grow $base_rail -0.06]
+# The double stops short of the emitter strip on Metal2, because the base
+# strip of the PCell ends nearer to it than M2.e allows between wide lines.
 set q1_emitter [emitter_rail q1 $row(q1) $q1_y]
+set base_double [lreplace $base_rail 3 3 \
+                     [expr {min([lindex $base_rail 3], [lindex $q1_emitter 1] - $space(metal2))}]]
+via 1 {*}[grow $base_double -0.06]
 rect_box metal2 $q1_emitter
 via 2 {*}[grow $q1_emitter -0.06]
 

@@ -29,7 +29,7 @@ The project needs the tools below on the path, and the ihp-sg13g2 kit under
 | ngspice   | benches and model tests                             |
 | xschem    | schematic netlist                                   |
 | Magic     | layout assembly, extraction and LEF                 |
-| KLayout   | kit PCells, the guard ring check and the kit's DRC  |
+| KLayout   | kit PCells, the guard ring and wide space checks and the kit's DRC |
 | tclsh 8.6 | SASHA, the post scripts and the tests               |
 
 The KLayout scripts run under the Python that `PYTHON_EXE` names. Where it
@@ -153,3 +153,21 @@ therefore also fails on any `ERROR` line of its log. On the schematic the
 s11 row misses at fast_cold, -9.50 dB in the run of commit 189e064, since
 the schematic has no layout wiring, and signoff holds that row on the
 extracted netlist.
+
+## 7 Space beside wide lines
+
+The kit's KLayout deck, which `signoff run` takes for its DRC, checks the
+rules M1.e, M1.f and M2.e to M5.f as a separation between a metal and the
+wide part of the same metal. Where both lines are wide, the copy of a line
+in the metal shields the pair, and the deck reports nothing. Case
+wide_space-3.2 of `tests/wide_space.test` holds this on two Metal2 lines of
+1.5 um that stand 0.235 um apart.
+
+`make wide_space` runs these rules again on `build/lna/lna.gds`, with the
+values of the kit's `sg13g2_tech_mod.json` and without shielding. `make`
+runs it with the views, so a space that it finds fails CI. It prints each
+space below the limit with its place in um, and its last line is
+`WIDE SPACE PASS` or `WIDE SPACE FAIL`. The fault `base_double_near_emitter`
+of `signoff/lna.toml` draws the Metal2 double of the base rail of Q1 up to
+0.235 um from the emitter strip of Metal2, and the check must report it as
+M2.e.
