@@ -20,22 +20,7 @@ namespace eval guard_ring {
     # Helpers
     # ------------------------------------------------------------------------
 
-    # A missing program raises an error here, so a missing tool fails the test.
-    proc run {args} {
-        if {[catch {exec {*}$args 2>@1} output options] == 0} {
-            return [list 0 $output]
-        }
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            regsub {\n?child process exited abnormally$} $output {} output
-            return [list [lindex $code 2] $output]
-        }
-        return -options $options $output
-    }
-
-    proc python {} {
-        return $::env(PYTHON_EXE)
-    }
+    source [file join $root tests check_run.tcl]
 
     proc klayout_path {} {
         if {[info exists ::env(KLAYOUT_PATH)] && $::env(KLAYOUT_PATH) ne ""} {
@@ -123,21 +108,6 @@ namespace eval guard_ring {
             }
         }
         return [expr {$count > 0 && $agree}]
-    }
-
-    # Exit status and whether the message names the cause.
-    proc refusal {result pattern} {
-        lassign $result code output
-        return [list $code [regexp -- $pattern $output]]
-    }
-
-    proc write_bytes {name bytes} {
-        variable work
-        set path [file join $work $name]
-        set channel [open $path wb]
-        puts -nonewline $channel $bytes
-        close $channel
-        return $path
     }
 
     # An LNA layout built by layout/build.sh in a copy of layout/ and design/,

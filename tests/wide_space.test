@@ -17,22 +17,7 @@ namespace eval wide_space {
     # Helpers
     # ------------------------------------------------------------------------
 
-    # A missing program raises an error here, so a missing tool fails the test.
-    proc run {args} {
-        if {[catch {exec {*}$args 2>@1} output options] == 0} {
-            return [list 0 $output]
-        }
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            regsub {\n?child process exited abnormally$} $output {} output
-            return [list [lindex $code 2] $output]
-        }
-        return -options $options $output
-    }
-
-    proc python {} {
-        return $::env(PYTHON_EXE)
-    }
+    source [file join $root tests check_run.tcl]
 
     proc kit_rules {} {
         return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python \
@@ -85,30 +70,16 @@ namespace eval wide_space {
         return [expr {abs($px - $x) < 0.001 && abs($py - $y) < 0.001}]
     }
 
-    proc refusal {result pattern} {
-        lassign $result code output
-        return [list $code [regexp -- $pattern $output]]
-    }
-
-    proc write_file {name text {mode w}} {
-        variable work
-        set path [file join $work $name]
-        set channel [open $path $mode]
-        puts -nonewline $channel $text
-        close $channel
-        return $path
-    }
-
     # A copy of the kit's technology file with one change made by a Tcl map.
     proc rules_with {name map} {
-        set channel [open [kit_rules]]
+        set channel [open [kit_rules] rb]
         set text [read $channel]
         close $channel
         set changed [string map $map $text]
         if {$changed eq $text} {
             error "rules_with $name: the map changed nothing"
         }
-        return [write_file $name $changed]
+        return [write_bytes $name $changed]
     }
 
     # The kit's deck on one case: the M2.e edge pairs it reports, as the
@@ -259,14 +230,14 @@ namespace eval wide_space {
     } -result {2 1}
 
     test wide_space-4.2 {bytes that are no GDS stream are an error} -body {
-        refusal [check [write_file garbled.gds [string repeat "\x9f\x13garbled\xc4" 64] wb]] {not a GDS stream}
+        refusal [check [write_bytes garbled.gds [string repeat "\x9f\x13garbled\xc4" 64]]] {not a GDS stream}
     } -result {2 1}
 
     test wide_space-4.3 {a cut GDS stream is an error} -body {
         set channel [open [draw m2_wide_0p240] rb]
         set bytes [read $channel]
         close $channel
-        set cut [write_file cut.gds [string range $bytes 0 [expr {[string length $bytes] / 2}]] wb]
+        set cut [write_bytes cut.gds [string range $bytes 0 [expr {[string length $bytes] / 2}]]]
         refusal [check $cut] {unreadable}
     } -result {2 1}
 
@@ -287,11 +258,11 @@ namespace eval wide_space {
     } -result {2 1}
 
     test wide_space-4.8 {a rules file that is no JSON is an error} -body {
-        refusal [check [draw m2_wide_0p240] --rules [write_file garbled.json "\{\"drc_rules\": \{"]] {not JSON}
+        refusal [check [draw m2_wide_0p240] --rules [write_bytes garbled.json "\{\"drc_rules\": \{"]] {not JSON}
     } -result {2 1}
 
     test wide_space-4.9 {a rules file without drc_rules is an error} -body {
-        refusal [check [draw m2_wide_0p240] --rules [write_file bare.json "\{\"techParams\": \{\}\}"]] \
+        refusal [check [draw m2_wide_0p240] --rules [write_bytes bare.json "\{\"techParams\": \{\}\}"]] \
             {no drc_rules table}
     } -result {2 1}
 

@@ -29,7 +29,7 @@ The project needs the tools below on the path, and the ihp-sg13g2 kit under
 | ngspice   | benches and model tests                             |
 | xschem    | schematic netlist                                   |
 | Magic     | layout assembly, extraction and LEF                 |
-| KLayout   | kit PCells, the guard ring and wide space checks and the kit's DRC |
+| KLayout   | kit PCells, the own layout checks and the kit's DRC |
 | tclsh 8.6 | SASHA, the post scripts and the tests               |
 
 The KLayout scripts run under the Python that `PYTHON_EXE` names. Where it
